@@ -1,0 +1,21 @@
+ESSFOT on-time calibration with the whole power path, output held below the threshold
+
+.model essfot_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/essfot_cosim.vvp"]
+.param iload=0 ten=1u clk_phase=0
+.param trim_en=0 trim4=0 trim3=0 trim2=0 trim1=0 trim0=0
+.include benches/board.spice
+.include ip/essfot.spice
+
+* OUTPUT HOLD
+vhold hold 0 2.8
+rhold hold voutb 50m
+
+.tran 2n 150u 0 200n
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata calibration.dat v(lx) v(vinb) v(cal_done) v(en) v(xessfot.ramp_run) v(code4) v(code3) v(code2) v(code1) v(code0)
+.endc
+.end

@@ -1,0 +1,85 @@
+import numpy as np
+
+from essfot.waveform import MeasurementError, crossings
+
+
+def low_pulse_widths(time, values, level, after, count):
+    """Widths of the first count intervals below level that begin after the given time."""
+    falls = crossings(time, values, level, "fall")
+    rises = crossings(time, values, level, "rise")
+    widths = []
+    for fall in falls[falls > after]:
+        later = rises[rises > fall]
+        if len(later) == 0:
+            break
+        widths.append(later[0] - fall)
+        if len(widths) == count:
+            return np.array(widths)
+    raise MeasurementError(f"found {len(widths)} complete low pulses after {after:g} s, need {count}")
+
+
+def high_pulse_widths(time, values, level, after, count):
+    """Widths of the first count intervals above level that begin after the given time."""
+    return low_pulse_widths(time, -np.asarray(values), -level, after, count)
+
+
+def first_rise(time, values, level, after=0.0):
+    rises = crossings(time, values, level, "rise")
+    rises = rises[rises > after]
+    if len(rises) == 0:
+        raise MeasurementError(f"no rise through {level:g} after {after:g} s")
+    return rises[0]
+
+
+def band_entry(time, values, low, high, after):
+    """First time after the given one at which values lie inside [low, high]."""
+    inside = (values >= low) & (values <= high) & (time >= after)
+    index = np.nonzero(inside)[0]
+    if len(index) == 0:
+        raise MeasurementError(f"never inside {low:g} to {high:g}")
+    first = index[0]
+    if first == 0 or time[first - 1] < after:
+        return time[first]
+    edge = low if values[first - 1] < low else high
+    return time[first - 1] + (edge - values[first - 1]) * (time[first] - time[first - 1]) / (values[first] - values[first - 1])
+
+
+def time_average(time, values, start, stop):
+    """Trapezoidal mean of values over [start, stop]."""
+    if not (time[0] <= start < stop <= time[-1]):
+        raise MeasurementError(f"window {start:g} to {stop:g} s lies outside the record")
+    grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
+    samples = np.interp(grid, time, values)
+    return np.trapezoid(samples, grid) / (stop - start)
+
+
+def cycle_window(time, request, level, cycles, after=0.0):
+    """Start and end of the last given number of whole cycles of the request signal."""
+    starts = crossings(time, request, level, "rise")
+    starts = starts[starts > after]
+    if len(starts) < cycles + 1:
+        raise MeasurementError(f"found {len(starts)} cycle starts, need {cycles + 1}")
+    return starts[-cycles - 1], starts[-1]
+
+
+def efficiency_pct(time, input_power, output_power, start, stop):
+    power_in = time_average(time, input_power, start, stop)
+    power_out = time_average(time, output_power, start, stop)
+    if power_in <= 0 or power_out <= 0:
+        raise MeasurementError(f"input power {power_in:g} W and output power {power_out:g} W must be positive")
+    return 100.0 * power_out / power_in
+
+
+def sample_at_edges(time, values, edge_time):
+    """Values interpolated at each edge time."""
+    if len(edge_time) == 0:
+        raise MeasurementError("no edges to sample at")
+    return np.interp(edge_time, time, values)
+
+
+def worst_magnitude(values):
+    """Largest magnitude, with its sign."""
+    values = np.asarray(values)
+    if values.size == 0:
+        raise MeasurementError("nothing to take the worst of")
+    return values[np.argmax(np.abs(values))]

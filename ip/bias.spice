@@ -1,0 +1,50 @@
+.subckt bias VIN VSS en bias_ok ib_iref ib_timer ib_fb ib_zcd lb_a lb_b
+
+* ENABLE
+xmenp en_b en VIN VIN sg13_hv_pmos w=1u l=0.4u ; logic inverter
+xmenn en_b en VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; logic inverter
+
+* CORE
+xm1 lb_a lb_a VSS VSS sg13_hv_nmos w=8u l=4u ng=2 ; gm/ID 26 at 100 nA, mirror unit
+xm2 gate_p lb_b source VSS sg13_hv_nmos w=64u l=4u ng=16 ; eight units, n*VT*ln(8) across the resistor
+xr source VSS VSS rppd w=0.5u l=1200u b=0 ; about 620 kOhm for 100 nA
+xm3 gate_p gate_p VIN VIN sg13_hv_pmos w=2u l=4u ; gm/ID 12 at 100 nA, long for matching
+xm4 lb_a gate_p VIN VIN sg13_hv_pmos w=2u l=4u ; same as xm3
+
+* SHUTDOWN CLAMPS
+xclampn lb_a en_b VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; switch
+xclampp gate_p en VIN VIN sg13_hv_pmos w=0.5u l=0.4u ; switch
+
+* START-UP
+* The kick lasts until the core current has charged the soft-start capacitor, so it
+* ends on the core coming up and not on a fixed delay; nothing flows once soft is at VIN.
+xkicken kick en_b VIN VIN sg13_hv_pmos w=1u l=0.4u ; switch
+xkick lb_a soft kick VIN sg13_hv_pmos w=0.5u l=30u ; a few times the final current at full drive
+xcharge soft gate_p VIN VIN sg13_hv_pmos w=2u l=4u ; one core unit
+xsoft soft VSS cap_cmim w=13u l=13u ; 0.25 pF
+xsoftrst soft en_b VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; switch
+
+* CURRENT DETECTOR
+* The sink is 1.5 units, so the source wins below about 54% of the final core current,
+* and the kick replica holds detect high while the kick still injects.
+xdetp detect gate_p VIN VIN sg13_hv_pmos w=2u l=4u ; one core unit
+xdetkicken kick_replica en_b VIN VIN sg13_hv_pmos w=1u l=0.4u ; switch, own so that detect has no path to lb_a in shutdown
+xdetkick detect soft kick_replica VIN sg13_hv_pmos w=0.5u l=30u ; replica of xkick
+xdetn detect lb_a VSS VSS sg13_hv_nmos w=12u l=4u ng=3 ; 1.5 units
+xdetset detect en VIN VIN sg13_hv_pmos w=0.5u l=0.4u ; switch
+
+* BIAS_OK BUFFER
+xinv1p stage1 detect VIN VIN sg13_hv_pmos w=0.5u l=1u ; long, detect moves slowly
+xinv1n stage1 detect VSS VSS sg13_hv_nmos w=0.5u l=1u ; long, detect moves slowly
+xinv2p stage2 stage1 VIN VIN sg13_hv_pmos w=1u l=0.4u ; logic inverter
+xinv2n stage2 stage1 VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; logic inverter
+xinv3p bias_ok stage2 VIN VIN sg13_hv_pmos w=2u l=0.4u ; drives the lsdn input
+xinv3n bias_ok stage2 VSS VSS sg13_hv_nmos w=1u l=0.45u ; drives the lsdn input
+
+* OUTPUT MIRRORS
+xiref ib_iref lb_a VSS VSS sg13_hv_nmos w=8u l=4u ng=2 ; one unit, 100 nA
+xtimer ib_timer lb_a VSS VSS sg13_hv_nmos w=8u l=4u ng=2 ; one unit, 100 nA
+xfb ib_fb lb_a VSS VSS sg13_hv_nmos w=8u l=4u ng=2 ; one unit, 100 nA
+xzcd ib_zcd lb_a VSS VSS sg13_hv_nmos w=80u l=4u ng=20 ; ten units, 1 uA
+
+.ends

@@ -1,0 +1,35 @@
+.subckt feedback VIN VSS VOUT VREF en ibias fb_low
+* DIVIDER
+* Five identical segments keep the ratio free of the rhigh temperature coefficient.
+xr1 VOUT div3 VSS rhigh w=0.5u l=440u b=0 ; 1.2 MOhm segment
+xr2 div3 div2 VSS rhigh w=0.5u l=440u b=0 ; 1.2 MOhm segment
+xr3 div2 div1 VSS rhigh w=0.5u l=440u b=0 ; 1.2 MOhm segment
+xr4 div1 fb VSS rhigh w=0.5u l=440u b=0 ; 1.2 MOhm segment
+xr5 fb div0 VSS rhigh w=0.5u l=440u b=0 ; 1.2 MOhm segment
+xn1 div0 en VSS VSS sg13_hv_nmos w=10u l=0.45u ; under 1 kOhm, ratio error below 0.1%
+
+* BIAS
+xp1 ibias ibias VIN VIN sg13_hv_pmos w=2u l=4u ; 100 nA diode, L 4u for mirror matching
+xp2 ibias en VIN VIN sg13_hv_pmos w=1u l=0.4u ; holds the mirrors off in shutdown
+xp3 tail ibias VIN VIN sg13_hv_pmos w=8u l=4u ng=4 ; 4x, 0.4 uA tail
+
+* INPUT PAIR
+xp4 d1 fb tail VIN sg13_hv_pmos w=20u l=2u ng=4 ; gm/ID 22 at 0.2 uA, 40 um2 for 1 mV sigma
+xp5 d2 VREF tail VIN sg13_hv_pmos w=20u l=2u ng=4 ; matched to xp4
+
+* LOAD
+* The cross-coupled pair is 4% wider than the diodes, which sets the hysteresis near 3 mV at the input.
+xn2 d1 d1 VSS VSS sg13_hv_nmos w=8u l=4u ng=2 ; diode, 32 um2 for matching
+xn3 d2 d2 VSS VSS sg13_hv_nmos w=8u l=4u ng=2 ; diode, matched to xn2
+xn4 d1 d2 VSS VSS sg13_hv_nmos w=8.3u l=4u ng=2 ; cross-coupled, positive feedback
+xn5 d2 d1 VSS VSS sg13_hv_nmos w=8.3u l=4u ng=2 ; cross-coupled, matched to xn4
+
+* SECOND STAGE
+xn6 stage d1 VSS VSS sg13_hv_nmos w=16u l=4u ng=4 ; twice the xn2 current, for slew
+xp6 stage ibias VIN VIN sg13_hv_pmos w=8u l=4u ng=4 ; 4x, 0.4 uA, trips at balanced halves
+xp7 stage en VIN VIN sg13_hv_pmos w=1u l=0.4u ; holds fb_low low in shutdown
+
+* OUTPUT
+xp8 fb_low stage VIN VIN sg13_hv_pmos w=1u l=1u ; long L limits crowbar on slow edges
+xn7 fb_low stage VSS VSS sg13_hv_nmos w=1u l=1u ; long L limits crowbar on slow edges
+.ends

@@ -1,0 +1,47 @@
+.subckt zcd VIN VSS LX VOUT ibias zcd_en zcd_out
+* ENABLE
+xp1 en_b zcd_en VIN VIN sg13_hv_pmos w=1u l=0.4u ; minimum inverter
+xn1 en_b zcd_en VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; minimum inverter
+xp2 vsw en_b VIN VIN sg13_hv_pmos w=10u l=0.4u ; header, under 10 mV at 9 uA
+
+* DIVIDERS
+* Both dividers use the same 100 kOhm unit. The LX divider carries an extra 1.5 kOhm at its
+* bottom, so zcd_out falls only once LX is about 30 mV below VOUT.
+xr1 LX lx3 VSS rppd w=0.5u l=190u b=0 ; 100 kOhm unit
+xr2 lx3 lx2 VSS rppd w=0.5u l=190u b=0 ; 100 kOhm unit
+xr3 lx2 lx1 VSS rppd w=0.5u l=190u b=0 ; 100 kOhm unit
+xr4 lx1 lx_tap VSS rppd w=0.5u l=190u b=0 ; 100 kOhm unit
+xr5 lx_tap lx_trim VSS rppd w=0.5u l=190u b=0 ; 100 kOhm unit
+xr6 lx_trim lx_bottom VSS rppd w=0.5u l=2.5u b=0 ; offset, about 1.5% of the bottom unit
+* The caps across the top units cancel the lag of the tap behind a falling LX.
+xc1 LX lx_tap cap_cmim w=6.5u l=6.5u ; about 63 fF, a quarter of the tap load
+xc2 VOUT out_tap cap_cmim w=6.5u l=6.5u ; matches xc1
+xn2 lx_bottom zcd_en VSS VSS sg13_hv_nmos w=4u l=0.45u ; switch, matched to xn3
+xr7 VOUT out3 VSS rppd w=0.5u l=190u b=0 ; 100 kOhm unit
+xr8 out3 out2 VSS rppd w=0.5u l=190u b=0 ; 100 kOhm unit
+xr9 out2 out1 VSS rppd w=0.5u l=190u b=0 ; 100 kOhm unit
+xr10 out1 out_tap VSS rppd w=0.5u l=190u b=0 ; 100 kOhm unit
+xr11 out_tap out_bottom VSS rppd w=0.5u l=190u b=0 ; 100 kOhm unit
+xn3 out_bottom zcd_en VSS VSS sg13_hv_nmos w=4u l=0.45u ; switch, under 1 kOhm
+
+* BIAS
+xp3 ibias ibias vsw VIN sg13_hv_pmos w=2u l=1u ; 1 uA diode
+xp4 tail ibias vsw VIN sg13_hv_pmos w=8u l=1u ng=2 ; 4x, 4 uA tail
+
+* INPUT STAGE
+xp5 d1 lx_tap tail VIN sg13_hv_pmos w=20u l=1u ng=4 ; 20 um2, 1.4 mV pair sigma
+xp6 d2 out_tap tail VIN sg13_hv_pmos w=20u l=1u ng=4 ; matched to xp5
+xn4 d1 d1 VSS VSS sg13_hv_nmos w=2u l=1u ; mirror load, gm/ID about 10
+xn5 d2 d1 VSS VSS sg13_hv_nmos w=2u l=1u ; mirror load
+
+* SECOND STAGE
+xn6 stage d2 VSS VSS sg13_hv_nmos w=4u l=1u ; 2x the mirror, balanced at 4 uA
+xp7 stage ibias vsw VIN sg13_hv_pmos w=8u l=1u ng=2 ; 4x, 4 uA
+xn7 stage en_b VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; defines the stage while off
+
+* OUTPUT
+xp8 nor_mid en_b VIN VIN sg13_hv_pmos w=2u l=0.4u ; NOR with zcd_en low forcing zcd_out low
+xp9 zcd_out stage nor_mid VIN sg13_hv_pmos w=2u l=0.4u ; NOR
+xn8 zcd_out stage VSS VSS sg13_hv_nmos w=1u l=0.45u ; NOR
+xn9 zcd_out en_b VSS VSS sg13_hv_nmos w=1u l=0.45u ; NOR
+.ends

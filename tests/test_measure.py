@@ -1,0 +1,125 @@
+import pathlib
+
+import numpy as np
+import pytest
+
+from essfot import measure, post
+from essfot.waveform import MeasurementError, crossings, read_wrdata
+
+CASES = pathlib.Path(__file__).parent / "cases"
+
+
+def load_pulses():
+    return read_wrdata(CASES / "pulses.dat", ["v(lx)", "v(vinb)"])
+
+
+# ON-TIME
+
+def test_on_time_known_answer():
+    wave = load_pulses()
+    widths = measure.low_pulse_widths(wave["time"], wave["v(lx)"], 1.1, 10e-6, 8)
+    assert np.mean(widths) == pytest.approx(500e-9, abs=1e-9)
+
+
+def test_on_time_swapped_edges_give_the_gap():
+    wave = load_pulses()
+    gaps = measure.high_pulse_widths(wave["time"], wave["v(lx)"], 1.1, 10e-6, 8)
+    assert np.mean(gaps) == pytest.approx(1500e-9, abs=1e-9)
+
+
+def test_on_time_needs_enough_pulses():
+    wave = load_pulses()
+    with pytest.raises(MeasurementError):
+        measure.low_pulse_widths(wave["time"], wave["v(lx)"], 1.1, 35e-6, 8)
+
+
+def test_crossing_direction():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    values = np.array([0.0, 2.0, 2.0, 0.0])
+    assert crossings(time, values, 1.0, "rise") == pytest.approx([0.5])
+    assert crossings(time, values, 1.0, "fall") == pytest.approx([2.5])
+
+
+# WORST AND BAND
+
+@pytest.mark.parametrize("values", [[0.4, -0.9, 0.2], [0.2, -0.9, 0.4], [-0.9, 0.4, 0.2]])
+def test_worst_magnitude_in_any_order(values):
+    assert measure.worst_magnitude(values) == pytest.approx(-0.9)
+
+
+@pytest.mark.parametrize("values", [[1.0, 3.0], [3.0, 1.0]])
+def test_worst_magnitude_unequal_pair(values):
+    assert measure.worst_magnitude(values) == pytest.approx(3.0)
+
+
+def test_band_entry_interpolates():
+    time = np.array([0.0, 1.0, 2.0])
+    values = np.array([2.8, 2.9, 3.0])
+    assert measure.band_entry(time, values, 2.91, 3.09, 0.0) == pytest.approx(1.1)
+
+
+def test_band_entry_from_above():
+    time = np.array([0.0, 1.0, 2.0])
+    values = np.array([3.3, 3.2, 3.0])
+    assert measure.band_entry(time, values, 2.91, 3.09, 0.0) == pytest.approx(1.0 + 0.11 / 0.2)
+
+
+# EFFICIENCY
+
+def test_efficiency_known_answer():
+    time = np.linspace(0, 10e-6, 1001)
+    ripple = 1 + 0.3 * np.sin(2 * np.pi * time / 2.5e-6)
+    input_power = 3.75e-3 * ripple
+    output_power = np.full_like(time, 3.0e-3)
+    assert measure.efficiency_pct(time, input_power, output_power, 0, 10e-6) == pytest.approx(80.0, abs=0.01)
+
+
+def test_efficiency_with_a_swapped_sign_fails():
+    time = np.linspace(0, 10e-6, 101)
+    with pytest.raises(MeasurementError):
+        measure.efficiency_pct(time, -np.full_like(time, 3.75e-3), np.full_like(time, 3e-3), 0, 10e-6)
+
+
+def test_efficiency_window_outside_record_fails():
+    time = np.linspace(0, 10e-6, 101)
+    with pytest.raises(MeasurementError):
+        measure.efficiency_pct(time, np.ones_like(time), np.ones_like(time), 0, 20e-6)
+
+
+# BROKEN FILES
+
+@pytest.mark.parametrize("name", ["truncated.dat", "garbled.dat", "missing.dat"])
+def test_broken_files_fail(name):
+    with pytest.raises(MeasurementError):
+        read_wrdata(CASES / name, ["v(lx)", "v(vinb)"])
+
+
+def test_wrong_columns_fail():
+    with pytest.raises(MeasurementError):
+        read_wrdata(CASES / "pulses.dat", ["v(vinb)", "v(lx)"])
+
+
+def test_empty_file_fails(tmp_path):
+    (tmp_path / "empty.dat").write_text("")
+    with pytest.raises(MeasurementError):
+        read_wrdata(tmp_path / "empty.dat", ["v(lx)"])
+
+
+# START-UP FIGURES
+
+def test_startup_figures(tmp_path, capsys):
+    (tmp_path / "startup.dat").write_bytes((CASES / "converter.dat").read_bytes())
+    assert post.main(["startup", "--folder", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["t_band_us"]) == pytest.approx(52.8, abs=0.2)
+    assert float(printed["vout_max"]) == pytest.approx(3.005, abs=1e-4)
+    assert float(printed["vout_mean"]) == pytest.approx(3.0, abs=2e-4)
+    assert float(printed["il_turn_on_max_ma"]) == pytest.approx(0.7, abs=1e-3)
+    assert float(printed["lx_peak_v"]) == pytest.approx(3.45, abs=1e-6)
+    assert float(printed["t_cal_us"]) == pytest.approx(29.0, abs=0.2)
+
+
+def test_startup_on_a_truncated_file_fails(tmp_path):
+    lines = (CASES / "converter.dat").read_text().splitlines()
+    (tmp_path / "startup.dat").write_text("\n".join(lines[:500]) + "\n")
+    assert post.main(["startup", "--folder", str(tmp_path)]) == 1
