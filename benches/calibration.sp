@@ -17,5 +17,6 @@ set wr_singlescale
 set wr_vecnames
 run
 wrdata calibration.dat v(lx) v(vinb) v(cal_done) v(en) v(xessfot.ramp_run) v(code4) v(code3) v(code2) v(code1) v(code0)
+rusage time
 .endc
 .end

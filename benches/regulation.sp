@@ -1,20 +1,22 @@
 ESSFOT regulation at a fixed load, starting near the lower trip point
 
 .model essfot_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/essfot_cosim.vvp"]
-.param iload=1m ten=1u clk_phase=0
+.param ten=1u clk_phase=0
 .param trim_en=0 trim4=0 trim3=0 trim2=0 trim1=0 trim0=0
-.param vstart={3.0 + iload * 120u / 4.7u}
+.param vstart={2.99 + iload * 115u / 4.7u}
 .include benches/board.spice
 .include ip/essfot.spice
 
-* Calibration takes about 120 us, so the output starts high enough to reach the lower trip just after it.
+* iload comes from the row. Calibration takes about 115 us, so the output starts high
+* enough to reach the lower trip just after it.
 .ic v(voutb)={vstart} v(cout_esl)={vstart} v(cout_top)={vstart}
-.tran 2n {130u + 6 * 4.7u * 15m / iload} 0 200n
+.tran 2n {120u + 5.5 * 4.7u * 20m / iload} 0 200n
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
 wrdata regulation.dat v(voutb) v(lx) v(xessfot.gate) v(xessfot.fb_low) i(vil) v(cal_done) v(en) v(vinb)
+rusage time
 .endc
 .end

@@ -14,5 +14,6 @@ set wr_singlescale
 set wr_vecnames
 run
 wrdata startup.dat v(voutb) v(lx) v(xessfot.gate) v(xessfot.fb_low) i(vil) v(cal_done) v(en) v(vinb)
+rusage time
 .endc
 .end

@@ -33,7 +33,34 @@ All analog blocks use sg13_hv devices and run from VIN. The control logic is Sys
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic with estimated wire loads, from `signoff sim signoff/essfot.toml BENCH` runs at the three corners on 2026-12-22 (run folders build/signoff/essfot.sim.BENCH). Nothing is drawn or extracted yet, and the real-number model is not built.
+
+| row | bench figure | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| bias_loop_gain | bias_loop.peak_gain | at most 0.8 | 0.361 | 0.364 | 0.360 |
+| bias_startup | bias_startup.t_settle_us | at most 20 us | 6.84 | 8.25 | 5.80 |
+| iref_phase_margin | iref_loop.phase_margin_deg | at least 60 deg | 88.4 | 88.7 | 88.2 |
+| threshold (nominal) | threshold.vout_trip_rise / vout_trip_fall | 2.91 to 3.09 V | 3.005 / 2.987 | 3.001 / 2.988 | 3.007 / 2.986 |
+| threshold_mismatch_rise / _fall | threshold, 16 fixed-seed samples at tt | 2.91 to 3.09 V | 2.947 to 3.034 / 2.946 to 3.020 | | |
+| shutdown | shutdown.ishdn_na, whole converter with EN low | at most 150 nA at ff_hot | | | 12.3 |
+| switch_leakage (project) | power_leak.ileak_na | at most 90 nA at ff_hot | | | 8.37 |
+| logic_bench, logic_reset | logic.failures, logic.unknown_outputs | 0 | 0, 0 (3915 cases) | | |
+
+Block figures that no row judges, from the same runs:
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| timer ramp at code 0 / 13 / 31 (ns) | 645 / 504 / 387 | 705 / 551 / 424 | 584 / 457 / 352 |
+| timer ramp shift after a 200 us rest (%) | 0.026 | below 0.01 | 0.02 |
+| bias output currents (nA) | 101 | 76 | 134 |
+| iref current (uA) | 0.512 | 0.469 | 0.563 |
+| feedback hysteresis at VOUT (mV) | 18.0 | 12.9 | 20.5 |
+| zcd delay, LX below VOUT to zcd_out low (ns) | 23.6 | 16.1 | 35.9 |
+| driver gate rise / fall (ns) | 0.72 / 13.4 | 0.92 / 14.9 | 0.64 / 12.0 |
+| power switch on-resistance (Ohm) | | | 3.19 |
+| lsup rise / fall (ns) | 1.20 / 0.63 | 1.71 / 1.08 | 0.99 / 0.47 |
+
+The whole converter does not yet run through: every whole-converter run stops with ngspice's 'timestep too small' somewhere between 37 and 126 us, during calibration or at the first pulses, and calibration alone costs about 9 CPU minutes at tt. Until that is cured, every row that needs the whole converter (start-up, regulation, efficiency, calibration, quiescent current) is unmeasured and listed in signoff/pending, and those benches are cut at 8 minutes so that CI keeps within its time. doc/failures.md keeps what was tried.
 
 ## Commands
 
