@@ -35,6 +35,10 @@ let final = ib[last]
 let outside = abs(ib - final) gt 0.05*abs(final)
 let t_out = vecmax(outside*time)
 let t_settle_us = (t_out - 5u)/1u
+* A core resting at zero current also settles; count it as never started.
+if abs(final) lt 30n
+  let t_settle_us = (time[last] - 5u)/1u
+end
 print t_settle_us
 
 let high = v(bias_ok) gt 0.5*v(vin)

@@ -53,3 +53,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - Calibration and start-up runs stopped with 'timestep too small' at the first ramp comparator decisions, at 36 to 120 us depending on the run. The message blamed the Schottky, which was idle. More Newton iterations, a looser truncation tolerance, trapezoidal integration, hysteresis on the bridges and a 10 ps delay on the logic outputs did not cure it. Runs without the diode, or with its series resistance outside the model, went through, so the 0.69 Ohm now stands as a resistor beside the junction.
 - No whole-converter run reaches regulation yet. Every run stops with 'timestep too small' somewhere between 37 and 126 us, usually as the ramp comparator decides or at the first pulses, with the step already down to its minimum. The message blames the Schottky, but a run without the diode stopped the same way with no device named. Tried without a cure on full-length runs: a looser absolute tolerance (1 nA and 10 nA), reltol 1e-4, gmin 1e-10, a 20 ns step cap, trapezoidal integration, a d_cosim output delay of 10 ns or 100 ps, femtosecond precision in the logic, and a behavioural Schottky. Still open.
 - The whole converter costs about 5 CPU seconds for each microsecond simulated during calibration (tt, about 450 PSP devices), so calibration alone takes about 9 minutes. The whole-converter benches are cut at 8 minutes so that CI stays inside its time; their rows stay on the pending list.
+
+## Benches
+
+- bias_startup read a core left at zero current as settled in 0.08 us, because it measured settling against the final value whatever that was. The planted fault without the start-up kick showed it. A final current under 30 nA now counts as never started.
