@@ -5,7 +5,9 @@ The plan was reviewed before any circuit was drawn, by readers who had only the
 specification and the plan. Each finding below was worked by hand from the kit's
 model parameters and then fixed in the plan. A second reading of the plan added
 S1. The last column says whether the test or run that covers the finding exists
-in this tree now.
+in this tree now. The whole-converter benches exist, but none of their runs
+reaches regulation yet (they stop with 'timestep too small', see the failure
+notes), so a finding covered only by them is marked "bench only".
 
 .. list-table::
    :header-rows: 1
@@ -37,7 +39,7 @@ in this tree now.
        only. The DAC is I_u·(44 + code), typical near code 13.
      - ``calibration`` bench prints ``code`` at every corner; ``timer_ramp``
        prints the ramp at codes 0, 13 and 31.
-     - yes
+     - bench only; timer_ramp runs
    * - R3
      - Measuring the logic's ramp_run width hides the asymmetry of the switch
        path, and ramps after a long rest start from collapsed DAC nodes.
@@ -47,7 +49,7 @@ in this tree now.
        up-shifters.
      - ``calibration`` bench (LX width); ``timer_ramp`` prints
        ``ramp_rest_shift_pct`` for a ramp after a 200 us rest.
-     - yes
+     - bench only; timer_ramp runs
    * - R4
      - At turn-off the detector can report the current ended before LX has
        risen, so the next pulse starts from the last peak and the current
@@ -57,7 +59,7 @@ in this tree now.
        above VOUT in the same off phase.
      - ``logic`` bench R4 cases; ``startup`` and ``regulation`` print
        ``il_turn_on_max_ma``.
-     - yes
+     - logic yes; converter bench only
    * - R5
      - A pulse started before the bias is up has no DAC current and never ends.
      - robustness, device overstress
@@ -81,13 +83,13 @@ in this tree now.
      - The driver's turn-off is slowed so that 1 nH carries under 20 mV, and the
        on-chip LX peak is a project row.
      - ``startup`` and ``regulation`` print ``lx_peak_v``; ``driver_edges``.
-     - yes
+     - driver_edges yes; converter bench only
    * - R8
      - A whole-converter run at 200 uA and 2.6 V needs millions of time points.
      - CI time
      - Regulation and efficiency runs start near the lower trip point and
        average over exactly 4 hysteretic cycles.
-     - CPU time of each bench from the CI run, in the README.
+     - CPU time of each run, printed by CI from the run logs.
      - yes
    * - S1
      - After a shutdown the output sits near VIN less a diode drop. At the next
