@@ -28,8 +28,9 @@ cwind vinb lxb 2p
 
 * SCHOTTKY
 * IS, N, RS, EG and XTI typed in from the manufacturer's public RB520S30 model (Nexperia,
-* 200 mA, 30 V); CJO set to the planned 10 pF. The series resistance stands outside the
-* diode model, because with it inside, runs stopped with 'timestep too small' on this diode.
+* 200 mA, 30 V); CJO set to the planned 10 pF. The series resistance stands as its own
+* resistor, which is the same circuit; moving it out of the model did not cure the
+* 'timestep too small' stops that name this diode.
 dschottky lxb schottky_junction schottky
 rschottky schottky_junction voutb 0.6919
 .model schottky d is=7.409e-8 n=1.01 rs=0 cjo=10p vj=0.3356 m=0.4335 fc=0.5 bv=44 ibv=1m eg=0.69 xti=2

@@ -89,8 +89,9 @@ notes), so a finding covered only by them is marked "bench only".
      - CI time
      - Regulation and efficiency runs start near the lower trip point and
        average over exactly 4 hysteretic cycles.
-     - CPU time of each run, printed by CI from the run logs.
-     - yes
+     - CPU time of each run, printed by CI from the run logs. Runs cut by
+       their cap and decks that print no timing line show "not read".
+     - partly
    * - S1
      - After a shutdown the output sits near VIN less a diode drop. At the next
        enable the Schottky still carries the load after the first pulse, LX

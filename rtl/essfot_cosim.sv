@@ -29,8 +29,7 @@ module essfot_cosim (
   );
 
   // OUTPUT ORDER: bias_en fb_en sw_on ramp_run zcd_en code[4:0] cal_done
-  // The 10 ps delay keeps every output event ahead of the analog time point that caused
-  // it; with zero delay the 1 ps rounding of event times could ask ngspice to step back.
+  // The 10 ps delay places every output event after the input event that caused it.
   assign #0.01 dout = {bias_en, fb_en, sw_on, ramp_run, zcd_en, code, cal_done};
 
 endmodule

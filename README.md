@@ -60,7 +60,7 @@ Block figures that no row judges, from the same runs:
 | power switch on-resistance (Ohm) | | | 3.19 |
 | lsup rise / fall (ns) | 1.20 / 0.63 | 1.71 / 1.08 | 0.99 / 0.47 |
 
-The whole converter does not yet run through: every whole-converter run stops with ngspice's 'timestep too small' somewhere between 37 and 126 us, during calibration or at the first pulses, and calibration alone costs about 9 CPU minutes at tt. Until that is cured, every row that needs the whole converter (start-up, regulation, efficiency, calibration, quiescent current) is unmeasured and listed in signoff/pending, and those benches are cut at 8 minutes so that CI keeps within its time. doc/failures.md keeps what was tried.
+The whole converter does not yet run through: every whole-converter run stops with ngspice's 'timestep too small' somewhere between 37 and 126 us, during calibration or at the first pulses, and calibration alone costs about 9 CPU minutes at tt. Until that is cured, every row that needs the whole converter (start-up, regulation, efficiency, calibration, quiescent current) is unmeasured and listed in signoff/pending, and those benches are cut at 8 minutes so that CI keeps within its time. doc/failures.md keeps what was tried. The two stretch rows, ton_uncalibrated and model_efficiency_20u, gate nothing and are not measured yet either.
 
 ## Commands
 

@@ -50,7 +50,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - Each timer ramp then cost about 560 time points, most of them 10 ps steps during ringing of the 1 nH VIN bond wire against the bare supply net (Q near 200). A 50 pF cap_cmim behind 4.5 Ohm of rsil on VIN damps it and halves the count. VOUT, LX and the driver supply got the same damping.
 - The timer was drawn with its 97 DAC units as separate instances, which made every time point about 20% dearer. The units are now fingers of one device for each group, with the same total area, so their mismatch spread is unchanged.
 - The output capacitor's .ic was set on the wrong plate, so the start-up run began with 0 V across 4.7 uF and VOUT fell to -1.5 V in the first nanosecond. The capacitor now sits between its ESR and ground, and the .ic is set on all three nodes.
-- Calibration and start-up runs stopped with 'timestep too small' at the first ramp comparator decisions, at 36 to 120 us depending on the run. The message blamed the Schottky, which was idle. More Newton iterations, a looser truncation tolerance, trapezoidal integration, hysteresis on the bridges and a 10 ps delay on the logic outputs did not cure it. Runs without the diode, or with its series resistance outside the model, went through, so the 0.69 Ohm now stands as a resistor beside the junction.
+- Calibration and start-up runs stopped with 'timestep too small' at the first ramp comparator decisions, at 36 to 120 us depending on the run. The message blamed the Schottky, which was idle. More Newton iterations, a looser truncation tolerance, trapezoidal integration, hysteresis on the bridges and a 10 ps delay on the logic outputs did not cure it. Short 40 us runs without the diode, or with its series resistance outside the model, went through, so the 0.69 Ohm now stands as a resistor beside the junction; the full-length runs below showed that this did not cure the stops either.
 - No whole-converter run reaches regulation yet. Every run stops with 'timestep too small' somewhere between 37 and 126 us, usually as the ramp comparator decides or at the first pulses, with the step already down to its minimum. The message blames the Schottky, but a run without the diode stopped the same way with no device named. Tried without a cure on full-length runs: a looser absolute tolerance (1 nA and 10 nA), reltol 1e-4, gmin 1e-10, a 20 ns step cap, trapezoidal integration, a d_cosim output delay of 10 ns or 100 ps, femtosecond precision in the logic, and a behavioural Schottky. With the logic taken out and ramp_run driven by a pulse source, the same netlist ran 25 comparator decisions without a stop, so the stop seems to come from the interplay of d_cosim events with the analog steps rather than from a block. Two more runs point the same way. With XSPICE sources in place of the logic, driving the same bridges, the run went through. With d_cosim on Verilator in place of Icarus, it stopped all the same. Still open.
 - The whole converter costs about 5 CPU seconds for each microsecond simulated during calibration (tt, about 450 PSP devices), so calibration alone takes about 9 minutes. The whole-converter benches are cut at 8 minutes so that CI stays inside its time; their rows stay on the pending list.
 
