@@ -2,7 +2,7 @@ RTL := rtl/essfot_logic.sv rtl/calibrator.sv rtl/sequencer.sv
 BUILD := build
 PYTHON ?= python3
 
-.PHONY: all rtl logic-bench gmid test signoff startup clean
+.PHONY: all rtl logic-bench gmid test signoff startup stress clean
 
 all: rtl
 
@@ -33,6 +33,17 @@ signoff: rtl
 
 startup: rtl
 	signoff sim signoff/essfot.toml startup --corner tt
+
+# STRESS (outside CI)
+# Each line counts the runs that stop into build/stress/*/stress.txt. a98d7e7 is the first
+# landing, whose timer had no inner wire loads.
+stress: rtl
+	$(PYTHON) -m essfot.stress --out $(BUILD)/stress/timer_first_landing --mode slot --revision a98d7e7 --tmax 200
+	$(PYTHON) -m essfot.stress --out $(BUILD)/stress/timer_loop --mode loop --xtrtol 7 --tmax 3 5 10 20
+	$(PYTHON) -m essfot.stress --out $(BUILD)/stress/timer_slot --mode slot --xtrtol 7 --tmax 3 5 10 20
+	$(PYTHON) -m essfot.stress_converter --out $(BUILD)/stress/converter_fixed_step --tmax 20 200 --step-period 1e9
+	$(PYTHON) -m essfot.stress_converter --out $(BUILD)/stress/converter_step_control --tmax 200 --step-period 30
+	grep -h "^total\|^tmax" $(BUILD)/stress/*/stress.txt
 
 clean:
 	rm -rf $(BUILD)

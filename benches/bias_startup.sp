@@ -12,7 +12,7 @@ vlogic_source logic_source 0 {vlogic}
 rlogic logic_source vddl 1
 ven en_source 0 pulse(0 {vlogic} {ten} 1n 1n 1 2)
 ren en_source en_low 50
-xen_shift vddl vin 0 en_low en lsup
+xen_shift vddl vin 0 en_low 0 en lsup
 
 xbias vin_bias 0 en bias_ok ib_iref ib_timer ib_fb ib_zcd loop loop bias
 

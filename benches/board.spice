@@ -66,19 +66,38 @@ vtrim0 trim0_src 0 {trim0 * vlogic}
 rtrim0 trim0_src trim0 50
 
 * CALIBRATION CLOCK
-* 8 MHz, stopped 2 us after CAL_DONE; clk_phase shifts its first edge.
-.model board_in adc_bridge in_low={0.45 * vlogic} in_high={0.55 * vlogic} rise_delay=10p fall_delay=10p
-.model board_out dac_bridge out_low=0 out_high={vlogic} out_undef={vlogic/2} t_rise=1n t_fall=1n
-.model board_osc d_osc cntl_array=[-1 1] freq_array=[8e6 8e6] duty_cycle=0.5 init_phase={clk_phase} rise_delay=1e-12 fall_delay=1e-12
-.model board_hold d_buffer rise_delay=2u fall_delay=1e-12
-.model board_gate d_and rise_delay=1e-12 fall_delay=1e-12
-vosc_control osc_control 0 0
-aosc osc_control d_clk_free board_osc
-acal_in [cal_done] [d_cal_done] board_in
-ahold d_cal_done d_clk_stop board_hold
-agate [d_clk_free ~d_clk_stop] d_clk board_gate
-aclk_out [d_clk] [clk_src] board_out
+* 8 MHz with 1 ns edges for clk_cycles cycles from time zero, then stopped. The source's
+* breakpoints give the logic exact edges, and a stopped source leaves the step free to grow.
+* clk_cycles covers calibration at every corner with a margin, and the posts check that
+* CAL_DONE came first.
+vclk clk_src 0 pulse(0 {vlogic} {clk_phase} 1n 1n 61.5n 125n {clk_cycles})
 rclk clk_src clk 50
+
+* STEP CONTROL
+* ngspice has one max step for a whole run. These branches hold the step near 4 ns while the
+* timer or the detector runs and for 20 us after enable while the bias starts, and near
+* 0.5 ns while the switch gate or an input of the logic is between 10% and 90% of VIN, or
+* while C1 is between 0.5 and 0.8 V (a ramp's decision and the turn-off that follows), through
+* the truncation error of their own capacitors. Between bursts the step is free to grow to the
+* limit of the .tran line. A logic input that changes more than the d_cosim delay before the end of a step makes
+* d_cosim cut that step back, and such forced cuts at the timer's decisions were where the
+* converter runs stopped. The branches read the macro's nets and draw no current from them.
+.param step_period=30n
+.param step_period_edge=4n
+vstep_window step_window 0 pwl(0 0 {ten} 0 {ten + 1n} 1 {ten + 20u} 1 {ten + 20u + 1n} 0)
+bstep step_drive 0 v={sin(2 * pi * time / step_period)
++ * min(1, (v(xessfot.ramp_run) + v(xessfot.zcd_en)) / vdd + v(step_window))}
+rstep step_drive step_hold 1k
+cstep step_hold 0 1p
+bstep_edge step_edge_drive 0 v={sin(2 * pi * time / step_period_edge) * min(1, 6.25 * (
++ max(0, (v(xessfot.gate) / vdd - 0.1) * (0.9 - v(xessfot.gate) / vdd))
++ + max(0, (v(xessfot.ramp_done) / vdd - 0.1) * (0.9 - v(xessfot.ramp_done) / vdd))
++ + max(0, (v(xessfot.zcd_out) / vdd - 0.1) * (0.9 - v(xessfot.zcd_out) / vdd))
++ + max(0, (v(xessfot.fb_low) / vdd - 0.1) * (0.9 - v(xessfot.fb_low) / vdd))
++ + max(0, (v(xessfot.bias_ok) / vdd - 0.1) * (0.9 - v(xessfot.bias_ok) / vdd))
++ + max(0, (v(xessfot.xtimer.ramp) - 0.5) * (0.8 - v(xessfot.xtimer.ramp)) * 7.1)))}
+rstep_edge step_edge_drive step_edge_hold 1k
+cstep_edge step_edge_hold 0 1p
 
 * MACRO
 xessfot vin 0 pgnd lx vout vref vddl en clk trim_en trim4 trim3 trim2 trim1 trim0

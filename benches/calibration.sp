@@ -1,7 +1,8 @@
 ESSFOT on-time calibration with the whole power path, output held below the threshold
 
-.model essfot_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/essfot_cosim.vvp"]
-.param iload=0 ten=1u clk_phase=0
+* The logic's own path delay, ramp_done or CLK to its outputs in the kit's typical cells
+.model essfot_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/essfot_cosim.vvp"] delay=0.5n
+.param iload=0 ten=1u clk_phase=0 clk_cycles=576
 .param trim_en=0 trim4=0 trim3=0 trim2=0 trim1=0 trim0=0
 .include benches/board.spice
 .include ip/essfot.spice
@@ -10,13 +11,14 @@ ESSFOT on-time calibration with the whole power path, output held below the thre
 vhold hold 0 2.8
 rhold hold voutb 50m
 
-.tran 2n 150u 0 200n
+.tran 2n 100u 0 200n
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata calibration.dat v(lx) v(vinb) v(cal_done) v(en) v(xessfot.ramp_run) v(code4) v(code3) v(code2) v(code1) v(code0)
+wrdata calibration.dat v(lx) v(vinb) v(cal_done) v(en) v(clk) v(xessfot.ramp_run) v(xessfot.ramp_run_n)
++ v(xessfot.sw_on_n) v(code4) v(code3) v(code2) v(code1) v(code0)
 rusage time
 .endc
 .end

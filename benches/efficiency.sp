@@ -1,20 +1,22 @@
-ESSFOT efficiency at 1 mA over four hysteretic cycles
+ESSFOT efficiency at 1 mA over two hysteretic cycles
 
-.model essfot_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/essfot_cosim.vvp"]
-.param iload=1m ten=1u clk_phase=0
+* The logic's own path delay, ramp_done or CLK to its outputs in the kit's typical cells
+.model essfot_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/essfot_cosim.vvp"] delay=0.5n
+.param iload=1m ten=1u clk_phase=0 clk_cycles=576
 .param trim_en=0 trim4=0 trim3=0 trim2=0 trim1=0 trim0=0
-.param vstart={2.99 + iload * 115u / 4.7u}
 .include benches/board.spice
 .include ip/essfot.spice
 
+.param vstart={2.99 + iload * 70u / 4.7u}
 .ic v(voutb)={vstart} v(cout_esl)={vstart} v(cout_top)={vstart}
-.tran 2n {120u + 5.5 * 4.7u * 20m / iload} 0 200n
+.tran 2n {90u + 2.2 * 4.7u * 27m * (1 / iload + 1 / (11m - iload))} 0 200n
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata efficiency.dat v(voutb) v(lx) v(xessfot.gate) v(xessfot.fb_low) i(vil) v(cal_done) v(en) v(vinb) i(vstore) i(vddl_src) v(vddl) i(vload)
+wrdata efficiency.dat v(voutb) v(lx) v(xessfot.gate) v(xessfot.fb_low) i(vil) v(cal_done) v(en) v(vinb)
++ i(vstore) i(vddl_src) v(vddl) i(vload)
 rusage time
 .endc
 .end

@@ -5,6 +5,9 @@ module logic_tb;
 
   localparam real CLK_PERIOD = 125.0;
   localparam real TARGET_NS = 500.0;
+  localparam int  SLOT_CYCLES = 5;
+  localparam int  RAMPS = 16;
+  localparam int  LONG_COUNT = 64;
 
   logic       en;  // unknown until the reset test drives it
   logic       clk = 1'b0;
@@ -41,26 +44,73 @@ module logic_tb;
   end
 
   // BEHAVIOURAL TIMER
+  // After ramp_run falls, C1 empties linearly within reset_ns and the comparator recovers
+  // within recover_ns. ramp_done, once high, falls when both are done. A ramp started
+  // earlier starts from the charge left on C1, and one started before the comparator has
+  // recovered ends at once, as the false ramp ends of the first timer did.
+  real reset_ns = 20.0;
+  real recover_ns = 10.0;
+  real spread [RAMPS];     // offset of each calibration ramp of a step
+  int  cal_ramps = 0;
+  real rise_time = 0.0;
+  real fall_time = -1.0e9;
+  real start_charge = 0.0;
+  real fall_charge = 0.0;
+  real ramp_length = 0.0;  // from an empty C1
+  bit  fresh = 1'b1;       // the running ramp started from a reset timer
+  int  stale_starts = 0;
+
   function automatic real ramp_ns(input logic [4:0] value);
     return t_code13 * 57.0 / (44.0 + value);
   endfunction
 
-  always @(posedge ramp_run) begin : ramp
+  function automatic real settle_ns();
+    return (reset_ns > recover_ns) ? reset_ns : recover_ns;
+  endfunction
+
+  // Returns the time to the crossing of the ramp that starts now.
+  function automatic real ramp_start();
+    real idle;
+    idle = $realtime - fall_time;
+    start_charge = (idle >= reset_ns) ? 0.0 : fall_charge * (1.0 - idle / reset_ns);
+    fresh = (idle >= settle_ns());
+    if (!fresh) stale_starts++;
+    ramp_length = ramp_ns(code);
+    if (!cal_done) begin
+      ramp_length += spread[cal_ramps % RAMPS];
+      cal_ramps++;
+    end
+    rise_time = $realtime;
+    return (idle < recover_ns) ? 1.0 : ramp_length * (1.0 - start_charge);
+  endfunction
+
+  function automatic void ramp_stop();
+    fall_charge = (ramp_length > 0.0) ? start_charge + ($realtime - rise_time) / ramp_length : 0.0;
+    if (fall_charge > 1.0) fall_charge = 1.0;
+    fall_time = $realtime;
+  endfunction
+
+  always begin : ramp
     real length;
-    length = ramp_ns(code);
+    @(posedge ramp_run);
+    length = ramp_start();
     fork
-      begin
-        #(length);
-        if (ramp_run) ramp_done = 1'b1;
-      end
-      begin
-        @(negedge ramp_run);
-      end
+      #(length) ramp_done = 1'b1;
+      @(negedge ramp_run);
     join_any
     disable fork;
   end
 
-  always @(negedge ramp_run) #(10) ramp_done = 1'b0;
+  // ramp_done, once high, stays high until the reset is complete.
+  always begin : reset
+    @(negedge ramp_run);
+    ramp_stop();
+    fork
+      #(settle_ns()) ramp_done = 1'b0;
+      @(posedge ramp_run);
+    join_any
+    disable fork;
+  end
 
   // BEHAVIOURAL DETECTOR
   always @(posedge zcd_en) if (auto_detector) begin
@@ -87,6 +137,36 @@ module logic_tb;
       end
   endtask
 
+  // Every on-time must start its own ramp from a timer that has been reset for its whole
+  // reset time, never carry on a wait ramp or a calibration ramp.
+  real on_start = 0.0;
+  real on_ns = 0.0;
+  int  pulses = 0;
+
+  task automatic on_check();
+    real now;
+    now = $realtime;
+    on_start = now;
+    pulses++;
+    #(0.001);
+    check(fresh && rise_time == now,
+          $sformatf("sw_on at %.1f ns: own ramp from a reset timer (ramp from %.1f ns, idle before it %.1f ns)",
+                    now, rise_time, rise_time - fall_time));
+  endtask
+
+  always @(posedge sw_on) on_check();
+
+  always @(negedge sw_on) on_ns = $realtime - on_start;
+
+  function automatic bit full_on_time();
+    return (on_ns > ramp_ns(code) - 0.01) && (on_ns < ramp_ns(code) + 0.01);
+  endfunction
+
+  // EXPECTED CODE
+  // A 5-cycle slot counts at most 4 edges, so a sum of 16 counts reaches 64 only when every
+  // ramp lasts 500 ns or more. With equal ramps this is the decision of an 8-cycle slot
+  // for every ramp length (16 times 4 against 16 times floor(t / 125), both 64 or more
+  // exactly from 500 ns), which the R1 sweep and the full-range run below check.
   function automatic int expected_code();
     for (int value = 0; value < 32; value++)
       if (ramp_ns(value) < TARGET_NS) return value;
@@ -99,6 +179,41 @@ module logic_tb;
     return 1'b0;
   endfunction
 
+  function automatic int edge_count(input real length);
+    int count;
+    count = $rtoi(length / CLK_PERIOD);
+    return (count > SLOT_CYCLES - 1) ? SLOT_CYCLES - 1 : count;
+  endfunction
+
+  // The search replayed with the rule itself on the 16 unequal ramps of each step.
+  // near_edge flags a ramp within 2 ps of a clock edge, where either count is right.
+  task automatic rule_code(output int result, output bit near_edge, output bit mean_differs);
+    int  weight;
+    int  trial;
+    int  sum;
+    real length;
+    real mean;
+    result = 0;
+    near_edge = 1'b0;
+    mean_differs = 1'b0;
+    for (int step = 0; step < 5; step++) begin
+      weight = 16 >> step;
+      trial = result + weight - 1;
+      sum = 0;
+      mean = 0.0;
+      for (int index = 0; index < RAMPS; index++) begin
+        length = ramp_ns(trial) + spread[index];
+        sum += edge_count(length);
+        mean += length / RAMPS;
+        for (int slot_edge = 1; slot_edge < SLOT_CYCLES; slot_edge++)
+          if (length > slot_edge * CLK_PERIOD - 0.002 && length < slot_edge * CLK_PERIOD + 0.002) near_edge = 1'b1;
+      end
+      if ((sum >= LONG_COUNT) != (mean >= TARGET_NS)) mean_differs = 1'b1;
+      if (sum >= LONG_COUNT) result += weight;
+    end
+  endtask
+
+  // STIMULUS
   task automatic power_down();
     clk_run = 1'b0;
     en = 1'b0;
@@ -107,6 +222,7 @@ module logic_tb;
     zcd_out = 1'b0;
     auto_detector = 1'b0;
     #(200);
+    cal_ramps = 0;
   endtask
 
   task automatic calibrate_once(input real length13, input real phase);
@@ -118,7 +234,50 @@ module logic_tb;
     wait (cal_done);
   endtask
 
+  task automatic set_timer(input real reset, input real recover);
+    reset_ns = reset;
+    recover_ns = recover;
+  endtask
+
+  task automatic clear_spread();
+    for (int index = 0; index < RAMPS; index++) spread[index] = 0.0;
+  endtask
+
+  // Offsets (index - 7.5) times a step of 0.8 to 1.2 ns, in a seeded random order.
+  task automatic draw_spread(inout int seed);
+    int  order [RAMPS];
+    int  pick;
+    int  swap;
+    real step_ns;
+    for (int index = 0; index < RAMPS; index++) order[index] = index;
+    for (int index = RAMPS - 1; index > 0; index--) begin
+      pick = $unsigned($random(seed)) % (index + 1);
+      swap = order[index];
+      order[index] = order[pick];
+      order[pick] = swap;
+    end
+    step_ns = 0.8 + 0.4 * ($unsigned($random(seed)) % 1001) / 1000.0;
+    for (int index = 0; index < RAMPS; index++) spread[index] = (order[index] - 7.5) * step_ns;
+  endtask
+
   initial begin
+    int  seed;
+    int  want;
+    int  mean_cases;
+    bit  near_edge;
+    bit  mean_differs;
+    real settle_times [3];
+    real recover_times [3];
+    real release_offsets [5];
+    real cal_time;
+    real wait_end;
+    int  wait_ramps_seen;
+    int  pulses_before;
+    int  rule_misses;
+    int  long_slot;
+
+    clear_spread();
+
     // RESET
     #(5) en = 1'b0;
     #(10);
@@ -127,6 +286,16 @@ module logic_tb;
     #(10);
     count_unknown("after enable, clock stopped");
     power_down();
+
+    // SLOT RULE
+    // 16 equal counts in 5-cycle slots against the same in the 8-cycle slots of the first landing
+    rule_misses = 0;
+    for (int step = 0; step <= 2000; step++) begin
+      long_slot = $rtoi(0.5 * step / CLK_PERIOD);
+      if (long_slot > 7) long_slot = 7;
+      if ((16 * edge_count(0.5 * step) >= LONG_COUNT) != (16 * long_slot >= LONG_COUNT)) rule_misses++;
+    end
+    check(rule_misses == 0, $sformatf("slot rule: %0d ramp lengths from 0 to 1000 ns decide otherwise", rule_misses));
 
     // R1 SWEEP
     for (int step = 0; step <= 120; step++) begin
@@ -148,6 +317,52 @@ module logic_tb;
       power_down();
     end
 
+    // UNEQUAL RAMPS
+    seed = 7;
+    mean_cases = 0;
+    for (int step = 0; step <= 80; step++) begin
+      for (int draw = 0; draw < 3; draw++) begin
+        draw_spread(seed);
+        calibrate_once(490.0 + 0.25 * step, draw * 41.0);
+        rule_code(want, near_edge, mean_differs);
+        if (!near_edge) begin
+          check(code == want,
+                $sformatf("unequal ramps t13 %.2f ns draw %0d: code %0d, want %0d by the sum of counts", t_code13, draw, code, want));
+          if (mean_differs) mean_cases++;
+        end
+        power_down();
+      end
+    end
+    clear_spread();
+    check(mean_cases >= 20, $sformatf("unequal ramps: only %0d trials where the mean length would decide otherwise", mean_cases));
+    $display("unequal-ramp trials where the mean length would decide otherwise: %0d", mean_cases);
+
+    // TIMER CORNERS OF THE NEW CASES
+    settle_times = '{20.0, 5.0, 30.0};
+    recover_times = '{10.0, 5.0, 30.0};
+
+    // FIRST PULSE RIGHT AFTER CAL_DONE
+    // fb_low is high throughout, so the first pulse starts on CAL_DONE itself. The lengths
+    // put the last ramp of the search on both sides of 500 ns, so it ends either on
+    // ramp_done or at the end of its slot.
+    for (int timer = 0; timer < 3; timer++) begin
+      set_timer(settle_times[timer], recover_times[timer]);
+      for (int step = 0; step <= 12; step++) begin
+        auto_detector = 1'b1;
+        fb_low = 1'b1;
+        pulses_before = pulses;
+        calibrate_once(470.0 + 5.0 * step, 17.0 * step);
+        cal_time = $realtime;
+        check(!dut.cal_ramp, $sformatf("first pulse t13 %.1f ns: no calibration ramp at CAL_DONE", t_code13));
+        wait (pulses > pulses_before);
+        wait (!sw_on);
+        check(on_start == cal_time, $sformatf("first pulse t13 %.1f ns: starts %.1f ns after CAL_DONE", t_code13, on_start - cal_time));
+        check(full_on_time(), $sformatf("first pulse t13 %.1f ns: on-time %.2f ns, want %.2f", t_code13, on_ns, ramp_ns(code)));
+        power_down();
+      end
+    end
+    set_timer(20.0, 10.0);
+
     // PULSES AFTER CALIBRATION
     calibrate_once(500.0, 0.0);
     check(!sw_on && !zcd_en, "no pulse before fb_low");
@@ -157,12 +372,51 @@ module logic_tb;
     check(sw_on && ramp_run, "pulse starts on fb_low");
     #(ramp_ns(code) + 5);
     check(!sw_on && zcd_en, "pulse ends on ramp_done and the detector is powered");
-    #(900);
-    check(sw_on, "next pulse after the detector reports the end");
+    // The detector ends the wait during the second wait ramp, which runs to its end.
+    pulses_before = pulses;
+    #(820 - 5);
+    check(!zcd_en && !sw_on && ramp_run, "the wait ramp outlives the detector phase");
+    #(2 * (ramp_ns(code) + settle_ns()));
+    check(pulses == pulses_before + 1 && full_on_time(), "next pulse after the wait ramp has ended, with a full on-time");
     fb_low = 1'b0;
     #(3000);
     check(!sw_on && !zcd_en, "pulses stop when fb_low falls");
     power_down();
+
+    // DETECTOR RELEASE DURING A WAIT RAMP
+    // The release comes at several points of a wait ramp and of the reset after it.
+    for (int timer = 0; timer < 3; timer++) begin
+      set_timer(settle_times[timer], recover_times[timer]);
+      calibrate_once(500.0, 0.0);
+      release_offsets = '{1.0, 250.0, ramp_ns(code) - 1.0, ramp_ns(code) + 2.0, ramp_ns(code) + settle_ns() + 0.5};
+      for (int point = 0; point < 5; point++) begin
+        fb_low = 1'b1;
+        wait (zcd_en);
+        fb_low = 1'b0;
+        #(30) zcd_out = 1'b1;
+        wait (!ramp_run);
+        @(posedge ramp_run);
+        #(release_offsets[point]) zcd_out = 1'b0;
+        #(0.001);
+        check(!zcd_en, $sformatf("release %.1f ns into a wait ramp: detector phase ends", release_offsets[point]));
+        check(!sw_on, $sformatf("release %.1f ns into a wait ramp: no pulse while it runs", release_offsets[point]));
+        fb_low = 1'b1;
+        wait (sw_on);
+        check(on_start >= fall_time + settle_ns(),
+              $sformatf("release %.1f ns into a wait ramp: pulse %.1f ns after the ramp fell", release_offsets[point], on_start - fall_time));
+        wait (!sw_on);
+        check(full_on_time(),
+              $sformatf("release %.1f ns into a wait ramp: on-time %.2f ns, want %.2f", release_offsets[point], on_ns, ramp_ns(code)));
+        fb_low = 1'b0;
+        wait (zcd_en);
+        zcd_out = 1'b1;
+        #(50) zcd_out = 1'b0;
+        wait (!ramp_run);
+        #(100);
+      end
+      power_down();
+    end
+    set_timer(20.0, 10.0);
 
     // R4: DETECTOR ALREADY LOW AT ZCD_EN
     calibrate_once(500.0, 0.0);
@@ -194,24 +448,44 @@ module logic_tb;
     power_down();
 
     // S1: DIODE STILL CONDUCTING AFTER A RESTART
-    calibrate_once(500.0, 0.0);
-    fb_low = 1'b1;
-    wait (zcd_en);
-    wait_start = $realtime;
-    zcd_out = 1'b1;
-    fork
-      begin
-        #(60000);
-      end
-      begin
-        wait (sw_on);
-      end
-    join_any
-    disable fork;
-    check(sw_on, "S1: the detector wait ends on its timeout and the next pulse starts");
-    check($realtime - wait_start > 15000.0 && $realtime - wait_start < 45000.0,
-          $sformatf("S1: the wait lasted %.0f ns", $realtime - wait_start));
-    power_down();
+    // Back-to-back wait ramps time out after 64 ramps, each from a reset timer.
+    for (int timer = 0; timer < 3; timer++) begin
+      set_timer(settle_times[timer], recover_times[timer]);
+      calibrate_once(500.0, 0.0);
+      stale_starts = 0;
+      fb_low = 1'b1;
+      wait (zcd_en);
+      wait_start = $realtime;
+      zcd_out = 1'b1;
+      wait_ramps_seen = 0;
+      fork
+        begin
+          #(60000);
+        end
+        begin
+          wait (sw_on);
+        end
+        forever begin
+          @(posedge ramp_run);
+          if (zcd_en) wait_ramps_seen++;
+        end
+      join_any
+      disable fork;
+      wait_end = $realtime;
+      check(sw_on, "S1: the detector wait ends on its timeout and the next pulse starts");
+      check(wait_end - wait_start > 15000.0 && wait_end - wait_start < 45000.0,
+            $sformatf("S1: the wait lasted %.0f ns", wait_end - wait_start));
+      check(wait_ramps_seen == 64, $sformatf("S1: %0d wait ramps before the timeout, want 64", wait_ramps_seen));
+      check(stale_starts == 0, $sformatf("S1: %0d ramps started before the timer had reset", stale_starts));
+      // 64 ramps and 65 resets, the first after the pulse and the last before the next
+      check(wait_end - wait_start > 64 * ramp_ns(code) + 65 * settle_ns() - 1.0
+              && wait_end - wait_start < 64 * ramp_ns(code) + 65 * settle_ns() + 1.0,
+            $sformatf("S1: the wait lasted %.1f ns, want %.1f ns", wait_end - wait_start, 64 * ramp_ns(code) + 65 * settle_ns()));
+      wait (!sw_on);
+      check(full_on_time(), $sformatf("S1: on-time after the timeout %.2f ns", on_ns));
+      power_down();
+    end
+    set_timer(20.0, 10.0);
 
     // R5: BIAS WITHHELD, BOTH MODES
     for (int mode = 0; mode < 2; mode++) begin

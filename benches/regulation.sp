@@ -1,16 +1,18 @@
 ESSFOT regulation at a fixed load, starting near the lower trip point
 
-.model essfot_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/essfot_cosim.vvp"]
-.param ten=1u clk_phase=0
+* The logic's own path delay, ramp_done or CLK to its outputs in the kit's typical cells
+.model essfot_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/essfot_cosim.vvp"] delay=0.5n
+.param ten=1u clk_phase=0 clk_cycles=576
 .param trim_en=0 trim4=0 trim3=0 trim2=0 trim1=0 trim0=0
-.param vstart={2.99 + iload * 115u / 4.7u}
 .include benches/board.spice
 .include ip/essfot.spice
 
-* iload comes from the row. Calibration takes about 115 us, so the output starts high
-* enough to reach the lower trip just after it.
+* iload comes from the row. Calibration takes about 65 us, so the output starts high enough
+* to reach the lower trip just after it. The run then holds two whole hysteretic cycles, each
+* about 27 mV of the output capacitor drawn by the load and put back at up to 11 mA.
+.param vstart={2.99 + iload * 70u / 4.7u}
 .ic v(voutb)={vstart} v(cout_esl)={vstart} v(cout_top)={vstart}
-.tran 2n {120u + 5.5 * 4.7u * 20m / iload} 0 200n
+.tran 2n {90u + 2.2 * 4.7u * 27m * (1 / iload + 1 / (11m - iload))} 0 200n
 
 .control
 set wr_singlescale

@@ -1,13 +1,16 @@
 ESSFOT start-up from enable, output precharged to 2.8 V, 1 mA load
 
-.model essfot_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/essfot_cosim.vvp"]
-.param iload=1m ten=1u clk_phase=0
+* The logic's own path delay, ramp_done or CLK to its outputs in the kit's typical cells
+.model essfot_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/essfot_cosim.vvp"] delay=0.5n
+.param iload=1m ten=1u clk_phase=0 clk_cycles=576
 .param trim_en=0 trim4=0 trim3=0 trim2=0 trim1=0 trim0=0
 .include benches/board.spice
 .include ip/essfot.spice
 
+* Calibration takes about 65 us and the climb from 2.8 V about 115 us at 1.8 V and 35 us at
+* 2.6 V. The first idle gap and one whole hysteretic cycle of about 130 us each follow.
 .ic v(voutb)=2.8 v(cout_esl)=2.8 v(cout_top)=2.8
-.tran 2n 700u 0 200n
+.tran 2n {410u + 80u * (2.6 - vdd) / 0.8} 0 200n
 
 .control
 set wr_singlescale

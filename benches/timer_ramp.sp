@@ -42,6 +42,7 @@ rcode0 code0_src code0 50
 * DEVICE UNDER TEST
 xtimer vin_timer 0 vref en ibias iin ramp_run code4 code3 code2 code1 code0 ramp_done timer
 xdown vin vddl 0 ramp_done done_l lsdn
+cw_ramp_done ramp_done 0 15f
 cdone_l done_l 0 5f
 
 .tran 5n 236u
@@ -51,9 +52,13 @@ cdone_l done_l 0 5f
 .meas tran t_rest trig v(ramp_run) val={vdd/2} td=221.9u rise=1 targ v(ramp_done) val={vdd/2} td=221.9u rise=1
 .meas tran t_code0 trig v(ramp_run) val={vdd/2} td=224.9u rise=1 targ v(ramp_done) val={vdd/2} td=224.9u rise=1
 .meas tran t_code31 trig v(ramp_run) val={vdd/2} td=227.9u rise=1 targ v(ramp_done) val={vdd/2} td=227.9u rise=1
+.meas tran t_reset trig v(ramp_run) val={vdd/2} td=20.7u fall=1 targ v(ramp_done) val={vdd/2} td=20.7u fall=1
+.meas tran t_empty trig v(ramp_run) val={vdd/2} td=20.7u fall=1 targ v(xtimer.ramp) val=0.02 td=20.7u fall=1
+.meas tran t_compare trig v(xtimer.ramp) val=0.6 td=21u rise=1 targ v(ramp_done) val={vdd/2} td=21u rise=1
 .meas tran i_idle avg i(vmeter) from=100u to=200u
 .meas tran i_off avg i(vmeter) from=234u to=236u
 .meas tran timer_off_done_v max v(ramp_done) from=231u to=236u
+.meas tran idle_done_v max v(ramp_done) from=100u to=200u
 
 .meas tran ramp_code13_ns param='t_slot*1e9'
 .meas tran ramp_code0_ns param='t_code0*1e9'
@@ -61,4 +66,7 @@ cdone_l done_l 0 5f
 .meas tran ramp_rest_shift_pct param='(t_rest-t_slot)/t_slot*100'
 .meas tran timer_idle_ua param='i_idle*1e6'
 .meas tran timer_off_na param='i_off*1e9'
+.meas tran reset_ns param='t_reset*1e9'
+.meas tran reset_margin_ns param='(t_reset-t_empty)*1e9'
+.meas tran comparator_delay_ns param='t_compare*1e9'
 .end

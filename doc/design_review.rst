@@ -2,12 +2,12 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn, by readers who had only the
-specification and the plan. Each finding below was worked by hand from the kit's
-model parameters and then fixed in the plan. A second reading of the plan added
-S1. The last column says whether the test or run that covers the finding exists
-in this tree now. The whole-converter benches exist, but none of their runs
-reaches regulation yet (they stop with 'timestep too small', see the failure
-notes), so a finding covered only by them is marked "bench only".
+specification and the plan. Each finding R1 to R8 was worked by hand from the
+kit's model parameters and then fixed in the plan. A second reading of the plan
+added S1. The first landing was then read block by block and its converter decks
+rerun with one change at a time, which gave L1 to L7, and a reading of the next
+steps gave N1 to N4. The last column says whether the test or run that covers
+the finding exists in this tree now.
 
 .. list-table::
    :header-rows: 1
@@ -102,3 +102,101 @@ notes), so a finding covered only by them is marked "bench only".
      - ``logic`` bench S1 case (detector held high). A whole-converter
        re-enable bench from VOUT = VIN - V_F is not built yet.
      - partly
+   * - L1
+     - Every whole-converter run stopped with 'timestep too small' within 40
+       to 130 us, at a timer comparator decision or a ramp start, and the
+       timer alone stopped the same way at a max step of 5 ns or more.
+     - blocks every converter row
+     - Net-by-net wire loads on the inner nets of every block, xtrtol 7, and
+       a step control in the board model that holds the step near 4 ns while
+       the timer or the detector runs and lets it grow to 200 ns between
+       bursts.
+     - ``make stress`` (timer at codes 0, 15 and 31, 1.8 and 2.6 V, 150
+       ramps or more; converter with idle gaps ended by feedback trips);
+       every converter run in CI finishes, and CI prints its CPU time.
+     - yes
+   * - L2
+     - With in_low 0.45 and in_high 0.55 of VDDL a bridge input inside the
+       band reads UNKNOWN, and the calibrator counted one clock edge twice.
+     - breaks ton_calibrated
+     - One threshold, half of VDDL, on every bridge.
+     - ``calibration`` prints ``slot_min_ns`` and ``slot_max_ns`` (625 ns).
+     - yes
+   * - L3
+     - A d_osc clock set no breakpoint at its edges, so the logic saw it up
+       to 3.2 ns late with 2.5 ns of jitter.
+     - risks ton_calibrated
+     - A PULSE clock with 1 ns edges and a fixed number of cycles that
+       covers calibration at every corner. It stops by itself, so it costs
+       no time points after calibration.
+     - ``calibration`` prints ``clk_half_min_ns`` and ``clk_half_max_ns``
+       and fails if the clock stopped before CAL_DONE.
+     - yes
+   * - L4
+     - After every true ramp end the timer gave 4 to 5 false ramp_done
+       pulses, so the detector timeout ended after about 1 us.
+     - breaks the detector timeout and the on-time
+     - The comparator is reset with C1, and ramp_done is a handshake: it
+       rises only on a true crossing and falls only after C1 is empty and
+       the comparator has recovered.
+     - ``timer_backtoback`` at tt, ss_cold and ff_hot (false ends and early
+       resets); ``make stress`` counts false ends.
+     - yes
+   * - L5
+     - An on-time that started during a detector-wait ramp inherited it, so
+       LX was low for 499 ns and then for 378, 155, 128, 190 and 55 ns.
+     - breaks ton_calibrated, the peak current and efficiency
+     - A wait ramp ends only on ramp_done, sw_on starts only with no ramp
+       running and ramp_done low, and CAL_DONE comes one idle cycle after
+       the last slot.
+     - ``logic`` bench cases with the behavioural timer's reset and recovery
+       times; ``calibration`` prints the shortest and longest of 8 LX widths.
+     - yes
+   * - L6
+     - The up-shifters hold their state without VDDL, so sw_on stays high
+       and the inductor current runs away if VDDL collapses mid-pulse.
+     - robustness
+     - ramp_done clears the sw_on up-shifter in the VIN domain, so every
+       pulse ends at its own ramp end.
+     - ``vddl_loss`` at every corner and at 2.6 V, -20 C, and the project
+       row ``vddl_loss_lx_peak``.
+     - yes
+   * - L7
+     - The 600 um switch leaked 8.4 nA at ff_hot against its 90 nA row and
+       gave up conduction loss for nothing.
+     - efficiency margin
+     - 2400 um, resized driver.
+     - ``power_leak`` (33.5 nA at ff_hot), ``driver_edges`` (on-resistance
+       and gate edges at every corner), ``efficiency_1ma``.
+     - yes
+   * - N1
+     - A mean of eight LX widths hides one short pulse (seven of 499 ns and
+       one of 378 ns average 483.9 ns).
+     - weakens ton_calibrated
+     - The figure is the width farthest from 500 ns.
+     - pytest cases with unequal widths in both orders, and a synthetic
+       calibration waveform with one short pulse.
+     - yes
+   * - N2
+     - A 3 ns step on every deck makes one 200 uA hysteretic cycle cost
+       about 40 CPU minutes.
+     - CI time
+     - The step control of L1, shown safe by the converter stress case.
+     - ``make stress``, converter cases.
+     - yes
+   * - N3
+     - Calibration in every one of 27 runs passes the CI time.
+     - CI time
+     - A wait of 96 cycles set from ``timer_settle``, 5-cycle slots, up-
+       shifters of 9 devices in place of 14, and the clock stopped by its
+       own cycle count. A trim search for regulation and efficiency is not
+       built.
+     - CI's table of CPU times.
+     - partly
+   * - N4
+     - Turning the switch off within a few microseconds of a VDDL loss still
+       lets LX pass 3.6 V at 2.6 V and -20 C.
+     - robustness
+     - As L6: the pulse ends at its own ramp end.
+     - ``vddl_loss`` at 2.6 V, -20 C at every process corner.
+     - yes

@@ -53,10 +53,19 @@ def time_average(time, values, start, stop):
     return np.trapezoid(samples, grid) / (stop - start)
 
 
-def cycle_window(time, request, level, cycles, after=0.0):
-    """Start and end of the last given number of whole cycles of the request signal."""
-    starts = crossings(time, request, level, "rise")
-    starts = starts[starts > after]
+def cycle_window(time, request, level, cycles, after=0.0, idle=5e-6):
+    """Start and end of the last given number of whole cycles of the request signal.
+
+    A cycle starts where the request rises after being low for at least idle seconds, so
+    a glitch of the comparator inside a burst starts no cycle.
+    """
+    rises = crossings(time, request, level, "rise")
+    falls = crossings(time, request, level, "fall")
+    starts = []
+    for rise in rises[rises > after]:
+        before = falls[falls < rise]
+        if len(before) == 0 or rise - before[-1] >= idle:
+            starts.append(rise)
     if len(starts) < cycles + 1:
         raise MeasurementError(f"found {len(starts)} cycle starts, need {cycles + 1}")
     return starts[-cycles - 1], starts[-1]
@@ -75,6 +84,23 @@ def sample_at_edges(time, values, edge_time):
     if len(edge_time) == 0:
         raise MeasurementError("no edges to sample at")
     return np.interp(edge_time, time, values)
+
+
+def farthest_from(values, target):
+    """The value farthest from target, so that one stray pulse among many cannot hide."""
+    values = np.asarray(values)
+    if values.size == 0:
+        raise MeasurementError("nothing to take the farthest of")
+    return values[np.argmax(np.abs(values - target))]
+
+
+def sampled_events(time, values, level, after=0.0, before=np.inf):
+    """Times of the first samples on the other side of level, as a bridge sampling at each time point sees them."""
+    above = np.asarray(values) >= level
+    index = np.nonzero(above[1:] != above[:-1])[0] + 1
+    events = np.asarray(time)[index]
+    keep = (events > after) & (events < before)
+    return events[keep], above[index][keep]
 
 
 def worst_magnitude(values):

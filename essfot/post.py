@@ -9,7 +9,8 @@ from essfot import measure
 from essfot.waveform import MeasurementError, read_wrdata
 
 BAND = (2.91, 3.09)
-CYCLES = 4
+STARTUP_CYCLES = 1
+REGULATION_CYCLES = 2
 ON_TIME_PULSES = 8
 TURN_ON_LEVEL = 0.5  # share of VIN on the switch gate
 
@@ -38,10 +39,10 @@ def turn_on_currents(wave):
     return measure.sample_at_edges(wave["time"], wave["i(vil)"], edges)
 
 
-def regulation_figures(wave, after):
+def regulation_figures(wave, after, cycles):
     time = wave["time"]
     vin = np.mean(wave["v(vinb)"])
-    start, stop = measure.cycle_window(time, wave["v(xessfot.fb_low)"], 0.5 * vin, CYCLES, after)
+    start, stop = measure.cycle_window(time, wave["v(xessfot.fb_low)"], 0.5 * vin, cycles, after)
     figure("vout_mean", measure.time_average(time, wave["v(voutb)"], start, stop))
     figure("lx_peak_v", np.max(wave["v(lx)"][time > after]))
     currents = turn_on_currents(wave)
@@ -57,7 +58,7 @@ def post_startup(folder):
     entry = measure.band_entry(time, wave["v(voutb)"], *BAND, after=t_en)
     figure("t_band_us", 1e6 * (entry - t_en))
     figure("vout_max", np.max(wave["v(voutb)"][time >= t_en]))
-    regulation_figures(wave, entry)
+    regulation_figures(wave, entry, STARTUP_CYCLES)
     cal_done = measure.first_rise(time, wave["v(cal_done)"], 0.5 * np.max(wave["v(cal_done)"]), t_en)
     figure("t_cal_us", 1e6 * (cal_done - t_en))
 
@@ -66,35 +67,93 @@ def post_regulation(folder):
     wave = read_wrdata(folder / "regulation.dat", CONVERTER)
     time = wave["time"]
     cal_done = measure.first_rise(time, wave["v(cal_done)"], 0.5 * np.max(wave["v(cal_done)"]), enable_time(wave))
-    regulation_figures(wave, cal_done)
+    regulation_figures(wave, cal_done, REGULATION_CYCLES)
 
 
 def post_efficiency(folder):
     wave = read_wrdata(folder / "efficiency.dat", POWER)
     time = wave["time"]
     cal_done = measure.first_rise(time, wave["v(cal_done)"], 0.5 * np.max(wave["v(cal_done)"]), enable_time(wave))
-    start, stop = regulation_figures(wave, cal_done)
+    start, stop = regulation_figures(wave, cal_done, REGULATION_CYCLES)
     input_power = -wave["v(vinb)"] * wave["i(vstore)"] - wave["v(vddl)"] * wave["i(vddl_src)"]
     output_power = wave["v(voutb)"] * wave["i(vload)"]
     figure("efficiency_pct", measure.efficiency_pct(time, input_power, output_power, start, stop))
 
 
+CALIBRATION = ["v(lx)", "v(vinb)", "v(cal_done)", "v(en)", "v(clk)", "v(xessfot.ramp_run)",
+               "v(xessfot.ramp_run_n)", "v(xessfot.sw_on_n)", "v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)"]
+TARGET_NS = 500.0
+
+
 def post_calibration(folder):
-    bits = ["v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)"]
-    names = ["v(lx)", "v(vinb)", "v(cal_done)", "v(en)", "v(xessfot.ramp_run)"] + bits
-    wave = read_wrdata(folder / "calibration.dat", names)
+    wave = read_wrdata(folder / "calibration.dat", CALIBRATION)
     time = wave["time"]
     vin = np.mean(wave["v(vinb)"])
+    logic_high = np.max(wave["v(cal_done)"])
     t_en = enable_time(wave)
-    cal_done = measure.first_rise(time, wave["v(cal_done)"], 0.5 * np.max(wave["v(cal_done)"]), t_en)
-    widths = measure.low_pulse_widths(time, wave["v(lx)"], 0.5 * vin, cal_done, ON_TIME_PULSES)
-    figure("ton_ns", 1e9 * np.mean(widths))
+    cal_done = measure.first_rise(time, wave["v(cal_done)"], 0.5 * logic_high, t_en)
+    figure("t_cal_us", 1e6 * (cal_done - t_en))
+
+    # clock and slots as the logic saw them
+    events, rising = measure.sampled_events(time, wave["v(clk)"], 0.5 * logic_high, t_en, cal_done)
+    later, _ = measure.sampled_events(time, wave["v(clk)"], 0.5 * logic_high, cal_done)
+    if len(later) == 0:
+        raise MeasurementError("the bench clock stopped before CAL_DONE")
+    if len(events) < 16:
+        raise MeasurementError(f"only {len(events)} clock edges before CAL_DONE")
+    halves = 1e9 * np.diff(events)
+    figure("clk_half_min_ns", np.min(halves))
+    figure("clk_half_max_ns", np.max(halves))
+    starts = measure.crossings(time, wave["v(xessfot.ramp_run_n)"], 0.5 * logic_high, "fall")
+    starts = starts[(starts > t_en) & (starts < cal_done)]
+    if len(starts) < 2:
+        raise MeasurementError("fewer than two calibration ramps")
+    slots = 1e9 * np.diff(starts)
+    figure("slots", len(starts))
+    figure("slot_min_ns", np.min(slots))
+    figure("slot_max_ns", np.max(slots))
+
+    # on-time at the switch node, every pulse after CAL_DONE
+    widths = 1e9 * measure.low_pulse_widths(time, wave["v(lx)"], 0.5 * vin, cal_done, ON_TIME_PULSES)
+    commands = 1e9 * measure.low_pulse_widths(time, wave["v(xessfot.sw_on_n)"], 0.5 * logic_high, cal_done,
+                                              ON_TIME_PULSES)
+    figure("ton_ns", measure.farthest_from(widths, TARGET_NS))
+    figure("ton_min_ns", np.min(widths))
+    figure("ton_max_ns", np.max(widths))
+    figure("path_difference_ns", np.mean(widths - commands))
+
     first_trial = measure.high_pulse_widths(time, wave["v(xessfot.ramp_run)"], 0.5 * vin, t_en, 16)
     figure("ton_uncal_ns", 1e9 * np.mean(first_trial))
-    figure("t_cal_us", 1e6 * (cal_done - t_en))
-    logic_high = np.max(wave["v(cal_done)"])
+    bits = ["v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)"]
     code = sum(2 ** (4 - index) * int(wave[bit][-1] > 0.5 * logic_high) for index, bit in enumerate(bits))
     figure("code", code)
+
+
+QUIESCENT = ["v(cal_done)", "v(en)", "v(clk)", "v(lx)", "i(vsense_vin)", "i(vsense_vout)"]
+CLOCK_STOP = 2e-6  # the bench stops the clock this long after CAL_DONE
+SETTLE = 10e-6
+IDLE_WINDOW = 20e-6
+
+
+def post_quiescent(folder):
+    wave = read_wrdata(folder / "quiescent.dat", QUIESCENT)
+    time = wave["time"]
+    logic_high = np.max(wave["v(en)"])
+    cal_done = measure.first_rise(time, wave["v(cal_done)"], 0.5 * logic_high, enable_time(wave))
+    start = cal_done + CLOCK_STOP + SETTLE
+    stop = start + IDLE_WINDOW
+    idle = (time > start) & (time < stop)
+    if np.any(wave["v(clk)"][idle] > 0.1 * logic_high):
+        raise MeasurementError("the clock still runs in the idle window")
+    if np.any(wave["v(lx)"][idle] < 0.5 * np.max(wave["v(lx)"][idle])):
+        raise MeasurementError("the switch turned on in the idle window")
+    # the pin currents flow into the macro, so they read positive
+    supply = measure.time_average(time, wave["i(vsense_vin)"], start, stop)
+    divider = measure.time_average(time, wave["i(vsense_vout)"], start, stop)
+    figure("iq_ua", 1e6 * (supply + divider))
+    figure("iq_vin_ua", 1e6 * supply)
+    figure("iq_vout_ua", 1e6 * divider)
+    figure("t_cal_us", 1e6 * (cal_done - enable_time(wave)))
 
 
 POSTS = {
@@ -102,6 +161,7 @@ POSTS = {
     "regulation": post_regulation,
     "efficiency": post_efficiency,
     "calibration": post_calibration,
+    "quiescent": post_quiescent,
 }
 
 

@@ -45,6 +45,28 @@ xinv3n bias_ok stage2 VSS VSS sg13_hv_nmos w=1u l=0.45u ; drives the lsdn input
 xiref ib_iref lb_a VSS VSS sg13_hv_nmos w=8u l=4u ng=2 ; one unit, 100 nA
 xtimer ib_timer lb_a VSS VSS sg13_hv_nmos w=8u l=4u ng=2 ; one unit, 100 nA
 xfb ib_fb lb_a VSS VSS sg13_hv_nmos w=8u l=4u ng=2 ; one unit, 100 nA
-xzcd ib_zcd lb_a VSS VSS sg13_hv_nmos w=80u l=4u ng=20 ; ten units, 1 uA
 
+* DETECTOR MIRROR
+* The detector sink hangs on a gate of its own. Its drain swings by more than a volt each
+* time the detector is powered, and on lb_a that charge moved the core and the timer bias by
+* up to 20 mV for microseconds.
+xzcd_feed zcd_gate gate_p VIN VIN sg13_hv_pmos w=2u l=4u ; one core unit, 100 nA
+xzcd_diode zcd_gate zcd_gate VSS VSS sg13_hv_nmos w=8u l=4u ng=2 ; mirror unit, as xm1
+xzcd_off zcd_gate en_b VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; switch
+xzcd ib_zcd zcd_gate VSS VSS sg13_hv_nmos w=80u l=4u ng=20 ; ten units, 1 uA
+
+* WIRE LOADS
+* Metal2 at about 0.17 fF/um, lengths from a floorplan of about 150 um by 100 um.
+cw_en_b en_b VSS 16f ; 95 um to six switch gates
+cw_lb_a lb_a VSS 26f ; 150 um across the core and the output mirrors
+cw_lb_b lb_b VSS 5f ; 30 um to the xm2 gate
+cw_gate_p gate_p VSS 16f ; 95 um to six PMOS gates
+cw_source source VSS 5f ; 30 um to the rppd end
+cw_soft soft VSS 5f ; 30 um
+cw_kick kick VSS 2f ; 10 um
+cw_kick_replica kick_replica VSS 2f ; 10 um
+cw_detect detect VSS 7f ; 40 um
+cw_stage1 stage1 VSS 2f ; 10 um
+cw_stage2 stage2 VSS 2f ; 10 um
+cw_zcd_gate zcd_gate VSS 3f ; 20 um from the diode to the detector sink
 .ends

@@ -37,16 +37,18 @@ xinv_code2 code2_l code2_n VDDL VSS sg13g2_inv_1
 xinv_code1 code1_l code1_n VDDL VSS sg13g2_inv_1
 xinv_code0 code0_l code0_n VDDL VSS sg13g2_inv_1
 
-xup_bias_en VDDL VIN VSS bias_en_l bias_en lsup
-xup_fb_en VDDL VIN VSS fb_en_l fb_en lsup
-xup_sw_on VDDL VIN VSS sw_on_l sw_on lsup
-xup_ramp_run VDDL VIN VSS ramp_run_l ramp_run lsup
-xup_zcd_en VDDL VIN VSS zcd_en_l zcd_en lsup
-xup_code4 VDDL VIN VSS code4_l code4 lsup
-xup_code3 VDDL VIN VSS code3_l code3 lsup
-xup_code2 VDDL VIN VSS code2_l code2 lsup
-xup_code1 VDDL VIN VSS code1_l code1 lsup
-xup_code0 VDDL VIN VSS code0_l code0 lsup
+* sw_on is cleared by ramp_done in the VIN domain, which ends every pulse at its own ramp end
+* even if VDDL collapses during it.
+xup_bias_en VDDL VIN VSS bias_en_l VSS bias_en lsup
+xup_fb_en VDDL VIN VSS fb_en_l VSS fb_en lsup
+xup_sw_on VDDL VIN VSS sw_on_l ramp_done sw_on lsup
+xup_ramp_run VDDL VIN VSS ramp_run_l VSS ramp_run lsup
+xup_zcd_en VDDL VIN VSS zcd_en_l VSS zcd_en lsup
+xup_code4 VDDL VIN VSS code4_l VSS code4 lsup
+xup_code3 VDDL VIN VSS code3_l VSS code3 lsup
+xup_code2 VDDL VIN VSS code2_l VSS code2 lsup
+xup_code1 VDDL VIN VSS code1_l VSS code1 lsup
+xup_code0 VDDL VIN VSS code0_l VSS code0 lsup
 
 * DOWN-SHIFTERS
 xdn_bias_ok VIN VDDL VSS bias_ok bias_ok_l lsdn
@@ -55,9 +57,9 @@ xdn_fb_low VIN VDDL VSS fb_low fb_low_l lsdn
 xdn_zcd_out VIN VDDL VSS zcd_out zcd_out_l lsdn
 
 * LOGIC
-* Bridges switch about half of VDDL. Their 10% hysteresis and 10 ps delay keep an input
-* sitting at the threshold from toggling within one time point, which stalled the solver.
-.model essfot_in adc_bridge in_low={0.45 * vlogic} in_high={0.55 * vlogic} rise_delay=10p fall_delay=10p
+* Every bridge has one threshold at half of VDDL: a band between in_low and in_high reads as
+* UNKNOWN, and Verilog takes 0 to x and x to 1 as two edges.
+.model essfot_in adc_bridge in_low={0.5 * vlogic} in_high={0.5 * vlogic} rise_delay=10p fall_delay=10p
 .model essfot_out dac_bridge out_low=0 out_high={vlogic} out_undef={vlogic/2} input_load=1e-15
 + t_rise=0.2n t_fall=0.2n
 ain [EN CLK TRIM_EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 bias_ok_l ramp_done_l fb_low_l zcd_out_l]

@@ -32,4 +32,16 @@ xp7 stage en VIN VIN sg13_hv_pmos w=1u l=0.4u ; holds fb_low low in shutdown
 * OUTPUT
 xp8 fb_low stage VIN VIN sg13_hv_pmos w=1u l=1u ; long L limits crowbar on slow edges
 xn7 fb_low stage VSS VSS sg13_hv_nmos w=1u l=1u ; long L limits crowbar on slow edges
+
+* WIRE LOADS
+* Metal2 at about 0.17 fF/um, lengths from a floorplan of about 120 um by 100 um.
+cw_div3 div3 VSS 2f ; 10 um between segments
+cw_div2 div2 VSS 2f ; 10 um between segments
+cw_div1 div1 VSS 2f ; 10 um between segments
+cw_fb fb VSS 7f ; 40 um from the tap to the input pair
+cw_div0 div0 VSS 2f ; 10 um to the switch
+cw_tail tail VSS 3f ; 20 um
+cw_d1 d1 VSS 5f ; 30 um with the cross-coupled pair
+cw_d2 d2 VSS 5f ; matched to d1
+cw_stage stage VSS 3f ; 20 um
 .ends

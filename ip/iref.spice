@@ -21,4 +21,12 @@ xfollower iout fb_b source VSS sg13_hv_nmos w=120u l=1u ng=12 ; gm/ID 30 at 0.5 
 xr source VSS VSS rppd w=0.5u l=2300u b=0 ; about 1.2 MOhm
 xfolloweroff fb_b en_b VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; switch
 
+* WIRE LOADS
+* Metal2 at about 0.17 fF/um, lengths from a floorplan of about 100 um by 80 um.
+cw_en_b en_b VSS 5f ; 30 um
+cw_tail tail VSS 3f ; 20 um
+cw_mirror mirror VSS 3f ; 20 um
+cw_fb_a fb_a VSS 7f ; 40 um to the compensation capacitor
+cw_fb_b fb_b VSS 5f ; 30 um to the follower gate
+cw_source source VSS 10f ; 60 um from the rppd end to the input pair
 .ends

@@ -44,4 +44,26 @@ xp8 nor_mid en_b VIN VIN sg13_hv_pmos w=2u l=0.4u ; NOR with zcd_en low forcing 
 xp9 zcd_out stage nor_mid VIN sg13_hv_pmos w=2u l=0.4u ; NOR
 xn8 zcd_out stage VSS VSS sg13_hv_nmos w=1u l=0.45u ; NOR
 xn9 zcd_out en_b VSS VSS sg13_hv_nmos w=1u l=0.45u ; NOR
+
+* WIRE LOADS
+* Metal2 at about 0.17 fF/um, lengths from a floorplan of about 120 um by 80 um.
+* Both dividers get the same loads, so the taps stay matched.
+cw_en_b en_b VSS 10f ; 60 um to the header and the NOR
+cw_vsw vsw VSS 7f ; 40 um of local supply
+cw_lx3 lx3 VSS 1f ; 5 um between units
+cw_lx2 lx2 VSS 1f ; 5 um between units
+cw_lx1 lx1 VSS 1f ; 5 um between units
+cw_lx_tap lx_tap VSS 5f ; 30 um to the input pair
+cw_lx_trim lx_trim VSS 1f ; 5 um
+cw_lx_bottom lx_bottom VSS 3f ; 15 um to the switch
+cw_out3 out3 VSS 1f ; 5 um between units
+cw_out2 out2 VSS 1f ; 5 um between units
+cw_out1 out1 VSS 1f ; 5 um between units
+cw_out_tap out_tap VSS 5f ; matched to lx_tap
+cw_out_bottom out_bottom VSS 3f ; matched to lx_bottom
+cw_tail tail VSS 3f ; 20 um
+cw_d1 d1 VSS 3f ; 20 um
+cw_d2 d2 VSS 3f ; 20 um
+cw_stage stage VSS 3f ; 20 um
+cw_nor_mid nor_mid VSS 1f ; 5 um
 .ends

@@ -2,8 +2,8 @@
 `timescale 1ns / 1ps
 
 module calibrator #(
-  parameter int WAIT_CYCLES = 256,
-  parameter int SLOT_CYCLES = 8,
+  parameter int WAIT_CYCLES = 96,
+  parameter int SLOT_CYCLES = 5,
   parameter int RAMPS = 16,
   parameter int LONG_COUNT = 64
 ) (
@@ -16,18 +16,25 @@ module calibrator #(
   output logic       cal_done
 );
 
-  typedef enum logic [1:0] {WAIT, SEARCH, DONE} state_t;
+  localparam int WAIT_BITS = $clog2(WAIT_CYCLES + 1);
+  localparam int SLOT_BITS = $clog2(SLOT_CYCLES);
+  localparam int SUM_BITS = $clog2(RAMPS * (SLOT_CYCLES - 1) + 1);
 
-  state_t     state;
-  logic [1:0] bias_sync;
-  logic [8:0] wait_count;
-  logic [2:0] slot_cycle;
-  logic [3:0] ramp_index;
-  logic [2:0] step;
-  logic [6:0] edge_sum;
-  logic [4:0] result;
-  logic [4:0] weight;
-  logic       ramp_start;
+  typedef enum logic [1:0] {WAIT, SEARCH, SETTLE, DONE} state_t;
+
+  state_t               state;
+  logic [1:0]           bias_sync;
+  logic [WAIT_BITS-1:0] wait_count;
+  logic [SLOT_BITS-1:0] slot_cycle;
+  logic [3:0]           ramp_index;
+  logic [2:0]           step;
+  logic [SUM_BITS-1:0]  edge_sum;
+  logic [4:0]           result;
+  logic [4:0]           weight;
+  logic                 ramp_start;
+  logic                 slot_end;
+  logic                 slot_run;
+  logic                 ended;
 
   // BIAS SYNCHRONISER
   always_ff @(posedge clk or negedge rst_n)
@@ -38,7 +45,8 @@ module calibrator #(
   assign weight = 5'd16 >> step;
   assign code = (state == SEARCH) ? result + weight - 5'd1 : result;
   assign cal_done = (state == DONE);
-  assign ramp_start = (state == SEARCH) && (slot_cycle == 3'd0);
+  assign ramp_start = (state == SEARCH) && (slot_cycle == '0);
+  assign slot_end = (slot_cycle == SLOT_BITS'(SLOT_CYCLES - 1));
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -53,27 +61,30 @@ module calibrator #(
       case (state)
         WAIT:
           if (bias_sync[1]) begin
-            wait_count <= wait_count + 9'd1;
-            if (wait_count == WAIT_CYCLES - 1) state <= SEARCH;
+            wait_count <= wait_count + 1'b1;
+            if (wait_count == WAIT_BITS'(WAIT_CYCLES - 1)) state <= SEARCH;
           end
 
         SEARCH: begin
-          slot_cycle <= slot_cycle + 3'd1;
+          slot_cycle <= slot_end ? '0 : slot_cycle + 1'b1;
 
           // edges seen while the ramp still runs
-          if (cal_ramp && slot_cycle != 3'd0) edge_sum <= edge_sum + 7'd1;
+          if (cal_ramp && slot_cycle != '0) edge_sum <= edge_sum + 1'b1;
 
-          if (slot_cycle == SLOT_CYCLES - 1) begin
+          if (slot_end) begin
             ramp_index <= ramp_index + 4'd1;
-            if (ramp_index == RAMPS - 1) begin
+            if (ramp_index == 4'(RAMPS - 1)) begin
               // still at least 500 ns long: the boundary lies above this trial
-              if ((edge_sum + {6'd0, cal_ramp}) >= LONG_COUNT) result <= result + weight;
+              if ((edge_sum + cal_ramp) >= LONG_COUNT) result <= result + weight;
               edge_sum <= '0;
               step <= step + 3'd1;
-              if (step == 3'd4) state <= DONE;
+              if (step == 3'd4) state <= SETTLE;
             end
           end
         end
+
+        // One idle cycle lets the last ramp reset before the first pulse can start.
+        SETTLE: state <= DONE;
 
         default: ;
       endcase
@@ -81,10 +92,17 @@ module calibrator #(
 
   // CALIBRATION RAMP
   // Started on a clock edge and ended at once by ramp_done, so the count is floor(t / period).
-  always_ff @(posedge clk or posedge ramp_done or negedge rst_n)
-    if (!rst_n)                             cal_ramp <= 1'b0;
-    else if (ramp_done)                     cal_ramp <= 1'b0;
-    else if (ramp_start)                    cal_ramp <= 1'b1;
-    else if (slot_cycle == SLOT_CYCLES - 1) cal_ramp <= 1'b0;
+  // A ramp still running at the last edge of its slot is ended there and resets for one period.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)          slot_run <= 1'b0;
+    else if (ramp_start) slot_run <= 1'b1;
+    else if (slot_end)   slot_run <= 1'b0;
+
+  // Held clear between slots, so it is released a period before the next ramp starts.
+  always_ff @(posedge ramp_done or negedge slot_run)
+    if (!slot_run) ended <= 1'b0;
+    else           ended <= 1'b1;
+
+  assign cal_ramp = slot_run && !ended;
 
 endmodule

@@ -28,8 +28,14 @@ module essfot_cosim (
     .cal_done  (cal_done)
   );
 
+  // OUTPUT DELAYS
+  // Path delay from the typical 1.2 V standard-cell Liberty (0.1 ns slew, 5 to 10 fF load):
+  // sg13g2_dfrbp_1 CLK to Q 0.24 ns, sg13g2_xor2_1 0.11 ns, sg13g2_or3_1 0.17 ns falling,
+  // so about 0.5 ns. It sits in the delay parameter of the d_cosim model in each deck. Any
+  // Verilog delay here lets Icarus run ahead of ngspice, and when ngspice then cuts its step
+  // back past that time the shim reports a 'time reversal' error, which voids the run.
+
   // OUTPUT ORDER: bias_en fb_en sw_on ramp_run zcd_en code[4:0] cal_done
-  // The 10 ps delay places every output event after the input event that caused it.
-  assign #0.01 dout = {bias_en, fb_en, sw_on, ramp_run, zcd_en, code, cal_done};
+  assign dout = {bias_en, fb_en, sw_on, ramp_run, zcd_en, code, cal_done};
 
 endmodule

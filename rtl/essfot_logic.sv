@@ -1,7 +1,10 @@
 // Enable, trim override and the two halves of the ESSFOT control logic.
 `timescale 1ns / 1ps
 
-module essfot_logic (
+module essfot_logic #(
+  parameter int SLOT_CYCLES = 5,
+  parameter int WAIT_CYCLES = 96  // ramps settle within 70 cycles of bias_ok at ss_cold
+) (
   input  logic       en,
   input  logic       clk,
   input  logic       trim_en,
@@ -32,7 +35,10 @@ module essfot_logic (
   // CALIBRATION
   assign cal_rst_n = en && !trim_en;
 
-  calibrator u_calibrator (
+  calibrator #(
+    .WAIT_CYCLES (WAIT_CYCLES),
+    .SLOT_CYCLES (SLOT_CYCLES)
+  ) u_calibrator (
     .clk       (clk),
     .rst_n     (cal_rst_n),
     .bias_ok   (bias_ok),
@@ -47,7 +53,7 @@ module essfot_logic (
 
   // PULSES
   // bias_ok gates pulses in both modes, so a pulse always has DAC current to end it.
-  assign ready = bias_ok && cal_done;
+  assign ready = bias_ok && cal_done && !cal_ramp;
 
   sequencer u_sequencer (
     .rst_n     (en),

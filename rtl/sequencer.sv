@@ -5,7 +5,7 @@ module sequencer #(
   parameter int TIMEOUT_RAMPS = 64
 ) (
   input  logic rst_n,
-  input  logic ready,      // bias up and code valid
+  input  logic ready,      // bias up, code valid, no calibration ramp
   input  logic fb_low,
   input  logic ramp_done,
   input  logic zcd_out,
@@ -15,7 +15,11 @@ module sequencer #(
 );
 
   logic       start;
-  logic       stop;
+  logic       on_phase;
+  logic       off_phase;
+  logic       wait_start;
+  logic       wait_phase;
+  logic       wait_done_phase;
   logic       pulse_phase;
   logic       seen_phase;
   logic       done_phase;
@@ -25,13 +29,21 @@ module sequencer #(
   logic       timeout;
 
   // SWITCH ON
-  // Every condition is in start, so the last one to arrive makes the edge.
-  assign start = rst_n && ready && fb_low && !ramp_done && !sw_on && !zcd_en;
-  assign stop  = !rst_n || ramp_done;
+  // ramp_done stays high until the timer has reset, so a pulse that starts on its fall
+  // starts from an empty C1. A wait ramp still running holds the start off until it ends.
+  // sw_on is the XOR of two toggles, so ramp_done ends it as a clock edge and never as
+  // a reset that the start of the next pulse would release.
+  assign start = rst_n && ready && fb_low && !ramp_done && !sw_on && !zcd_en && !wait_ramp;
 
-  always_ff @(posedge start or posedge stop)
-    if (stop) sw_on <= 1'b0;
-    else      sw_on <= 1'b1;
+  always_ff @(posedge start or negedge rst_n)
+    if (!rst_n) on_phase <= 1'b0;
+    else        on_phase <= !off_phase;
+
+  always_ff @(posedge ramp_done or negedge rst_n)
+    if (!rst_n) off_phase <= 1'b0;
+    else        off_phase <= on_phase;
+
+  assign sw_on = on_phase ^ off_phase;
 
   // DETECTOR PHASE
   // Phases are toggles, not set-reset pairs, so no reset path loops back on itself.
@@ -53,16 +65,27 @@ module sequencer #(
 
   assign zcd_en = pulse_phase ^ done_phase;
 
-  // WAIT TIMEOUT
+  // WAIT RAMPS
   // Back-to-back timer ramps time the wait, so a diode that still conducts after a
   // restart from VOUT below VIN cannot hold the detector phase for ever. Each ramp
-  // restarts once the timer has reset; the loop closes through the timer, not here.
-  assign wait_ramp = zcd_en && !ramp_done && !timeout;
+  // starts on the fall of ramp_done, once the timer has reset, and runs to its own
+  // ramp_done even when the detector releases meanwhile.
+  assign wait_start = zcd_en && !ramp_done && !timeout;
+
+  always_ff @(posedge wait_start or negedge rst_n)
+    if (!rst_n) wait_phase <= 1'b0;
+    else        wait_phase <= !wait_done_phase;
+
+  always_ff @(posedge ramp_done or negedge rst_n)
+    if (!rst_n) wait_done_phase <= 1'b0;
+    else        wait_done_phase <= wait_phase;
+
+  assign wait_ramp = wait_phase ^ wait_done_phase;
 
   always_ff @(posedge ramp_done or negedge zcd_en)
     if (!zcd_en)       wait_ramps <= '0;
     else if (!timeout) wait_ramps <= wait_ramps + 7'd1;
 
-  assign timeout = (wait_ramps == TIMEOUT_RAMPS);
+  assign timeout = (wait_ramps == 7'(TIMEOUT_RAMPS));
 
 endmodule

@@ -42,6 +42,24 @@ def test_crossing_direction():
 
 # WORST AND BAND
 
+@pytest.mark.parametrize("widths", [[499.0] * 7 + [378.0], [378.0] + [499.0] * 7, [481.0, 521.0], [521.0, 481.0]])
+def test_farthest_width_is_not_hidden_by_the_mean(widths):
+    expected = max(widths, key=lambda width: abs(width - 500.0))
+    assert measure.farthest_from(widths, 500.0) == pytest.approx(expected)
+
+
+def test_farthest_of_nothing_fails():
+    with pytest.raises(MeasurementError):
+        measure.farthest_from([], 500.0)
+
+
+def test_sampled_events_take_the_first_sample_past_the_level():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0])
+    values = np.array([0.0, 0.4, 0.7, 1.0, 0.2, 0.0])
+    events, rising = measure.sampled_events(time, values, 0.6)
+    assert events == pytest.approx([2.0, 4.0])
+    assert list(rising) == [True, False]
+
 @pytest.mark.parametrize("values", [[0.4, -0.9, 0.2], [0.2, -0.9, 0.4], [-0.9, 0.4, 0.2]])
 def test_worst_magnitude_in_any_order(values):
     assert measure.worst_magnitude(values) == pytest.approx(-0.9)
@@ -62,6 +80,27 @@ def test_band_entry_from_above():
     time = np.array([0.0, 1.0, 2.0])
     values = np.array([3.3, 3.2, 3.0])
     assert measure.band_entry(time, values, 2.91, 3.09, 0.0) == pytest.approx(1.0 + 0.11 / 0.2)
+
+
+# CYCLES
+
+def test_cycle_window_skips_a_glitch_inside_a_burst():
+    # bursts start at 10, 40 and 70 us; a 0.2 us dip at 42 us is a glitch, not a cycle
+    time = np.linspace(0, 100e-6, 100001)
+    request = np.zeros_like(time)
+    for start in (10e-6, 40e-6, 70e-6):
+        request[(time >= start) & (time < start + 8e-6)] = 2.2
+    request[(time >= 42e-6) & (time < 42.2e-6)] = 0.0
+    start, stop = measure.cycle_window(time, request, 1.1, 2)
+    assert start == pytest.approx(10e-6, abs=2e-9)
+    assert stop == pytest.approx(70e-6, abs=2e-9)
+
+
+def test_cycle_window_needs_enough_cycles():
+    time = np.linspace(0, 100e-6, 1001)
+    request = np.where((time > 10e-6) & (time < 20e-6), 2.2, 0.0)
+    with pytest.raises(MeasurementError):
+        measure.cycle_window(time, request, 1.1, 1)
 
 
 # EFFICIENCY
@@ -123,3 +162,28 @@ def test_startup_on_a_truncated_file_fails(tmp_path):
     lines = (CASES / "converter.dat").read_text().splitlines()
     (tmp_path / "startup.dat").write_text("\n".join(lines[:500]) + "\n")
     assert post.main(["startup", "--folder", str(tmp_path)]) == 1
+
+
+# CALIBRATION FIGURES
+
+def test_calibration_figures(tmp_path, capsys):
+    (tmp_path / "calibration.dat").write_bytes((CASES / "calibration.dat").read_bytes())
+    assert post.main(["calibration", "--folder", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["ton_ns"]) == pytest.approx(378.0, abs=0.5)
+    assert float(printed["ton_max_ns"]) == pytest.approx(502.0, abs=0.5)
+    assert float(printed["path_difference_ns"]) == pytest.approx(12.0, abs=0.5)
+    assert float(printed["clk_half_min_ns"]) == pytest.approx(62.5, abs=0.01)
+    assert float(printed["clk_half_max_ns"]) == pytest.approx(62.5, abs=0.01)
+    assert float(printed["slot_min_ns"]) == pytest.approx(625.0, abs=0.01)
+    assert float(printed["slot_max_ns"]) == pytest.approx(625.0, abs=0.01)
+    assert float(printed["ton_uncal_ns"]) == pytest.approx(480.0, abs=0.5)
+    assert float(printed["t_cal_us"]) == pytest.approx(11.0, abs=0.01)
+    assert int(float(printed["code"])) == 13
+
+
+def test_calibration_without_its_pulses_fails(tmp_path):
+    lines = (CASES / "calibration.dat").read_text().splitlines()
+    cut = next(index for index, line in enumerate(lines[2:], start=2) if float(line.split()[0]) > 14e-6)
+    (tmp_path / "calibration.dat").write_text("\n".join(lines[:cut]) + "\n")
+    assert post.main(["calibration", "--folder", str(tmp_path)]) == 1

@@ -21,12 +21,12 @@ All analog blocks use sg13_hv devices and run from VIN. The control logic is Sys
 |---|---|---|
 | bias | ip/bias.spice | subthreshold beta multiplier on rppd, start-up, bias_ok, 100 nA and 1 uA sinks |
 | iref | ip/iref.spice | V_REF across about 1.2 MOhm of rppd through an NMOS follower, the DAC reference current |
-| timer | ip/timer.spice | DAC I_u·(44 + code), C1 = 1 pF cap_cmim with reset, dump between ramps, ramp comparator |
+| timer | ip/timer.spice | DAC I_u·(44 + code), C1 = 1 pF cap_cmim with reset, dump between ramps, ramp comparator reset with C1; ramp_done rises on a true crossing and falls once the timer is reset |
 | feedback | ip/feedback.spice | rhigh divider 5:1 opened in shutdown, hysteretic comparator |
 | zcd | ip/zcd.spice | matched rppd dividers of LX and VOUT, comparator, powered only while zcd_en is high |
-| driver | ip/driver.spice | tapered chain with a slowed turn-off |
-| power_nmos | ip/power_nmos.spice | 600 um sg13_hv_nmos at L = 0.45 um |
-| lsup, lsdn | ip/lsup.spice, ip/lsdn.spice | level shifters between VDDL and VIN |
+| driver | ip/driver.spice | tapered chain, turn-off slowed by a fast path that stops near the Miller plateau |
+| power_nmos | ip/power_nmos.spice | 2400 um sg13_hv_nmos at L = 0.45 um, about 1 Ohm |
+| lsup, lsdn | ip/lsup.spice, ip/lsdn.spice | level shifters between VDDL and VIN; lsup has a VIN-domain clear, and ramp_done clears the sw_on shifter |
 | damper | ip/damper.spice | cap_cmim behind rsil on VIN, VOUT, LX and the driver supply, which damps the bond-wire resonance |
 | top level | ip/essfot.spice | the blocks, the d_cosim logic and estimated wire loads |
 | logic | rtl/*.sv | calibrator, clock-free sequencer, top |

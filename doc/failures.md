@@ -4,6 +4,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 ## bias
 
+- The timer ramp ran longer while the detector was powered in bursts than in calibration (bias_kick: bias, iref, timer, feedback and detector as in the top level, code 12, an 800 ns ramp slot every 2 us, zcd_en high for 1 us after each slot, against a copy whose zcd_en stays low): +1.46% at tt, +1.45% at ff_hot and +1.07% at ss_cold, and +1.77% when zcd_en fell only 30 ns before the ramp. The drift budget between calibration and switching is 1%. The ten-unit detector sink hung on the shared mirror gate, and its drain swung between 0 and 1.38 V each time the detector header switched, so its gate-drain charge moved the gate by +16 and -21 mV at tt and the timer comparator's bias with it. The sink now has a gate of its own, a diode fed by one PMOS core unit, so the swing lands on a node that nothing else uses. The ramps now agree with the quiet copy within 0.001% at tt and ff_hot, the mirror gate moves by under 0.1 mV, and the idle current rises by 0.10 uA at tt. bias_kick costs about 28 CPU minutes at ss_cold, and its run there after the fix had not finished when these notes were written.
 - Shutdown current of 853 nA (bias_startup, ff_hot). The start-up detector's replica shared its enable switch with the kick device, so the detector pull-up leaked through both into the clamp of the diode node. The replica now has its own switch and shutdown is below 1 nA.
 - Core current of 84 nA instead of 100 nA (bias_startup, tt). The voltage across the resistor came out below the n·VT·ln 8 estimate. The rppd was shortened from 1420 um to 1200 um.
 - Start-up overshoot of 17 times the final current (bias_startup, tt), which drove ib_zcd to 17 uA for a moment. The kick device was lengthened from 10 um to 30 um, which leaves about 6 times.
@@ -18,9 +19,13 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - Gate fall of 18.5 ns at ss_cold with a weak NMOS handover path, whose current tracked VIN and process. An rppd-set path, whose current is fixed by the plateau voltage and the resistor, gives 14.9 ns.
 - gate_fall_ns read 521 ns at ff_hot because the Miller dip at turn-on triggered the measure early. The measure now starts after a delay.
 
+- Pad L·di/dt of 26, 30 and 45 mV (driver_edges at tt, ss_cold and ff_hot) once the switch was 2400 um and the output stage four times larger. The resistive path's current rose fourfold while the switch's transconductance at the handover only doubled, and at ff_hot the fast taper's charging current rang at about 1 GHz through the PGND pad. The resistive path is now 3.1 kOhm, the taper is back to 6/12 and 30/30 um, and the pull-up is 60 um: 16.2, 18.6 and 18.0 mV.
+- LX rang to -0.58 V at turn-on (vddl_loss, ss at 2.6 V) with a 160 um pull-up, because 6 pF of gate charge was drawn in 1 ns through the VIN and PGND bond wires. With 60 um the gate rises in 1.9 to 3.2 ns and LX dips to -0.29 V. At 2.6 V and -20 C it still reaches -0.35 V (tt) and -0.43 V (ff) against board ground.
+- The turn-off path was about 10 ns longer than the turn-on path with the 2400 um switch (driver_edges, 10.2 to 11.7 ns), 2.2 to 2.7% of the on-time against 0.5% in the budget. The two stacked diodes of the fast pull-down stopped at 1.4 to 1.6 V, above the new switch's Miller plateau near 1.0 V, so the resistive path alone carried the gate to it. One NMOS with a kit-resistor divider (cut-off near 1.5 thresholds) now replaces the diodes and the resistive path. The difference is 4.35 to 4.64 ns. That is still 0.9% of 500 ns, but it is equal over corners within 0.3 ns.
+
 ## power_nmos
 
-- The review expected 90 to 150 pA/um of off-state current at ff_hot; power_leak measures 14 pA/um, 8.4 nA for the 600 um switch. The width was kept at 600 um for now.
+- The review expected 90 to 150 pA/um of off-state current at ff_hot; power_leak measured 14 pA/um, 8.4 nA for the 600 um switch, whose 3.2 to 3.7 Ohm cost about 5.6% of the stored energy at ss_cold and 1.8 V. The switch is now 2400 um: 0.91 to 1.02 Ohm, 1.6% at ss_cold, and 33.5 nA at ff_hot against the 90 nA row.
 
 ## feedback
 
@@ -30,6 +35,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 ## zcd
 
+- The inner wire loads lengthened the fall delay by 2.2 to 3.0 ns (zcd_delay: 23.6, 16.1 and 35.9 ns before, 26.1, 18.3 and 38.9 ns after at tt, ss_cold and ff_hot) and moved the LX trip from 2.741 to 2.713 V at tt. The 3 fF loads on the comparator's own nodes at 4 uA set it, not the divider taps. No row judges it and nothing was changed.
 - Delay of 43 ns from LX crossing VOUT to zcd_out falling (zcd_delay, tt), because the LX tap lagged LX by 16 ns (80 kOhm against about 120 fF). Compensation capacitors across the top four units of each divider bring it to 24 ns.
 
 ## timer
@@ -37,12 +43,22 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - Idle current 0.4 uA above the sum of the branches (timer_ramp, tt). Unselected bits were dumped rather than switched off, so all 75 units always ran. A second NAND per bit now opens both switches when its code bit is low.
 - Comparator delay of 52 ns, because the first stage drove a 6 um2 second-stage gate at a ramp slope of 1.2 mV/ns. A 1u/0.5u second-stage NMOS, 1 um loads and a 400 nA tail bring it to about 22 ns.
 - Code 13 gave 550 ns and then 482 ns, from the comparator delay and the parasitic capacitance on C1. The reference was set to 22 units after the comparator change, which gives 504 ns.
+- False ramp ends after every true one (timer_backtoback at all corners). ramp_done was NOR(second, run_b), and C1 emptied in about 2 ns while the second stage, pulled up by 400 nA only, was still low when the next ramp began. first_out is now held at VSS while ramp_run is low, and ramp_done comes from second alone through three inverters. The slow rise of second on its load sets the reset time (15 to 25 ns), which ends after C1 is below 20 mV at every corner. The back-to-back bench gives no false end and no early reset in 25 to 30 ramps at tt, ss_cold and ff_hot.
+- The net-by-net inner wire loads moved the code-13 ramp from 504 to 516 ns at tt (timer_ramp, ideal 0.5 uA reference). The 10 fF route of the C1 top plate and the loads on the comparator nodes cause it. With 21 reference units the code-13 ramp was 494 ns with the ideal reference, but 483.6 ns with the real iref (timer_settle), so the typical code fell to 12 and the fast corner's to about 1, too near the end of the DAC. The reference is back at 22 units, which puts tt near code 14.
 - The first timer deck ran 13 minutes and printed nothing. A 1 ns step cap, a second run from the control block, and let lines that could not see the measures were the causes. Figures are now printed by measures and the step cap is 5 ns.
 
 ## lsup
 
 - With VDDL absent at power-up, the latch's second node floated at 1.03 V and the output sat at 0.11 V with crowbar current in the buffer. An NMOS keeper gated by the first node now holds it low.
-- If VDDL is lost while an output is high, the output stays high at tt and ss_cold, since only off-state leakage can flip the latch. Still open; a VIN-level sense of VDDL shared by the up-shifters would close it.
+- If VDDL is lost while an output is high, the output stays high, since only off-state leakage can flip the latch, and a sw_on held high lets the inductor current run away. The up-shifter now has a VIN-domain clear, and ramp_done clears the sw_on shifter, so every pulse ends at its own ramp end. vddl_loss removes VDDL 250 ns into a pulse and shows the pulse ending 6.6 to 8.1 ns after the ramp at every corner and at 2.6 V, -20 C, with LX at most 3.47 V.
+- The first lighter up-shifter (output buffered from node_b, keeper on node_b) powered up high without VDDL (level_shift, VIN ramped over 5 us: 2.19, 1.79 and 2.59 V at tt, ss_cold and ff_hot). The PMOS gates on node_b coupled it up with VIN faster than node_a, and the weak keeper could not turn the race around. The output is now taken from node_a through one inverter, whose PMOS gate couples node_a up instead. Nine devices in place of fourteen, and the output stays at 0 V after the ramp at all three corners.
+
+## logic
+
+- An on-time that started as the detector released inherited the running wait ramp (logic bench, release during a wait ramp, with the first landing's sequencer). wait_ramp was zcd_en && !ramp_done, so it fell with zcd_en while sw_on rose in the same instant, and ramp_run never fell. With the behavioural timer's reset and recovery times the next on-time was 1 ns, or short by the charge left on C1. The wait ramp now starts on the fall of ramp_done and ends only on its rise, and sw_on may start only with no wait ramp, no calibration ramp and ramp_done low. Fifteen release points at three timer settings give full on-times.
+- The first pulse after CAL_DONE could start on a timer still in reset, because a last ramp ended at its slot end gives no ramp_done. One idle clock cycle now separates the last slot from CAL_DONE (39 trials, full first on-times).
+- Yosys's read_slang refused three flip-flops (sw_on, the wait ramp and the calibration ramp) with two asynchronous loads each. sw_on and the wait ramp are now XORs of two toggles, and the calibration ramp is a clocked slot flag gated by a flip-flop that ramp_done sets. The logic now synthesises with no latch and no combinational loop. The OpenROAD flow has not been run.
+- The logic's 0.5 ns path delay written as a Verilog delay in the d_cosim wrapper voided calibration runs with 'time reversal' errors from the Icarus shim (5 in the first 6 slots), because Icarus ran ahead of ngspice. The delay now sits in the d_cosim model's delay parameter, whose 1 ns default had made the logic 1 ns late in every earlier converter run.
 
 ## Whole converter
 
@@ -53,6 +69,11 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - Calibration and start-up runs stopped with 'timestep too small' at the first ramp comparator decisions, at 36 to 120 us depending on the run. The message blamed the Schottky, which was idle. More Newton iterations, a looser truncation tolerance, trapezoidal integration, hysteresis on the bridges and a 10 ps delay on the logic outputs did not cure it. Short 40 us runs without the diode, or with its series resistance outside the model, went through, so the 0.69 Ohm now stands as a resistor beside the junction; the full-length runs below showed that this did not cure the stops either.
 - No whole-converter run reaches regulation yet. Every run stops with 'timestep too small' somewhere between 37 and 126 us, usually as the ramp comparator decides or at the first pulses, with the step already down to its minimum. The message blames the Schottky, but a run without the diode stopped the same way with no device named. Tried without a cure on full-length runs: a looser absolute tolerance (1 nA and 10 nA), reltol 1e-4, gmin 1e-10, a 20 ns step cap, trapezoidal integration, a d_cosim output delay of 10 ns or 100 ps, femtosecond precision in the logic, and a behavioural Schottky. With the logic taken out and ramp_run driven by a pulse source, the same netlist ran 25 comparator decisions without a stop, so the stop seems to come from the interplay of d_cosim events with the analog steps rather than from a block. Two more runs point the same way. With XSPICE sources in place of the logic, driving the same bridges, the run went through. With d_cosim on Verilator in place of Icarus, it stopped all the same. Still open.
 - The whole converter costs about 5 CPU seconds for each microsecond simulated during calibration (tt, about 450 PSP devices), so calibration alone takes about 9 minutes. The whole-converter benches are cut at 8 minutes so that CI stays inside its time; their rows stay on the pending list.
+- The stops had several causes, found one at a time. The timer alone stopped within 3 to 78 ramps at the first landing's settings (tmax 200 ns, no inner loads, trtol cut to 1): 6 stops in 6 runs of `make stress`. With net-by-net inner loads and xtrtol 7 it ran 150 ramps or more without a stop at tmax 3, 5 and 10 ns (0 in 36 runs) and stopped in 3 of 12 runs at 20 ns. The ramp moved by up to 4 ns at 10 ns against 3 ns, and by 1.6 ns at 5 ns.
+- A converter in trim mode with idle gaps ended by feedback trips (200 uA, 1 ms, first landing's blocks, run from a scratch copy of the tree that is not in the repository) stopped at its first burst at tmax 200 and 50 ns, and ran through at 20 ns in 1232 s with 260,228 time points. With a step control that holds the step near 6 ns while the timer or the detector runs and tmax 200 ns elsewhere, it ran through in 289 s with 37,246 points. The same control without its 20 us window after enable stopped at 2.3 us, while the bias started.
+- The first converter runs with the new blocks stopped at a ramp end or a turn-off: at 75.2 us (tt calibration), 73.2 us (tt) and 64.6 us (ff_hot), and in a trim-mode deck at 28.6 us, each time just as ramp_done rose. Four changes made one at a time to that deck (a weaker clear device, gmin 1e-10, a finer step control, the Schottky's resistance inside its model) all ran through it, so those stops depended on the exact sequence of steps and none of the four is a cure. `.option klu` stopped at the initial point.
+- d_cosim cuts back the current step whenever the logic answers an input change that lies more than its delay (0.5 ns) before the end of the step, and the kit's OSDI devices restart a cut step from its failed iterate. Holding the step near 0.5 ns while ramp_done, zcd_out, fb_low, bias_ok or the switch gate swings keeps those cuts away. With it the calibration runs at tt and ff_hot ran through 80 ramps and 8 or more pulses.
+- The logic saw the bench clock with a 3.4 ns error on a half period at tmax 200 ns after the first of these changes; the same runs at 10 ns showed 0.3 ns. The clock is a PULSE source with a fixed number of cycles, and its breakpoints set the error; with the step control in place the error is back under 1 ns.
 
 ## Benches
 
