@@ -62,6 +62,19 @@ Block figures that no row judges, from the same runs:
 
 The whole converter does not yet run through: every whole-converter run stops with ngspice's 'timestep too small' somewhere between 37 and 126 us, during calibration or at the first pulses, and calibration alone costs about 9 CPU minutes at tt. Until that is cured, every row that needs the whole converter (start-up, regulation, efficiency, calibration, quiescent current) is unmeasured and listed in signoff/pending, and those benches are cut at 8 minutes so that CI keeps within its time. doc/failures.md keeps what was tried. The two stretch rows, ton_uncalibrated and model_efficiency_20u, gate nothing and are not measured yet either.
 
+## Simulation settings
+
+Every whole-converter deck includes benches/board.spice and ip/essfot.spice and runs with the following settings, each chosen from a run recorded in doc/failures.md.
+
+- Every bridge between the analog nets and the logic has one threshold at half of VDDL, so no input reads UNKNOWN.
+- `set xtrtol=7` comes from the configuration's [spice] init list and undoes ngspice's cut of trtol for XSPICE decks.
+- Every block has estimated wire loads on its inner nets, net by net (cw_ capacitors with their estimate).
+- The d_cosim model carries the logic's own path delay, 0.5 ns, from the kit's typical standard cells.
+- The calibration clock is a PULSE source with 1 ns edges and a fixed number of cycles (576, 72 us), which covers calibration at every corner. Its breakpoints give the logic exact edges, and once it stops the step can grow.
+- ngspice has one max step for a whole run, so the board model has a step control: branches that read the macro's nets and hold the step near 4 ns while the timer or the detector runs, near 0.5 ns while a logic input, the switch gate or C1 near V_REF swings, and leave it free to grow to 200 ns between bursts.
+
+`make stress` counts the runs that stop: the timer stretched to at least 150 ramps at codes 0, 15 and 31 at 1.8 and 2.6 V, at the first landing's settings and at max steps of 3 to 20 ns, and the converter in trim mode at 200 uA with idle gaps ended by feedback trips. Its results go to build/stress/*/stress.txt.
+
 ## Commands
 
 The main job sets up the logic and runs the typical start-up bench, from enable to regulation at 1 mA:
@@ -71,6 +84,10 @@ The main job sets up the logic and runs the typical start-up bench, from enable 
 The tests (pytest on the measurement code):
 
     make test
+
+The stress runs, outside CI:
+
+    make stress
 
 CI (`.ci/run`) installs the Python packages, builds the logic, runs the tests and then `signoff run` on each configuration in signoff/, and prints signoff/pending.
 

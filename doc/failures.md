@@ -67,13 +67,13 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - The timer was drawn with its 97 DAC units as separate instances, which made every time point about 20% dearer. The units are now fingers of one device for each group, with the same total area, so their mismatch spread is unchanged.
 - The output capacitor's .ic was set on the wrong plate, so the start-up run began with 0 V across 4.7 uF and VOUT fell to -1.5 V in the first nanosecond. The capacitor now sits between its ESR and ground, and the .ic is set on all three nodes.
 - Calibration and start-up runs stopped with 'timestep too small' at the first ramp comparator decisions, at 36 to 120 us depending on the run. The message blamed the Schottky, which was idle. More Newton iterations, a looser truncation tolerance, trapezoidal integration, hysteresis on the bridges and a 10 ps delay on the logic outputs did not cure it. Short 40 us runs without the diode, or with its series resistance outside the model, went through, so the 0.69 Ohm now stands as a resistor beside the junction; the full-length runs below showed that this did not cure the stops either.
-- No whole-converter run reaches regulation yet. Every run stops with 'timestep too small' somewhere between 37 and 126 us, usually as the ramp comparator decides or at the first pulses, with the step already down to its minimum. The message blames the Schottky, but a run without the diode stopped the same way with no device named. Tried without a cure on full-length runs: a looser absolute tolerance (1 nA and 10 nA), reltol 1e-4, gmin 1e-10, a 20 ns step cap, trapezoidal integration, a d_cosim output delay of 10 ns or 100 ps, femtosecond precision in the logic, and a behavioural Schottky. With the logic taken out and ramp_run driven by a pulse source, the same netlist ran 25 comparator decisions without a stop, so the stop seems to come from the interplay of d_cosim events with the analog steps rather than from a block. Two more runs point the same way. With XSPICE sources in place of the logic, driving the same bridges, the run went through. With d_cosim on Verilator in place of Icarus, it stopped all the same. Still open.
-- The whole converter costs about 5 CPU seconds for each microsecond simulated during calibration (tt, about 450 PSP devices), so calibration alone takes about 9 minutes. The whole-converter benches are cut at 8 minutes so that CI stays inside its time; their rows stay on the pending list.
+- In the first landing no whole-converter run reached regulation. Every run stopped with 'timestep too small' somewhere between 37 and 126 us, usually as the ramp comparator decides or at the first pulses, with the step already down to its minimum. The message blames the Schottky, but a run without the diode stopped the same way with no device named. Tried without a cure on full-length runs: a looser absolute tolerance (1 nA and 10 nA), reltol 1e-4, gmin 1e-10, a 20 ns step cap, trapezoidal integration, a d_cosim output delay of 10 ns or 100 ps, femtosecond precision in the logic, and a behavioural Schottky. With the logic taken out and ramp_run driven by a pulse source, the same netlist ran 25 comparator decisions without a stop, so the stop seems to come from the interplay of d_cosim events with the analog steps rather than from a block. Two more runs point the same way. With XSPICE sources in place of the logic, driving the same bridges, the run went through. With d_cosim on Verilator in place of Icarus, it stopped all the same. The bullets below take this up.
+- In the first landing the whole converter cost about 5 CPU seconds for each microsecond simulated during calibration (tt), so calibration alone took about 9 minutes, and the converter benches were cut at 8 minutes.
 - The stops had several causes, found one at a time. The timer alone stopped within 3 to 78 ramps at the first landing's settings (tmax 200 ns, no inner loads, trtol cut to 1): 6 stops in 6 runs of `make stress`. With net-by-net inner loads and xtrtol 7 it ran 150 ramps or more without a stop at tmax 3, 5 and 10 ns (0 in 36 runs) and stopped in 3 of 12 runs at 20 ns. The ramp moved by up to 4 ns at 10 ns against 3 ns, and by 1.6 ns at 5 ns.
 - A converter in trim mode with idle gaps ended by feedback trips (200 uA, 1 ms, first landing's blocks, run from a scratch copy of the tree that is not in the repository) stopped at its first burst at tmax 200 and 50 ns, and ran through at 20 ns in 1232 s with 260,228 time points. With a step control that holds the step near 6 ns while the timer or the detector runs and tmax 200 ns elsewhere, it ran through in 289 s with 37,246 points. The same control without its 20 us window after enable stopped at 2.3 us, while the bias started.
 - The first converter runs with the new blocks stopped at a ramp end or a turn-off: at 75.2 us (tt calibration), 73.2 us (tt) and 64.6 us (ff_hot), and in a trim-mode deck at 28.6 us, each time just as ramp_done rose. Four changes made one at a time to that deck (a weaker clear device, gmin 1e-10, a finer step control, the Schottky's resistance inside its model) all ran through it, so those stops depended on the exact sequence of steps and none of the four is a cure. `.option klu` stopped at the initial point.
-- d_cosim cuts back the current step whenever the logic answers an input change that lies more than its delay (0.5 ns) before the end of the step, and the kit's OSDI devices restart a cut step from its failed iterate. Holding the step near 0.5 ns while ramp_done, zcd_out, fb_low, bias_ok or the switch gate swings keeps those cuts away. With it the calibration runs at tt and ff_hot ran through 80 ramps and 8 or more pulses.
-- The logic saw the bench clock with a 3.4 ns error on a half period at tmax 200 ns after the first of these changes; the same runs at 10 ns showed 0.3 ns. The clock is a PULSE source with a fixed number of cycles, and its breakpoints set the error; with the step control in place the error is back under 1 ns.
+- d_cosim cuts back the current step whenever the logic answers an input change that lies more than its delay (0.5 ns) before the end of the step, and the kit's OSDI devices restart a cut step from its failed iterate. A step control that holds the step near 0.5 ns wherever a logic input, the switch gate or C1 near V_REF swings was meant to keep those cuts away. A first version of it, which by an oversight also held the step at 0.4 ns through every whole pulse, ran the calibration bench through at tt and ff_hot (912 and 923 s, about 2900 time points a microsecond while pulsing). The version with a dead band below 10% and above 90% of VIN costs far less, but the calibration bench at tt still stopped at 55.5 us and the regulation bench at tt and 2.6 V at 68.3 and 91.0 us. The stops are not cured; they depend on the exact sequence of steps, and every cure tried so far only moved them.
+- The logic sees the bench clock with up to 3.4 ns of error on a half period (59.1 to 65.9 ns in the calibration runs of 2026-12-23 at every corner and sample, with the step control and tmax 200 ns), against 0.3 ns in the runs at tmax 10 ns. A bridge samples at accepted time points, and the step after each PULSE corner is not always small. The slots stay within 3.4 ns of 625 ns and the search kept a code whose on-time lies within 1.3% of 500 ns in every run that finished, so this is left open.
 
 ## Benches
 
