@@ -28,8 +28,8 @@ the finding exists in this tree now.
        the calibrator counts the edges before ramp_done. A sum of 64 or more
        means exactly that the ramp lasted 500 ns or longer.
      - ``logic`` bench: the ramp swept from 470 to 530 ns in 0.5 ns steps
-       against 32 start phases. The calibration bench at every corner with a
-       second clock phase is not run yet.
+       against 32 start phases. The calibration bench runs at every corner
+       with one clock phase; a second phase is not run.
      - partly
    * - R2
      - With I_u·(24 + code) the DAC range is inverted and ss_cold saturates at
@@ -37,9 +37,11 @@ the finding exists in this tree now.
      - blocks ton_calibrated at ss_cold
      - The DAC unit current is V_REF/R from iref, so the on-time follows R·C1
        only. The DAC is I_u·(44 + code), typical near code 13.
-     - ``calibration`` bench prints ``code`` at every corner; ``timer_ramp``
-       prints the ramp at codes 0, 13 and 31.
-     - bench only; timer_ramp runs
+     - ``calibration`` bench prints ``code`` at every corner (27 at ss_cold
+       and 4 at ff_hot; the last tt run stopped before CAL_DONE, an earlier
+       one gave 14);
+       ``timer_ramp`` prints the ramp at codes 0, 13 and 31.
+     - yes
    * - R3
      - Measuring the logic's ramp_run width hides the asymmetry of the switch
        path, and ramps after a long rest start from collapsed DAC nodes.
@@ -49,7 +51,7 @@ the finding exists in this tree now.
        up-shifters.
      - ``calibration`` bench (LX width); ``timer_ramp`` prints
        ``ramp_rest_shift_pct`` for a ramp after a 200 us rest.
-     - bench only; timer_ramp runs
+     - yes
    * - R4
      - At turn-off the detector can report the current ended before LX has
        risen, so the next pulse starts from the last peak and the current
@@ -112,9 +114,10 @@ the finding exists in this tree now.
        the timer or the detector runs and lets it grow to 200 ns between
        bursts.
      - ``make stress`` (timer at codes 0, 15 and 31, 1.8 and 2.6 V, 150
-       ramps or more; converter with idle gaps ended by feedback trips);
-       every converter run in CI finishes, and CI prints its CPU time.
-     - yes
+       ramps or more; converter with idle gaps ended by feedback trips).
+       Whole calibration runs still stop in 5 of 19, so the converter
+       benches are cut at 3 minutes in CI.
+     - partly
    * - L2
      - With in_low 0.45 and in_high 0.55 of VDDL a bridge input inside the
        band reads UNKNOWN, and the calibrator counted one clock edge twice.
@@ -130,8 +133,9 @@ the finding exists in this tree now.
        covers calibration at every corner. It stops by itself, so it costs
        no time points after calibration.
      - ``calibration`` prints ``clk_half_min_ns`` and ``clk_half_max_ns``
-       and fails if the clock stopped before CAL_DONE.
-     - yes
+       and fails if the clock stopped before CAL_DONE. The logic still sees
+       half periods of 59.1 to 65.9 ns with the step control.
+     - partly
    * - L4
      - After every true ramp end the timer gave 4 to 5 false ramp_done
        pulses, so the detector timeout ended after about 1 us.
@@ -181,9 +185,11 @@ the finding exists in this tree now.
      - A 3 ns step on every deck makes one 200 uA hysteretic cycle cost
        about 40 CPU minutes.
      - CI time
-     - The step control of L1, shown safe by the converter stress case.
-     - ``make stress``, converter cases.
-     - yes
+     - The step control of L1, which lets the step grow to 200 ns between
+       bursts.
+     - ``make stress``, converter cases (run with the first landing's blocks
+       only).
+     - partly
    * - N3
      - Calibration in every one of 27 runs passes the CI time.
      - CI time
@@ -191,7 +197,8 @@ the finding exists in this tree now.
        shifters of 9 devices in place of 14, and the clock stopped by its
        own cycle count. A trim search for regulation and efficiency is not
        built.
-     - CI's table of CPU times.
+     - CI's table of CPU times. A whole calibration run still costs 11 to
+       25 CPU minutes.
      - partly
    * - N4
      - Turning the switch off within a few microseconds of a VDDL loss still

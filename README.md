@@ -33,34 +33,43 @@ All analog blocks use sg13_hv devices and run from VIN. The control logic is Sys
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads, from `signoff sim signoff/essfot.toml BENCH` runs at the three corners on 2026-12-22 (run folders build/signoff/essfot.sim.BENCH). Nothing is drawn or extracted yet, and the real-number model is not built.
+Every figure below comes from the schematic with estimated wire loads. Nothing is drawn or extracted yet, and the real-number model is not built. Block figures come from `signoff sim signoff/essfot.toml BENCH` runs on 2026-12-23 at the three corners (run folders build/signoff/*), and the converter figures from whole calibration runs of 2026-12-23 in a clean clone (the same decks that CI runs, before they were cut at 3 minutes).
 
 | row | bench figure | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | bias_loop_gain | bias_loop.peak_gain | at most 0.8 | 0.361 | 0.364 | 0.360 |
-| bias_startup | bias_startup.t_settle_us | at most 20 us | 6.84 | 8.25 | 5.80 |
-| iref_phase_margin | iref_loop.phase_margin_deg | at least 60 deg | 88.4 | 88.7 | 88.2 |
+| bias_startup | bias_startup.t_settle_us | at most 20 us | 5.79 | 6.77 | 5.06 |
+| iref_phase_margin | iref_loop.phase_margin_deg | at least 60 deg | 88.3 | 88.6 | 88.1 |
 | threshold (nominal) | threshold.vout_trip_rise / vout_trip_fall | 2.91 to 3.09 V | 3.005 / 2.987 | 3.001 / 2.988 | 3.007 / 2.986 |
-| threshold_mismatch_rise / _fall | threshold, 16 fixed-seed samples at tt | 2.91 to 3.09 V | 2.947 to 3.034 / 2.946 to 3.020 | | |
-| shutdown | shutdown.ishdn_na, whole converter with EN low | at most 150 nA at ff_hot | | | 12.3 |
-| switch_leakage (project) | power_leak.ileak_na | at most 90 nA at ff_hot | | | 8.37 |
-| logic_bench, logic_reset | logic.failures, logic.unknown_outputs | 0 | 0, 0 (3915 cases) | | |
+| threshold_mismatch_rise / _fall | threshold, 16 fixed-seed samples at tt | 2.91 to 3.09 V | 2.947 to 3.034 / 2.945 to 3.020 | | |
+| shutdown | shutdown.ishdn_na, whole converter with EN low | at most 150 nA at ff_hot | | | 37.3 |
+| switch_leakage (project) | power_leak.ileak_na | at most 90 nA at ff_hot | | | 33.5 |
+| vddl_loss_lx_peak (project) | vddl_loss.lx_peak_v, VDDL lost mid-pulse at 2.6 V, -20 C | at most 3.6 V | 3.457 | 3.466 | 3.446 |
+| ton_calibrated | calibration.ton_ns, farthest of 8 LX widths from 500 ns | 480 to 520 ns | stopped at 55.5 us | 499.9 (code 27) | 495.2 (code 4) |
+| ton_calibrated_mismatch | the same, 16 fixed-seed samples at tt | 480 to 520 ns | 496.6 to 506.4 in 12 samples; 3 stopped, 1 not finished | | |
+| ton_uncalibrated (stretch) | calibration.ton_uncal_ns, code 15 | printed | 473.3 to 501.1 over the 12 samples | 501.3 | 405.7 |
+| logic_bench, logic_reset | logic.failures, logic.unknown_outputs | 0 | 0, 0 (4433 cases) | | |
 
-Block figures that no row judges, from the same runs:
+The calibrated on-time spread over the 12 samples is 9.8 ns (2.0%), against 27.9 ns (5.7%) for the uncalibrated code-15 ramp at the same samples. Across the corners the uncalibrated ramp spans 405.7 to 501.3 ns and the calibrated on-time 495.2 to 499.9 ns. The LX on-time exceeds the logic's own sw_on width by 3.9 to 4.9 ns (calibration.path_difference_ns), the turn-off path of the driver and switch against the turn-on path.
+
+Block figures that no row judges:
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| timer ramp at code 0 / 13 / 31 (ns) | 645 / 504 / 387 | 705 / 551 / 424 | 584 / 457 / 352 |
-| timer ramp shift after a 200 us rest (%) | 0.026 | below 0.01 | 0.02 |
-| bias output currents (nA) | 101 | 76 | 134 |
-| iref current (uA) | 0.512 | 0.469 | 0.563 |
-| feedback hysteresis at VOUT (mV) | 18.0 | 12.9 | 20.5 |
-| zcd delay, LX below VOUT to zcd_out low (ns) | 23.6 | 16.1 | 35.9 |
-| driver gate rise / fall (ns) | 0.72 / 13.4 | 0.92 / 14.9 | 0.64 / 12.0 |
-| power switch on-resistance (Ohm) | | | 3.19 |
-| lsup rise / fall (ns) | 1.20 / 0.63 | 1.71 / 1.08 | 0.99 / 0.47 |
+| timer reset time, ramp_run fall to ramp_done fall, back to back (ns) | 16.0 to 16.3 | 14.8 to 15.1 | 15.8 to 18.4 |
+| timer false ends in 25 to 30 back-to-back ramps | 0 | 0 | 0 |
+| timer settling, bias_ok to a ramp within 0.2% (us) | 4.16 | 8.74 | 4.73 |
+| feedback hysteresis at VOUT (mV) | 18.2 | 13.1 | 20.8 |
+| zcd delay, LX below VOUT to zcd_out low (ns) | 26.1 | 18.3 | 38.9 |
+| power switch on-resistance at 45 mA (Ohm) | 0.995 | 1.091 | 0.997 |
+| driver gate rise / fall (ns) | 2.42 / 17.8 | 3.18 / 23.5 | 1.91 / 14.5 |
+| driver turn-off minus turn-on delay (ns) | 4.64 | 4.55 | 4.35 |
+| pad L·di/dt at turn-off (mV) | 16.2 | 18.6 | 18.0 |
+| lsup rise / fall / clear (ns) | 0.46 / 1.62 / 0.48 | | |
 
-The whole converter does not yet run through: every whole-converter run stops with ngspice's 'timestep too small' somewhere between 37 and 126 us, during calibration or at the first pulses, and calibration alone costs about 9 CPU minutes at tt. Until that is cured, every row that needs the whole converter (start-up, regulation, efficiency, calibration, quiescent current) is unmeasured and listed in signoff/pending, and those benches are cut at 8 minutes so that CI keeps within its time. doc/failures.md keeps what was tried. The two stretch rows, ton_uncalibrated and model_efficiency_20u, gate nothing and are not measured yet either.
+The timer's ramp at the DAC codes was last measured with 21 reference units; with the 22 units now in the netlist only the calibration runs above measure it. The lsup figures at ss_cold and ff_hot were measured with a 4 um clear device (clear 0.19 and 0.07 ns), before it became 1 um.
+
+The whole converter runs, but not reliably. Of the 19 calibration runs, 13 ran to their end in 11 to 25 CPU minutes each, five stopped with ngspice's 'timestep too small' (one of them after its eighth pulse, so it still gave a figure), and one was stopped unfinished. Start-up, regulation, efficiency and quiescent runs have not run whole with the final settings, and none has measured regulation yet. These benches cost far more than the CI time allows, so CI cuts them at 3 minutes and their rows stay in signoff/pending. With the cut, the spec group of a clean-clone CI run on 2026-12-23 took 1081 s on 8 cores and ended SIGNOFF OPEN with 10 of its 28 items passed. doc/failures.md keeps what was tried.
 
 ## Simulation settings
 

@@ -73,6 +73,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - A converter in trim mode with idle gaps ended by feedback trips (200 uA, 1 ms, first landing's blocks, run from a scratch copy of the tree that is not in the repository) stopped at its first burst at tmax 200 and 50 ns, and ran through at 20 ns in 1232 s with 260,228 time points. With a step control that holds the step near 6 ns while the timer or the detector runs and tmax 200 ns elsewhere, it ran through in 289 s with 37,246 points. The same control without its 20 us window after enable stopped at 2.3 us, while the bias started.
 - The first converter runs with the new blocks stopped at a ramp end or a turn-off: at 75.2 us (tt calibration), 73.2 us (tt) and 64.6 us (ff_hot), and in a trim-mode deck at 28.6 us, each time just as ramp_done rose. Four changes made one at a time to that deck (a weaker clear device, gmin 1e-10, a finer step control, the Schottky's resistance inside its model) all ran through it, so those stops depended on the exact sequence of steps and none of the four is a cure. `.option klu` stopped at the initial point.
 - d_cosim cuts back the current step whenever the logic answers an input change that lies more than its delay (0.5 ns) before the end of the step, and the kit's OSDI devices restart a cut step from its failed iterate. A step control that holds the step near 0.5 ns wherever a logic input, the switch gate or C1 near V_REF swings was meant to keep those cuts away. A first version of it, which by an oversight also held the step at 0.4 ns through every whole pulse, ran the calibration bench through at tt and ff_hot (912 and 923 s, about 2900 time points a microsecond while pulsing). The version with a dead band below 10% and above 90% of VIN costs far less, but the calibration bench at tt still stopped at 55.5 us and the regulation bench at tt and 2.6 V at 68.3 and 91.0 us. The stops are not cured; they depend on the exact sequence of steps, and every cure tried so far only moved them.
+- The calibration bench at the chosen settings (clean clone, 2026-12-23): 19 runs (3 corners and 16 samples at tt), 13 ran to their end, five stopped with 'timestep too small' (tt at 55.5 us, samples 7, 12 and 15 at 44.9, 66.5 and 45.5 us, sample 1 at 94.1 us after its eighth pulse) and one was stopped unfinished. A finished run cost 645 to 764 CPU s at tt and ff_hot and 1470 s at ss_cold. The 19 runs alone are about the whole 200 CPU-minute budget of CI, so the converter benches are cut at 3 minutes in CI.
 - The logic sees the bench clock with up to 3.4 ns of error on a half period (59.1 to 65.9 ns in the calibration runs of 2026-12-23 at every corner and sample, with the step control and tmax 200 ns), against 0.3 ns in the runs at tmax 10 ns. A bridge samples at accepted time points, and the step after each PULSE corner is not always small. The slots stay within 3.4 ns of 625 ns and the search kept a code whose on-time lies within 1.3% of 500 ns in every run that finished, so this is left open.
 
 ## Benches
