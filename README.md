@@ -69,7 +69,7 @@ Block figures that no row judges:
 
 The timer's ramp at the DAC codes was last measured with 21 reference units; with the 22 units now in the netlist only the calibration runs above measure it. The lsup figures at ss_cold and ff_hot were measured with a 4 um clear device (clear 0.19 and 0.07 ns), before it became 1 um.
 
-The whole converter runs, but not reliably. Of the 19 calibration runs, 13 ran to their end in 11 to 25 CPU minutes each, five stopped with ngspice's 'timestep too small' (one of them after its eighth pulse, so it still gave a figure), and one was stopped unfinished. Start-up, regulation, efficiency and quiescent runs have not run whole with the final settings, and none has measured regulation yet. These benches cost far more than the CI time allows, so CI cuts them at 3 minutes and their rows stay in signoff/pending. With the cut, the spec group of a clean-clone CI run on 2026-12-23 took 1081 s on 8 cores and ended SIGNOFF OPEN with 10 of its 28 items passed. doc/failures.md keeps what was tried.
+The whole converter runs, but not reliably. Of the 19 calibration runs, 13 ran to their end in 11 to 25 CPU minutes each, five stopped with ngspice's 'timestep too small' (one of them after its eighth pulse, so it still gave a figure), and one was stopped unfinished. One whole start-up run at tt and 2.2 V (signoff sim with the cut raised, 2026-12-23, 1337 CPU s) ran through calibration, the climb from 2.8 V and one hysteretic cycle: the output entered the band 86.2 us after enable, peaked at 3.081 V, and averaged 3.0016 V over the cycle, which meets startup_time, startup_overshoot and regulates_typical on the schematic. Its LX peak was 3.399 V, the inductor current at turn-on at most 0.43 mA, and the 59 LX widths measured lay between 503.8 and 504.0 ns. Its pulse count (106) is twice the real one, because the gate crosses half of VIN twice at each turn-on. No other start-up, regulation, efficiency or quiescent run has run whole with the final settings. These benches cost far more than the CI time allows, so CI cuts them at 3 minutes and their rows stay in signoff/pending. With the cut, the spec group of a clean-clone CI run on 2026-12-23 took 1081 s on 8 cores and ended SIGNOFF OPEN with 10 of its 28 items passed. doc/failures.md keeps what was tried.
 
 ## Simulation settings
 
