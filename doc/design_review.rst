@@ -171,8 +171,9 @@ the finding exists in this tree now.
      - efficiency margin
      - 2400 um, resized driver.
      - ``power_leak`` (33.5 nA at ff_hot), ``driver_edges`` (on-resistance
-       and gate edges at every corner), ``efficiency_1ma``.
-     - yes
+       and gate edges at every corner). ``efficiency_1ma`` is not measured
+       yet.
+     - partly
    * - N1
      - A mean of eight LX widths hides one short pulse (seven of 499 ns and
        one of 378 ns average 483.9 ns).

@@ -16,7 +16,7 @@ xlatch_b node_b node_a VIN VIN sg13_hv_pmos w=0.5u l=1u ; weak, long L against t
 xkeep_b node_b node_a VSS VSS sg13_hv_nmos w=0.5u l=1u ; weak, only beats leakage and power-up coupling
 
 * CLEAR
-* xclear_out forces the output low at once. xclear_latch flips the latch, which holds the
+* xclear_out starts pulling the output low at once. xclear_latch flips the latch, which holds the
 * output low after clear falls even without VDDL.
 xclear_latch node_b clear VSS VSS sg13_hv_nmos w=1u l=0.45u ; beats xlatch_b about tenfold
 xclear_out out clear VSS VSS sg13_hv_nmos w=1u l=0.45u ; about equal to xout_p, the latch flip finishes the fall

@@ -61,7 +61,7 @@ xref iin iin VIN VIN sg13_hv_pmos w=11u l=4u ng=22 ; 22 DAC units as fingers, gm
 xref_off iin en VIN VIN sg13_hv_pmos w=0.5u l=0.4u ; shutdown pull-up, holds the DAC gates at VIN
 
 * DAC FIXED PART
-xfix fix iin VIN VIN sg13_hv_pmos w=22u l=4u ng=44 ; 44 DAC units as fingers, gm/ID 13 at 24 nA each, L 4u for matching
+xfix fix iin VIN VIN sg13_hv_pmos w=22u l=4u ng=44 ; 44 DAC units as fingers, gm/ID 13 at 23 nA each, L 4u for matching
 xfix_ramp ramp run_b fix VIN sg13_hv_pmos w=2u l=0.4u ; steering switch, 1 uA at a low drop
 xfix_dump VSS run fix VIN sg13_hv_pmos w=2u l=0.4u ; matches the ramp switch so fix stays put
 
@@ -69,27 +69,27 @@ xfix_dump VSS run fix VIN sg13_hv_pmos w=2u l=0.4u ; matches the ramp switch so 
 * A bit whose code is low has both switches open and draws nothing.
 
 * DAC BIT 0
-xbit0 bit0 iin VIN VIN sg13_hv_pmos w=0.5u l=4u ; one DAC unit, gm/ID 13 at 24 nA, L 4u for matching
+xbit0 bit0 iin VIN VIN sg13_hv_pmos w=0.5u l=4u ; one DAC unit, gm/ID 13 at 23 nA, L 4u for matching
 xbit0_ramp ramp sel0_b bit0 VIN sg13_hv_pmos w=1u l=0.4u ; steering switch
 xbit0_dump VSS dump0_b bit0 VIN sg13_hv_pmos w=1u l=0.4u ; matches the ramp switch
 
 * DAC BIT 1
-xbit1 bit1 iin VIN VIN sg13_hv_pmos w=1u l=4u ng=2 ; 2 DAC units as fingers, gm/ID 13 at 24 nA each, L 4u for matching
+xbit1 bit1 iin VIN VIN sg13_hv_pmos w=1u l=4u ng=2 ; 2 DAC units as fingers, gm/ID 13 at 23 nA each, L 4u for matching
 xbit1_ramp ramp sel1_b bit1 VIN sg13_hv_pmos w=1u l=0.4u ; steering switch
 xbit1_dump VSS dump1_b bit1 VIN sg13_hv_pmos w=1u l=0.4u ; matches the ramp switch
 
 * DAC BIT 2
-xbit2 bit2 iin VIN VIN sg13_hv_pmos w=2u l=4u ng=4 ; 4 DAC units as fingers, gm/ID 13 at 24 nA each, L 4u for matching
+xbit2 bit2 iin VIN VIN sg13_hv_pmos w=2u l=4u ng=4 ; 4 DAC units as fingers, gm/ID 13 at 23 nA each, L 4u for matching
 xbit2_ramp ramp sel2_b bit2 VIN sg13_hv_pmos w=1u l=0.4u ; steering switch
 xbit2_dump VSS dump2_b bit2 VIN sg13_hv_pmos w=1u l=0.4u ; matches the ramp switch
 
 * DAC BIT 3
-xbit3 bit3 iin VIN VIN sg13_hv_pmos w=4u l=4u ng=8 ; 8 DAC units as fingers, gm/ID 13 at 24 nA each, L 4u for matching
+xbit3 bit3 iin VIN VIN sg13_hv_pmos w=4u l=4u ng=8 ; 8 DAC units as fingers, gm/ID 13 at 23 nA each, L 4u for matching
 xbit3_ramp ramp sel3_b bit3 VIN sg13_hv_pmos w=1u l=0.4u ; steering switch
 xbit3_dump VSS dump3_b bit3 VIN sg13_hv_pmos w=1u l=0.4u ; matches the ramp switch
 
 * DAC BIT 4
-xbit4 bit4 iin VIN VIN sg13_hv_pmos w=8u l=4u ng=16 ; 16 DAC units as fingers, gm/ID 13 at 24 nA each, L 4u for matching
+xbit4 bit4 iin VIN VIN sg13_hv_pmos w=8u l=4u ng=16 ; 16 DAC units as fingers, gm/ID 13 at 23 nA each, L 4u for matching
 xbit4_ramp ramp sel4_b bit4 VIN sg13_hv_pmos w=1u l=0.4u ; steering switch
 xbit4_dump VSS dump4_b bit4 VIN sg13_hv_pmos w=1u l=0.4u ; matches the ramp switch
 
@@ -127,8 +127,8 @@ xdone_a_n done_a second VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; minimum logic
 xdone_a_p done_a second VIN VIN sg13_hv_pmos w=1u l=0.4u ; minimum logic
 xdone_b_n done_b done_a VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; minimum logic
 xdone_b_p done_b done_a VIN VIN sg13_hv_pmos w=1u l=0.4u ; minimum logic
-xdone_n ramp_done done_b VSS VSS sg13_hv_nmos w=1u l=0.45u ; drives the lsdn input and its 15 fF route
-xdone_p ramp_done done_b VIN VIN sg13_hv_pmos w=2u l=0.4u ; drives the lsdn input and its 15 fF route
+xdone_n ramp_done done_b VSS VSS sg13_hv_nmos w=1u l=0.45u ; drives lsdn, the sw_on shifter's clear and their 15 fF route
+xdone_p ramp_done done_b VIN VIN sg13_hv_pmos w=2u l=0.4u ; drives lsdn, the sw_on shifter's clear and their 15 fF route
 
 * WIRE LOADS
 * Metal2 at about 0.17 fF/um, lengths from a floorplan of about 120 um by 80 um with C1 split
