@@ -31,8 +31,11 @@ test:
 signoff: rtl
 	signoff run signoff/essfot.toml
 
+# CI cuts the start-up bench, so this runs it from a copy of the configuration with the cut raised
 startup: rtl
-	signoff sim signoff/essfot.toml startup --corner tt
+	mkdir -p $(BUILD)/whole
+	sed 's/^minutes = 0.25$$/minutes = 30/' signoff/essfot.toml > $(BUILD)/whole/essfot.toml
+	signoff sim $(BUILD)/whole/essfot.toml startup --corner tt
 
 # STRESS (outside CI)
 # Each line counts the runs that stop into build/stress/*/stress.txt. a98d7e7 is the first
@@ -41,8 +44,8 @@ stress: rtl
 	$(PYTHON) -m essfot.stress --out $(BUILD)/stress/timer_first_landing --mode slot --revision a98d7e7 --tmax 200
 	$(PYTHON) -m essfot.stress --out $(BUILD)/stress/timer_loop --mode loop --xtrtol 7 --tmax 3 5 10 20
 	$(PYTHON) -m essfot.stress --out $(BUILD)/stress/timer_slot --mode slot --xtrtol 7 --tmax 3 5 10 20
-	$(PYTHON) -m essfot.stress_converter --out $(BUILD)/stress/converter_fixed_step --tmax 20 200 --step-period 1e9
-	$(PYTHON) -m essfot.stress_converter --out $(BUILD)/stress/converter_step_control --tmax 200 --step-period 30
+	$(PYTHON) -m essfot.stress_converter --out $(BUILD)/stress/converter_fixed_step --tmax 20 200 --step-period 1e9 --edge-period 1e9
+	$(PYTHON) -m essfot.stress_converter --out $(BUILD)/stress/converter_step_control --tmax 200 --step-period 120 --edge-period 4
 	grep -h "^total\|^tmax" $(BUILD)/stress/*/stress.txt
 
 clean:

@@ -74,19 +74,19 @@ vclk clk_src 0 pulse(0 {vlogic} {clk_phase} 1n 1n 61.5n 125n {clk_cycles})
 rclk clk_src clk 50
 
 * STEP CONTROL
-* ngspice has one max step for a whole run. These branches hold the step near 4 ns while the
-* timer or the detector runs and for 20 us after enable while the bias starts, and near
-* 0.5 ns while the switch gate or an input of the logic is between 10% and 90% of VIN, or
-* while C1 is between 0.5 and 0.8 V (a ramp's decision and the turn-off that follows), through
-* the truncation error of their own capacitors. Between bursts the step is free to grow to the
-* limit of the .tran line. A logic input that changes more than the d_cosim delay before the end of a step makes
-* d_cosim cut that step back, and such forced cuts at the timer's decisions were where the
-* converter runs stopped. The branches read the macro's nets and draw no current from them.
-.param step_period=30n
+* ngspice has one max step for a whole run. These branches hold the step near 10 ns while the
+* timer or the detector runs, and near 0.4 ns while the switch gate or an input of the logic is
+* between 10% and 90% of VIN, or while C1 is between 0.57 and 0.70 V (a ramp's decision and the
+* turn-off that follows), through the truncation error of their own capacitors. Between bursts
+* the step is free to grow to the limit of the .tran line. A ramp crossed in 100 ns steps reached
+* its decision in one step and stopped the run. A logic input that changes more than the d_cosim
+* delay before the end of a step makes d_cosim cut that step back, and such forced cuts at the
+* timer's decisions were where the converter runs stopped. The branches read the macro's nets
+* and draw no current from them.
+.param step_period=120n
 .param step_period_edge=4n
-vstep_window step_window 0 pwl(0 0 {ten} 0 {ten + 1n} 1 {ten + 20u} 1 {ten + 20u + 1n} 0)
 bstep step_drive 0 v={sin(2 * pi * time / step_period)
-+ * min(1, (v(xessfot.ramp_run) + v(xessfot.zcd_en)) / vdd + v(step_window))}
++ * min(1, (v(xessfot.ramp_run) + v(xessfot.zcd_en)) / vdd)}
 rstep step_drive step_hold 1k
 cstep step_hold 0 1p
 bstep_edge step_edge_drive 0 v={sin(2 * pi * time / step_period_edge) * min(1, 6.25 * (
@@ -95,7 +95,7 @@ bstep_edge step_edge_drive 0 v={sin(2 * pi * time / step_period_edge) * min(1, 6
 + + max(0, (v(xessfot.zcd_out) / vdd - 0.1) * (0.9 - v(xessfot.zcd_out) / vdd))
 + + max(0, (v(xessfot.fb_low) / vdd - 0.1) * (0.9 - v(xessfot.fb_low) / vdd))
 + + max(0, (v(xessfot.bias_ok) / vdd - 0.1) * (0.9 - v(xessfot.bias_ok) / vdd))
-+ + max(0, (v(xessfot.xtimer.ramp) - 0.5) * (0.8 - v(xessfot.xtimer.ramp)) * 7.1)))}
++ + max(0, (v(xessfot.xtimer.ramp) - 0.57) * (0.70 - v(xessfot.xtimer.ramp)) * 37.9)))}
 rstep_edge step_edge_drive step_edge_hold 1k
 cstep_edge step_edge_hold 0 1p
 

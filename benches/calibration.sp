@@ -11,7 +11,9 @@ ESSFOT on-time calibration with the whole power path, output held below the thre
 vhold hold 0 2.8
 rhold hold voutb 50m
 
-.tran 2n 100u 0 200n
+* Calibration ends by 66 us at every corner. Eight pulses follow into the held output, each
+* the on-time, the fall of the inductor current and about 0.3 us of detector wait.
+.tran 2n {72u + 8 * (0.8u + 0.5u * vdd / (3.15 - vdd))} 0 200n
 
 .control
 set wr_singlescale

@@ -7,9 +7,9 @@ ESSFOT efficiency at 1 mA over two hysteretic cycles
 .include benches/board.spice
 .include ip/essfot.spice
 
-.param vstart={2.99 + iload * 70u / 4.7u}
+.param vstart={max(3.02, 2.987 + iload * 75u / 4.7u)}
 .ic v(voutb)={vstart} v(cout_esl)={vstart} v(cout_top)={vstart}
-.tran 2n {90u + 2.2 * 4.7u * 27m * (1 / iload + 1 / (11m - iload))} 0 200n
+.tran 2n {(vstart - 2.975) * 4.7u / iload + 1.3 * 4.7u * 27m * (1 / iload + 1 / (11m - iload))} 0 200n
 
 .control
 set wr_singlescale

@@ -7,12 +7,13 @@ ESSFOT regulation at a fixed load, starting near the lower trip point
 .include benches/board.spice
 .include ip/essfot.spice
 
-* iload comes from the row. Calibration takes about 65 us, so the output starts high enough
-* to reach the lower trip just after it. The run then holds two whole hysteretic cycles, each
-* about 27 mV of the output capacitor drawn by the load and put back at up to 11 mA.
-.param vstart={2.99 + iload * 70u / 4.7u}
+* iload comes from the row. The output starts above the upper trip, so the feedback comparator
+* wakes with fb_low low, and reaches the lower trip (2.987 V at tt) once calibration is over.
+* The run then holds one whole hysteretic cycle of about 27 mV of the output capacitor, drawn
+* by the load and put back at up to 11 mA, and a margin.
+.param vstart={max(3.02, 2.987 + iload * 75u / 4.7u)}
 .ic v(voutb)={vstart} v(cout_esl)={vstart} v(cout_top)={vstart}
-.tran 2n {90u + 2.2 * 4.7u * 27m * (1 / iload + 1 / (11m - iload))} 0 200n
+.tran 2n {(vstart - 2.975) * 4.7u / iload + 1.3 * 4.7u * 27m * (1 / iload + 1 / (11m - iload))} 0 200n
 
 .control
 set wr_singlescale

@@ -6,7 +6,7 @@ specification and the plan. Each finding R1 to R8 was worked by hand from the
 kit's model parameters and then fixed in the plan. A second reading of the plan
 added S1. The first landing was then read block by block and its converter decks
 rerun with one change at a time, which gave L1 to L7, and a reading of the next
-steps gave N1 to N4. The last column says whether the test or run that covers
+steps gave N1 to N4. The first whole quiescent run gave N5. The last column says whether the test or run that covers
 the finding exists in this tree now.
 
 .. list-table::
@@ -110,13 +110,13 @@ the finding exists in this tree now.
        timer alone stopped the same way at a max step of 5 ns or more.
      - blocks every converter row
      - Net-by-net wire loads on the inner nets of every block, xtrtol 7, and
-       a step control in the board model that holds the step near 4 ns while
-       the timer or the detector runs and lets it grow to 200 ns between
-       bursts.
+       a step control in the board model that holds the step near 10 ns
+       while the timer or the detector runs, near 0.4 ns at a decision, and
+       lets it grow to 200 ns between bursts.
      - ``make stress`` (timer at codes 0, 15 and 31, 1.8 and 2.6 V, 150
-       ramps or more; converter with idle gaps ended by feedback trips).
-       Whole calibration runs still stop in 5 of 19, so the converter
-       benches are cut at 3 minutes in CI.
+       ramps or more; converter with idle gaps ended by feedback trips, 0
+       stops in 2). Whole runs still stop: 3 of 19 calibration runs and 2
+       of 3 start-up runs at tt.
      - partly
    * - L2
      - With in_low 0.45 and in_high 0.55 of VDDL a bridge input inside the
@@ -171,8 +171,8 @@ the finding exists in this tree now.
      - efficiency margin
      - 2400 um, resized driver.
      - ``power_leak`` (33.5 nA at ff_hot), ``driver_edges`` (on-resistance
-       and gate edges at every corner). ``efficiency_1ma`` is not measured
-       yet.
+       and gate edges at every corner), and ``efficiency`` run whole with
+       signoff sim (83.7 to 87.4%). CI cuts the efficiency bench.
      - partly
    * - N1
      - A mean of eight LX widths hides one short pulse (seven of 499 ns and
@@ -188,9 +188,9 @@ the finding exists in this tree now.
      - CI time
      - The step control of L1, which lets the step grow to 200 ns between
        bursts.
-     - ``make stress``, converter cases (run with the first landing's blocks
-       only).
-     - partly
+     - ``make stress``, converter cases at the chosen step control (1.8 and
+       2.6 V, 200 uA, 1.3 ms, 2051 and 148 CPU s).
+     - yes
    * - N3
      - Calibration in every one of 27 runs passes the CI time.
      - CI time
@@ -198,8 +198,9 @@ the finding exists in this tree now.
        shifters of 9 devices in place of 14, and the clock stopped by its
        own cycle count. A trim search for regulation and efficiency is not
        built.
-     - CI's table of CPU times. A whole calibration run still costs 11 to
-       25 CPU minutes.
+     - CI's table of CPU times. A whole calibration run still costs 6 to
+       15 CPU minutes when eight run at once, and the 44 converter runs
+       about 300, so CI cuts the start-up, regulation and efficiency benches.
      - partly
    * - N4
      - Turning the switch off within a few microseconds of a VDDL loss still
@@ -207,4 +208,14 @@ the finding exists in this tree now.
      - robustness
      - As L6: the pulse ends at its own ramp end.
      - ``vddl_loss`` at 2.6 V, -20 C at every process corner.
+     - yes
+   * - N5
+     - The top level named its VIN-level code nets code4 to code0, the names
+       of its own CODE pins. ngspice names are blind to case, so the code
+       up-shifters fought the logic's output bridge on the pins (178 uA for
+       every high bit) and the timer's select gates saw 1.2 V inputs.
+     - breaks quiescent and efficiency_1ma
+     - The nets are code4_vin to code0_vin.
+     - ``quiescent`` (562.6 uA before, 3.90 uA after, tt) and
+       ``efficiency`` in CI.
      - yes

@@ -79,6 +79,17 @@ def efficiency_pct(time, input_power, output_power, start, stop):
     return 100.0 * power_out / power_in
 
 
+def rearmed_rises(time, values, level, rearm):
+    """Rises through level, each counted only once values have fallen below rearm since the last one."""
+    rises = crossings(time, values, level, "rise")
+    resets = crossings(time, values, rearm, "fall")
+    kept = []
+    for rise in rises:
+        if not kept or np.any((resets > kept[-1]) & (resets < rise)):
+            kept.append(rise)
+    return np.array(kept)
+
+
 def sample_at_edges(time, values, edge_time):
     """Values interpolated at each edge time."""
     if len(edge_time) == 0:

@@ -10,9 +10,10 @@ from essfot.waveform import MeasurementError, read_wrdata
 
 BAND = (2.91, 3.09)
 STARTUP_CYCLES = 1
-REGULATION_CYCLES = 2
+REGULATION_CYCLES = 1
 ON_TIME_PULSES = 8
 TURN_ON_LEVEL = 0.5  # share of VIN on the switch gate
+TURN_ON_REARM = 0.1  # the Miller plateau can dip back through TURN_ON_LEVEL at turn-on
 
 CONVERTER = ["v(voutb)", "v(lx)", "v(xessfot.gate)", "v(xessfot.fb_low)", "i(vil)", "v(cal_done)", "v(en)", "v(vinb)"]
 POWER = CONVERTER + ["i(vstore)", "i(vddl_src)", "v(vddl)", "i(vload)"]
@@ -35,7 +36,7 @@ def enable_time(wave):
 
 def turn_on_currents(wave):
     vin = np.mean(wave["v(vinb)"])
-    edges = measure.crossings(wave["time"], wave["v(xessfot.gate)"], TURN_ON_LEVEL * vin, "rise")
+    edges = measure.rearmed_rises(wave["time"], wave["v(xessfot.gate)"], TURN_ON_LEVEL * vin, TURN_ON_REARM * vin)
     return measure.sample_at_edges(wave["time"], wave["i(vil)"], edges)
 
 

@@ -15,7 +15,6 @@ CELLS = ["bias", "iref", "timer", "feedback", "zcd", "driver", "power_nmos", "ls
 VLOGIC = 1.2
 WAVES = ["v(voutb)", "v(lx)", "v(xessfot.fb_low)"]
 BURST_GAP = 5e-6  # fb_low rises closer than this belong to one burst
-EDGE_SHARE = 4.0 / 30.0  # the board's edge step control against its timer step control
 
 
 @dataclasses.dataclass
@@ -23,6 +22,7 @@ class Case:
     vdd: float
     tmax_ns: float
     step_period_ns: float
+    edge_period_ns: float
     folder: pathlib.Path
 
 
@@ -30,9 +30,9 @@ def header(case, args, kit):
     models = kit / "libs.tech" / "ngspice" / "models"
     bits = {f"trim{index}": (args.code >> index) & 1 for index in range(5)}
     params = {"vdd": case.vdd, "vlogic": VLOGIC, **bits, "iload": args.iload_ua * 1e-6,
-              "tstop": args.stop_us * 1e-6, "tmax": case.tmax_ns * 1e-9, "step_period": case.step_period_ns * 1e-9,
-              "step_period_edge": case.step_period_ns * 1e-9 * EDGE_SHARE}
-    lines = [f"* converter stress at tt, {case.vdd} V, 27 C, tmax {case.tmax_ns} ns, step period {case.step_period_ns} ns"]
+              "tstop": args.stop_us * 1e-6, "tmax": case.tmax_ns * 1e-9,
+              "step_period": case.step_period_ns * 1e-9, "step_period_edge": case.edge_period_ns * 1e-9}
+    lines = [f"* converter stress at tt, {case.vdd} V, 27 C, tmax {case.tmax_ns} ns, step periods {case.step_period_ns} and {case.edge_period_ns} ns"]
     lines += [f".lib {models / name} {section}" for name, section in MODELS]
     lines += [f".include {models / 'sg13g2_bondpad.lib'}", ".option seed=1 method=gear", ".temp 27"]
     lines += [f".param {name}={value:.6g}" for name, value in params.items()]
@@ -74,8 +74,10 @@ def parse(argv):
     parser = argparse.ArgumentParser(description="Run the converter stress deck and count the runs that stop.")
     parser.add_argument("--out", required=True, help="run folder, under build/stress")
     parser.add_argument("--tmax", type=float, nargs="+", required=True, help="largest time step in ns")
-    parser.add_argument("--step-period", type=float, nargs="+", default=[30.0],
-                        help="period of the step control in ns; 1e9 leaves it idle")
+    parser.add_argument("--step-period", type=float, default=120.0,
+                        help="period of the board's ramp step control in ns; 1e9 leaves it idle")
+    parser.add_argument("--edge-period", type=float, nargs="+", default=[4.0],
+                        help="period of the board's edge step control in ns; 1e9 leaves it idle")
     parser.add_argument("--vdd", type=float, nargs="+", default=[1.8, 2.6])
     parser.add_argument("--code", type=int, default=13)
     parser.add_argument("--iload-ua", type=float, default=200.0)
@@ -94,8 +96,8 @@ def main(argv=None):
     args = parse(sys.argv[1:] if argv is None else argv)
     kit = kit_root()
     out = pathlib.Path(args.out)
-    cases = [Case(vdd, tmax, period, out / f"vdd{vdd:g}_tmax{tmax:g}n_step{period:g}n")
-             for tmax in args.tmax for period in args.step_period for vdd in args.vdd]
+    cases = [Case(vdd, tmax, args.step_period, period, out / f"vdd{vdd:g}_tmax{tmax:g}n_step{period:g}n")
+             for tmax in args.tmax for period in args.edge_period for vdd in args.vdd]
     for case in cases:
         write_case(case, args, kit)
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:

@@ -14,7 +14,7 @@ xbias VIN VSS bias_en bias_ok ib_iref ib_timer ib_fb ib_zcd bias_loop bias_loop 
 xiref VIN VSS VREF bias_en ib_iref iref_loop iref_loop iout iref
 
 * ON-TIME TIMER
-xtimer VIN VSS VREF bias_en ib_timer iout ramp_run code4 code3 code2 code1 code0 ramp_done timer
+xtimer VIN VSS VREF bias_en ib_timer iout ramp_run code4_vin code3_vin code2_vin code1_vin code0_vin ramp_done timer
 
 * OUTPUT SENSING
 xfeedback VIN VSS VOUT VREF fb_en ib_fb fb_low feedback
@@ -44,11 +44,11 @@ xup_fb_en VDDL VIN VSS fb_en_l VSS fb_en lsup
 xup_sw_on VDDL VIN VSS sw_on_l ramp_done sw_on lsup
 xup_ramp_run VDDL VIN VSS ramp_run_l VSS ramp_run lsup
 xup_zcd_en VDDL VIN VSS zcd_en_l VSS zcd_en lsup
-xup_code4 VDDL VIN VSS code4_l VSS code4 lsup
-xup_code3 VDDL VIN VSS code3_l VSS code3 lsup
-xup_code2 VDDL VIN VSS code2_l VSS code2 lsup
-xup_code1 VDDL VIN VSS code1_l VSS code1 lsup
-xup_code0 VDDL VIN VSS code0_l VSS code0 lsup
+xup_code4 VDDL VIN VSS code4_l VSS code4_vin lsup
+xup_code3 VDDL VIN VSS code3_l VSS code3_vin lsup
+xup_code2 VDDL VIN VSS code2_l VSS code2_vin lsup
+xup_code1 VDDL VIN VSS code1_l VSS code1_vin lsup
+xup_code0 VDDL VIN VSS code0_l VSS code0_vin lsup
 
 * DOWN-SHIFTERS
 xdn_bias_ok VIN VDDL VSS bias_ok bias_ok_l lsdn
@@ -76,11 +76,11 @@ cw_fb_en fb_en VSS 20f
 cw_sw_on sw_on VSS 15f
 cw_ramp_run ramp_run VSS 25f
 cw_zcd_en zcd_en VSS 20f
-cw_code4 code4 VSS 15f
-cw_code3 code3 VSS 15f
-cw_code2 code2 VSS 15f
-cw_code1 code1 VSS 15f
-cw_code0 code0 VSS 15f
+cw_code4 code4_vin VSS 15f
+cw_code3 code3_vin VSS 15f
+cw_code2 code2_vin VSS 15f
+cw_code1 code1_vin VSS 15f
+cw_code0 code0_vin VSS 15f
 cw_bias_ok bias_ok VSS 15f
 cw_ramp_done ramp_done VSS 15f
 cw_fb_low fb_low VSS 15f

@@ -33,6 +33,15 @@ def test_on_time_needs_enough_pulses():
         measure.low_pulse_widths(wave["time"], wave["v(lx)"], 1.1, 35e-6, 8)
 
 
+def test_turn_on_counted_once_through_a_gate_dip():
+    # two turn-ons, the first dips back below half of VIN for 2 ns on its way up
+    time = np.array([0, 10, 11, 12, 14, 15, 16, 500, 501, 1000, 1001, 1500, 1501]) * 1e-9
+    gate = np.array([0, 0, 1.5, 0.9, 0.9, 1.5, 2.2, 2.2, 0, 0, 2.2, 2.2, 0])
+    edges = measure.rearmed_rises(time, gate, 1.1, 0.22)
+    assert len(edges) == 2
+    assert edges[0] == pytest.approx(10.73e-9, abs=0.01e-9)
+
+
 def test_crossing_direction():
     time = np.array([0.0, 1.0, 2.0, 3.0])
     values = np.array([0.0, 2.0, 2.0, 0.0])

@@ -33,7 +33,7 @@ All analog blocks use sg13_hv devices and run from VIN. The control logic is Sys
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads. Nothing is drawn or extracted yet, and the real-number model is not built. Block figures come from `signoff sim signoff/essfot.toml BENCH` runs on 2026-12-23 at the three corners (run folders build/signoff/*), and the converter figures from whole calibration runs of 2026-12-23 in a clean clone (the same decks that CI runs, before they were cut at 3 minutes).
+Every figure below comes from the schematic with estimated wire loads. Nothing is drawn or extracted yet, and the real-number model is not built. Block figures come from `signoff sim signoff/essfot.toml BENCH` runs on 2026-12-23 at the three corners (run folders build/signoff/*). The converter figures come from whole `signoff sim` runs of 2026-12-23 with the current netlist, the same decks that CI runs, with the cut of the start-up and efficiency benches raised.
 
 | row | bench figure | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -45,12 +45,18 @@ Every figure below comes from the schematic with estimated wire loads. Nothing i
 | shutdown | shutdown.ishdn_na, whole converter with EN low | at most 150 nA at ff_hot | | | 37.3 |
 | switch_leakage (project) | power_leak.ileak_na | at most 90 nA at ff_hot | | | 33.5 |
 | vddl_loss_lx_peak (project) | vddl_loss.lx_peak_v, VDDL lost mid-pulse at 2.6 V, -20 C | at most 3.6 V | 3.457 | 3.466 | 3.446 |
-| ton_calibrated | calibration.ton_ns, farthest of 8 LX widths from 500 ns | 480 to 520 ns | stopped at 55.5 us | 499.9 (code 27) | 495.2 (code 4) |
-| ton_calibrated_mismatch | the same, 16 fixed-seed samples at tt | 480 to 520 ns | 496.6 to 506.4 in 12 samples; 3 stopped, 1 not finished | | |
-| ton_uncalibrated (stretch) | calibration.ton_uncal_ns, code 15 | printed | 473.3 to 501.1 over the 12 samples | 501.3 | 405.7 |
+| vddl_loss_il_peak (project) | vddl_loss.il_peak_ma, same run | at most 75 mA | 50.5 | 59.4 | 42.6 |
+| ton_calibrated | calibration.ton_ns, farthest of 8 LX widths from 500 ns | 480 to 520 ns | 503.96 (code 14) | 499.77 (code 27) | 495.27 (code 4) |
+| ton_calibrated_mismatch | the same, 16 fixed-seed samples at tt | 480 to 520 ns | 496.5 to 506.5 in 13 samples, 3 stopped | | |
+| ton_uncalibrated (stretch) | calibration.ton_uncal_ns, code 15 | printed | 492.5; 473.2 to 501.1 over the 13 samples | 501.0 | 405.8 |
+| code_margin (project) | calibration.code | 2 to 29 | 14; 12 to 15 over the samples | 27 | 4 |
+| quiescent | quiescent.iq_ua, VIN pin and divider | at most 8 uA at tt | 3.90 | | |
+| efficiency_1ma | efficiency.efficiency_pct, 1 mA, 2.2 V | at least 70% | 85.4 | 83.7 | 87.4 |
 | logic_bench, logic_reset | logic.failures, logic.unknown_outputs | 0 | 0, 0 (4433 cases) | | |
 
-The calibrated on-time spread over the 12 samples is 9.8 ns (2.0%), against 27.9 ns (5.7%) for the uncalibrated code-15 ramp at the same samples. Across the corners the uncalibrated ramp spans 405.7 to 501.3 ns and the calibrated on-time 495.2 to 499.9 ns. The LX on-time exceeds the logic's own sw_on width by 3.9 to 4.9 ns (calibration.path_difference_ns), the turn-off path of the driver and switch against the turn-on path.
+The calibrated on-time spread over the 13 samples is 9.9 ns (2.0%), against 27.9 ns (5.7%) for the uncalibrated code-15 ramp at the same samples. Across the corners the uncalibrated ramp spans 405.8 to 501.0 ns and the calibrated on-time 495.3 to 504.0 ns. The LX on-time exceeds the logic's own sw_on width by 3.9 to 4.9 ns (calibration.path_difference_ns), the turn-off path of the driver and switch against the turn-on path. In the efficiency runs the output averaged 3.0011 to 3.0016 V over one hysteretic cycle at 1 mA.
+
+Three whole start-up runs at tt were made (signoff sim, 2026-12-23). At 2.6 V the output entered the band 66.3 us after enable, peaked at 3.121 V and averaged 3.0027 V over one cycle. The LX peak was 3.410 V and the inductor current at turn-on at most 0.14 mA. The runs at 2.2 and 1.8 V stopped with 'timestep too small' at 107.5 and 120.1 us, so regulates_typical has no figure from the current netlist. A run made before the code-net fix (doc/failures.md) met it at 3.0016 V.
 
 Block figures that no row judges:
 
@@ -69,7 +75,7 @@ Block figures that no row judges:
 
 The timer's ramp at the DAC codes was last measured with 21 reference units; with the 22 units now in the netlist only the calibration runs above measure it. The lsup figures at ss_cold and ff_hot were measured with a 4 um clear device (clear 0.19 and 0.07 ns), before it became 1 um.
 
-The whole converter runs, but not reliably. Of the 19 calibration runs, 13 ran to their end in 11 to 25 CPU minutes each, five stopped with ngspice's 'timestep too small' (one of them after its eighth pulse, so it still gave a figure), and one was stopped unfinished. One whole start-up run at tt and 2.2 V (signoff sim with the cut raised, 2026-12-23, 1337 CPU s) ran through calibration, the climb from 2.8 V and one hysteretic cycle: the output entered the band 86.2 us after enable, peaked at 3.081 V, and averaged 3.0016 V over the cycle, which meets startup_time, startup_overshoot and regulates_typical on the schematic. Its LX peak was 3.399 V, the inductor current at turn-on at most 0.43 mA, and the 59 LX widths measured lay between 503.8 and 504.0 ns. Its pulse count (106) is twice the real one, because the gate crosses half of VIN twice at each turn-on. No other start-up, regulation, efficiency or quiescent run has run whole with the final settings. These benches cost far more than the CI time allows, so CI cuts them at 3 minutes and their rows stay in signoff/pending. With the cut, the spec group of a clean-clone CI run on 2026-12-23 took 1081 s on 8 cores and ended SIGNOFF OPEN with 10 of its 28 items passed. doc/failures.md keeps what was tried.
+The whole converter runs, but not reliably: 3 of the 19 calibration runs and 2 of the 3 start-up runs at tt stopped with ngspice's 'timestep too small'. A whole run costs 6 to 18 CPU minutes when eight run at once, and the 44 runs of the converter rows would take about 300 CPU minutes, over the 200 that CI may take. CI therefore runs the calibration and quiescent benches whole and cuts the start-up, regulation and efficiency benches at 15 s, and their rows stay in signoff/pending with the figures above. doc/failures.md keeps what was tried.
 
 ## Simulation settings
 
@@ -80,7 +86,7 @@ Every whole-converter deck includes benches/board.spice and ip/essfot.spice and 
 - Every block has estimated wire loads on its inner nets, net by net (cw_ capacitors with their estimate).
 - The d_cosim model carries the logic's own path delay, 0.5 ns, from the kit's typical standard cells.
 - The calibration clock is a PULSE source with 1 ns edges and a fixed number of cycles (576, 72 us), which covers calibration at every corner. Its breakpoints give the logic exact edges, and once it stops the step can grow.
-- ngspice has one max step for a whole run, so the board model has a step control: branches that read the macro's nets and hold the step near 4 ns while the timer or the detector runs, near 0.5 ns while a logic input, the switch gate or C1 near V_REF swings, and leave it free to grow to 200 ns between bursts.
+- ngspice has one max step for a whole run, so the board model has a step control: branches that read the macro's nets and hold the step near 10 ns while the timer or the detector runs, near 0.4 ns while a logic input or the switch gate swings or while C1 is between 0.57 and 0.70 V, and leave it free to grow to 200 ns between bursts.
 
 `make stress` counts the runs that stop: the timer stretched to at least 150 ramps at codes 0, 15 and 31 at 1.8 and 2.6 V, at the first landing's settings and at max steps of 3 to 20 ns, and the converter in trim mode at 200 uA with idle gaps ended by feedback trips. Its results go to build/stress/*/stress.txt.
 
