@@ -38,7 +38,7 @@ Every figure below comes from the schematic with estimated wire loads. Nothing i
 | row | bench figure | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | bias_loop_gain | bias_loop.peak_gain | at most 0.8 | 0.361 | 0.364 | 0.360 |
-| bias_startup | bias_startup.t_settle_us | at most 20 us | 5.79 | 6.77 | 5.06 |
+| bias_startup | bias_startup.t_settle_us | at most 20 us | 5.83 | 6.81 | 5.07 |
 | iref_phase_margin | iref_loop.phase_margin_deg | at least 60 deg | 88.3 | 88.6 | 88.1 |
 | threshold (nominal) | threshold.vout_trip_rise / vout_trip_fall | 2.91 to 3.09 V | 3.005 / 2.987 | 3.001 / 2.988 | 3.007 / 2.986 |
 | threshold_mismatch_rise / _fall | threshold, 16 fixed-seed samples at tt | 2.91 to 3.09 V | 2.947 to 3.034 / 2.945 to 3.020 | | |
