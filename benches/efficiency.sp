@@ -1,4 +1,4 @@
-ESSFOT efficiency at 1 mA over two hysteretic cycles
+ESSFOT efficiency at 1 mA over one hysteretic cycle
 
 * The logic's own path delay, ramp_done or CLK to its outputs in the kit's typical cells
 .model essfot_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/essfot_cosim.vvp"] delay=0.5n

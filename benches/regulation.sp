@@ -1,4 +1,4 @@
-ESSFOT regulation at a fixed load, starting near the lower trip point
+ESSFOT regulation at a fixed load, starting above the upper trip point
 
 * The logic's own path delay, ramp_done or CLK to its outputs in the kit's typical cells
 .model essfot_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/essfot_cosim.vvp"] delay=0.5n

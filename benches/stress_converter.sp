@@ -1,7 +1,7 @@
 ESSFOT converter stress, idle gaps ended by feedback trips, trim mode
 
-* The runner writes the header: models, vdd, vlogic, the trim code, iload, tstop, tmax and
-* step_period_edge (a period of a second leaves the step control idle).
+* The runner writes the header: models, vdd, vlogic, the trim code, iload, tstop, tmax,
+* step_period and step_period_edge (a period of a second leaves a branch of the step control idle).
 .model essfot_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/essfot_cosim.vvp"] delay=0.5n
 .param ten=1u clk_phase=0 clk_cycles=8 trim_en=1
 .include board.spice

@@ -216,6 +216,6 @@ the finding exists in this tree now.
        every high bit) and the timer's select gates saw 1.2 V inputs.
      - breaks quiescent and efficiency_1ma
      - The nets are code4_vin to code0_vin.
-     - ``quiescent`` (562.6 uA before, 3.90 uA after, tt) and
-       ``efficiency`` in CI.
+     - ``quiescent`` in CI (562.6 uA before, 3.90 uA after, tt) and the
+       planted fault ``code_net_pins``, which CI catches.
      - yes

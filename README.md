@@ -33,7 +33,7 @@ All analog blocks use sg13_hv devices and run from VIN. The control logic is Sys
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads. Nothing is drawn or extracted yet, and the real-number model is not built. Block figures come from `signoff sim signoff/essfot.toml BENCH` runs on 2026-12-23 at the three corners (run folders build/signoff/*). The converter figures come from whole `signoff sim` runs of 2026-12-23 with the current netlist, the same decks that CI runs, with the cut of the start-up and efficiency benches raised.
+Every figure below comes from the schematic with estimated wire loads. Nothing is drawn or extracted yet, and the real-number model is not built. Block figures come from `signoff sim signoff/essfot.toml BENCH` runs on 2026-12-23 at the three corners (run folders build/signoff/*). The converter figures come from whole `signoff sim` runs of 2026-12-23 with the current netlist, the same decks that CI runs, with the cut of the start-up and efficiency benches raised. The CI run of 835a2d8 in a clean clone gave the same calibration, quiescent and block figures.
 
 | row | bench figure | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -56,7 +56,7 @@ Every figure below comes from the schematic with estimated wire loads. Nothing i
 
 The calibrated on-time spread over the 13 samples is 9.9 ns (2.0%), against 27.9 ns (5.7%) for the uncalibrated code-15 ramp at the same samples. Across the corners the uncalibrated ramp spans 405.8 to 501.0 ns and the calibrated on-time 495.3 to 504.0 ns. The LX on-time exceeds the logic's own sw_on width by 3.9 to 4.9 ns (calibration.path_difference_ns), the turn-off path of the driver and switch against the turn-on path. In the efficiency runs the output averaged 3.0011 to 3.0016 V over one hysteretic cycle at 1 mA.
 
-Three whole start-up runs at tt were made (signoff sim, 2026-12-23). At 2.6 V the output entered the band 66.3 us after enable, peaked at 3.121 V and averaged 3.0027 V over one cycle. The LX peak was 3.410 V and the inductor current at turn-on at most 0.14 mA. The runs at 2.2 and 1.8 V stopped with 'timestep too small' at 107.5 and 120.1 us, so regulates_typical has no figure from the current netlist. A run made before the code-net fix (doc/failures.md) met it at 3.0016 V.
+Three whole start-up runs at tt were made (signoff sim, 2026-12-23). At 2.6 V the output entered the band 66.3 us after enable, peaked at 3.121 V and averaged 3.0027 V over one cycle. The peak is a spike on the output pin as the diode turns on, across the capacitor's ESL and ESR; over the 2 us around it the output averaged 3.008 V. The LX peak was 3.410 V and the inductor current at turn-on at most 0.14 mA. The runs at 2.2 and 1.8 V stopped with 'timestep too small' at 107.5 and 120.1 us, so regulates_typical has no figure from the current netlist. A run made before the code-net fix (doc/failures.md) met it at 3.0016 V.
 
 Block figures that no row judges:
 

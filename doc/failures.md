@@ -76,9 +76,9 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - The calibration bench at the chosen settings (clean clone, 2026-12-23): 19 runs (3 corners and 16 samples at tt), 13 ran to their end, five stopped with 'timestep too small' (tt at 55.5 us, samples 7, 12 and 15 at 44.9, 66.5 and 45.5 us, sample 1 at 94.1 us after its eighth pulse) and one was stopped unfinished. A finished run cost 645 to 764 CPU s at tt and ff_hot and 1470 s at ss_cold. The 19 runs alone are about the whole 200 CPU-minute budget of CI, so the converter benches are cut at 3 minutes in CI.
 - The logic sees the bench clock with up to 3.4 ns of error on a half period (59.1 to 65.9 ns in the calibration runs of 2026-12-23 at every corner and sample, with the step control and tmax 200 ns), against 0.3 ns in the runs at tmax 10 ns. A bridge samples at accepted time points, and the step after each PULSE corner is not always small. The slots stay within 3.4 ns of 625 ns and the search kept a code whose on-time lies within 1.3% of 500 ns in every run that finished, so this is left open.
 - The internal VIN-level code nets of the top level were named code4 to code0, the names of the macro's CODE pins, and ngspice names are blind to case. The five code up-shifters therefore fought the logic's output bridge on the pins: 178 uA from VIN for every high bit, and 26 uA of crowbar current in the timer's select gates, whose inputs sat at 1.2 V. Every converter run before this fix carried it. The first whole quiescent run showed it (562.6 uA, tt, signoff sim, 2026-12-23), and a trim-mode check with a current probe on each block's VIN found the shifters. The nets are now code4_vin to code0_vin, and the same check reads 3.5 uA from VIN.
-- The step control of the last landing cost about 1100 time points a microsecond while calibrating and 1300 while pulsing, and 45 to 70% of them fell in its C1 window of 0.5 to 0.8 V, where each ramp spends about 100 ns. Decks made from the start-up bench (tt, 2.2 V, run to 80 us: calibration and eight pulses, one at a time) compared controls. The old one took 80,051 points and 536 CPU s. A window of 0.57 to 0.70 V with no term along the ramp and none after enable took 47,575 points and 214 s, with the same code (14) and LX widths within 0.2 ns. A window of 0.585 to 0.625 V, with or without a term on the comparator's second stage, gave LX widths up to 19 ns short, and two such runs stopped. A smooth tanh clock with 2 pF on the pin in place of the PULSE source cost more (272 to 287 s). CPU seconds follow the Newton iterations (about 1.1 ms each), not the points, and a run's CPU seconds rose by up to half when eight ran at once.
-- Without a term along the ramp the solver crossed the on-time ramp in 60 to 100 ns steps, and three of four regulation runs at tt stopped about 400 ns into a pulse, as C1 neared the window. A ramp term with a 120 ns period (steps near 10 ns) now holds the step while the timer or the detector runs. The regulation run at 200 uA and 2.6 V then stopped at 16.5 us, during the first timer ramps.
-- A floor of 1, 2, 5 or 10 fF on every node (`.option cshunt`) took that run past 16.5 us, but the 10 fF run stopped at 50.3 us. It is not a cure and was not kept.
+- The step control of the last landing cost about 1100 time points a microsecond while calibrating and 1300 while pulsing, and 45 to 70% of them fell in its C1 window of 0.5 to 0.8 V, where each ramp spends about 100 ns. Scratch decks made from the start-up bench outside the repository (schematic, tt, 2.2 V, run to 80 us: calibration and eight pulses, one change at a time) compared controls. The old one took 80,051 points and 536 CPU s. A window of 0.57 to 0.70 V with no term along the ramp and none after enable took 47,575 points and 214 s, with the same code (14) and LX widths within 0.2 ns. A window of 0.585 to 0.625 V, with or without a term on the comparator's second stage, gave LX widths up to 19 ns short, and two such runs stopped. A smooth tanh clock with 2 pF on the pin in place of the PULSE source cost more (272 to 287 s). CPU seconds follow the Newton iterations (about 1.1 ms each), not the points, and a run's CPU seconds rose by up to half when eight ran at once.
+- Without a term along the ramp the solver crossed the on-time ramp in 60 to 100 ns steps, and three of four regulation runs at tt (signoff sim, before the code-net fix) stopped about 400 ns into a pulse, as C1 neared the window. A ramp term with a 120 ns period (steps near 10 ns) now holds the step while the timer or the detector runs. The regulation run at 200 uA and 2.6 V then stopped at 16.5 us, during the first timer ramps.
+- A floor of 1, 2, 5 or 10 fF on every node (`.option cshunt`) took that run (a scratch copy, before the code-net fix) past 16.5 us, but the 10 fF run stopped at 50.3 us. It is not a cure and was not kept.
 - The regulation bench started just above the lower trip, so in the run at 200 uA and 2.6 V the feedback comparator woke with fb_low high and the first burst began at CAL_DONE, which the post cannot take as a cycle start: at 200 uA and 2.6 V the run ended before its first whole cycle. The output now starts above the upper trip and reaches the lower trip after calibration, and the post takes one whole cycle.
 - `make stress`, converter lines, at the chosen step control (periods 120 and 4 ns, tmax 200 ns) with the current blocks (2026-12-23): 0 stops in 2 runs, 2051 CPU s and 435,081 points at 1.8 V, 148 s at 2.6 V. The fixed-step line was not rerun.
 - Whole start-up runs at tt with the chosen settings (signoff sim, 2026-12-23): the 2.6 V run went through in 734 CPU s, and the 2.2 and 1.8 V runs stopped with 'timestep too small' at 107.5 and 120.1 us. The 2.2 V run stopped as the diode current of a pulse passed zero, with the step already near 1 ns, not at a large step. Before the code-net fix the same run stopped at 116.3 us in the same phase of a pulse. A 0.4 ns window on LX minus VOUT while the detector runs moved that stop to 21.1 us.
