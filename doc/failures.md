@@ -82,6 +82,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - The regulation bench started just above the lower trip, so in the run at 200 uA and 2.6 V the feedback comparator woke with fb_low high and the first burst began at CAL_DONE, which the post cannot take as a cycle start: at 200 uA and 2.6 V the run ended before its first whole cycle. The output now starts above the upper trip and reaches the lower trip after calibration, and the post takes one whole cycle.
 - `make stress`, converter lines, at the chosen step control (periods 120 and 4 ns, tmax 200 ns) with the current blocks (2026-12-23): 0 stops in 2 runs, 2051 CPU s and 435,081 points at 1.8 V, 148 s at 2.6 V. The fixed-step line was not rerun.
 - Whole start-up runs at tt with the chosen settings (signoff sim, 2026-12-23): the 2.6 V run went through in 734 CPU s, and the 2.2 and 1.8 V runs stopped with 'timestep too small' at 107.5 and 120.1 us. The 2.2 V run stopped as the diode current of a pulse passed zero, with the step already near 1 ns, not at a large step. Before the code-net fix the same run stopped at 116.3 us in the same phase of a pulse. A 0.4 ns window on LX minus VOUT while the detector runs moved that stop to 21.1 us.
+- Open: in the converter stress run at 1.8 V (tt, trim code 13, 200 uA, `make stress`, 2026-12-23) the feedback comparator's lower trip sat at about 3.0014 V after the first burst, against 2.9868 V in the threshold bench at tt and 1.8 V (15.6 mV of hysteresis there). After each pulse fb_low crept up over about 50 us and the next trip came after a single pulse, so the output held within about 2 mV of 3.002 V. At 2.6 V the same run kept the full hysteresis (about 720 us cycles). The cause is not found; a bias node that recovers slowly after each pulse is one candidate.
 
 ## Benches
 
