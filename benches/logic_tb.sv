@@ -506,9 +506,31 @@ module logic_tb;
       disable fork;
       check(!sw_on && !ramp_run, $sformatf("R5: switch off without bias_ok, trim_en %0d", mode));
       bias_ok = 1'b1;
-      if (mode == 1) begin
-        #(1);
-        check(sw_on, "R5: trim mode pulses once bias_ok rises");
+      if (mode == 1) begin : settling
+        // trim mode: 24 settling ramps, then the first pulse
+        int  ramps;
+        real bias_time;
+        ramps = 0;
+        bias_time = $realtime;
+        fork
+          begin
+            #(100000);
+          end
+          forever begin
+            @(posedge ramp_run);
+            if (sw_on) break;
+            ramps++;
+          end
+          begin
+            wait (sw_on);
+          end
+        join_any
+        disable fork;
+        check(sw_on, "R5: trim mode pulses after its settling ramps");
+        check(ramps == 24, $sformatf("R5: %0d settling ramps before the first trim-mode pulse, want 24", ramps));
+        check($realtime - bias_time > 24 * ramp_ns(5'd13),
+              $sformatf("R5: first trim-mode pulse %.1f ns after bias_ok, want over %.1f ns",
+                        $realtime - bias_time, 24 * ramp_ns(5'd13)));
       end
       power_down();
     end

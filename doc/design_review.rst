@@ -66,10 +66,14 @@ the finding exists in this tree now.
      - A pulse started before the bias is up has no DAC current and never ends.
      - robustness, device overstress
      - bias_ok gates calibration and every pulse in both modes, and up-shifter
-       outputs are low without VDDL.
-     - ``logic`` bench R5 case in both modes; ``level_shift`` prints the
-       up-shifter output without VDDL. The trim-mode startup run and a bench
-       with VIN ramped after EN are not built yet.
+       outputs are low without VDDL. bias_ok rises at half of the core current,
+       so in trim mode 24 back-to-back timer ramps (at least 12 us) now run before
+       the first pulse, as the calibration wait does in calibration mode.
+     - ``logic`` bench R5 case in both modes, which counts the 24 settling ramps;
+       ``level_shift`` prints the up-shifter output without VDDL. Trim-mode
+       scratch decks at tt showed the first pulse 2.3 to 4.7 times too long
+       before the settling ramps (Design failures, section logic). The trim-mode startup
+       bench and a bench with VIN ramped after EN are not built yet.
      - partly
    * - R6
      - A 1000 um switch alone leaks 90 to 150 nA at ff, 85 C, against 150 nA for

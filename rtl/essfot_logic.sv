@@ -3,7 +3,8 @@
 
 module essfot_logic #(
   parameter int SLOT_CYCLES = 5,
-  parameter int WAIT_CYCLES = 96  // ramps settle within 70 cycles of bias_ok at ss_cold
+  parameter int WAIT_CYCLES = 96,  // ramps settle within 70 cycles of bias_ok at ss_cold
+  parameter int SETTLE_RAMPS = 24  // trim mode: at least 12 us of ramps, as long as the wait
 ) (
   input  logic       en,
   input  logic       clk,
@@ -28,6 +29,12 @@ module essfot_logic #(
   logic       cal_rst_n;
   logic       ready;
   logic       wait_ramp;
+  logic       settle_start;
+  logic       settle_phase;
+  logic       settle_done_phase;
+  logic       settle_ramp;
+  logic [4:0] settle_ramps;
+  logic       settled;
 
   assign bias_en = en;
   assign fb_en = en;
@@ -51,9 +58,27 @@ module essfot_logic #(
   assign code = trim_en ? trim : cal_code;
   assign cal_done = en && (trim_en || cal_finished);
 
+  // TRIM-MODE SETTLING
+  // bias_ok rises at half of the core current, so the DAC current is still rising then. In
+  // trim mode there is no calibration wait, and the first pulse of a start-up ran 2.3 to 4.7
+  // times its on-time. Back-to-back timer ramps, clock-free like the wait ramps, hold pulses
+  // off for at least 12 us, the calibration wait; a ramp run on a low current only lasts longer.
+  assign settle_start = en && trim_en && bias_ok && !settled && !ramp_done;
+  always_ff @(posedge settle_start or negedge en)
+    if (!en) settle_phase <= 1'b0;
+    else     settle_phase <= !settle_done_phase;
+  always_ff @(posedge ramp_done or negedge en)
+    if (!en) settle_done_phase <= 1'b0;
+    else     settle_done_phase <= settle_phase;
+  assign settle_ramp = settle_phase ^ settle_done_phase;
+  always_ff @(posedge ramp_done or negedge en)
+    if (!en)                                  settle_ramps <= '0;
+    else if (settle_ramp && !settled)         settle_ramps <= settle_ramps + 5'd1;
+  assign settled = (settle_ramps == 5'(SETTLE_RAMPS));
+
   // PULSES
   // bias_ok gates pulses in both modes, so a pulse always has DAC current to end it.
-  assign ready = bias_ok && cal_done && !cal_ramp;
+  assign ready = bias_ok && cal_done && !cal_ramp && (settled || !trim_en) && !settle_ramp;
 
   sequencer u_sequencer (
     .rst_n     (en),
@@ -66,6 +91,6 @@ module essfot_logic #(
     .zcd_en    (zcd_en)
   );
 
-  assign ramp_run = sw_on || cal_ramp || wait_ramp;
+  assign ramp_run = sw_on || cal_ramp || wait_ramp || settle_ramp;
 
 endmodule

@@ -59,6 +59,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - The first pulse after CAL_DONE could start on a timer still in reset, because a last ramp ended at its slot end gives no ramp_done. One idle clock cycle now separates the last slot from CAL_DONE (39 trials, full first on-times).
 - Yosys's read_slang refused three flip-flops (sw_on, the wait ramp and the calibration ramp) with two asynchronous loads each. sw_on and the wait ramp are now XORs of two toggles, and the calibration ramp is a clocked slot flag gated by a flip-flop that ramp_done sets. The logic now synthesises with no latch and no combinational loop. The OpenROAD flow has not been run.
 - The logic's 0.5 ns path delay written as a Verilog delay in the d_cosim wrapper voided calibration runs with 'time reversal' errors from the Icarus shim (5 in the first 6 slots), because Icarus ran ahead of ngspice. The delay now sits in the d_cosim model's delay parameter, whose 1 ns default had made the logic 1 ns late in every earlier converter run.
+- In trim mode the first pulse of a start-up ran 2.3 to 4.7 times its on-time, because bias_ok rises at half of the core current and trim mode had no wait after it: 1143 ns at 2.6 V and 2364 ns at 1.8 V, with 130 and 174 mA of inductor current against 58 and 40 mA in the later pulses (trim-mode scratch decks made from the start-up bench outside the repository, schematic, tt, code 14, output from 2.8 V, 1 mA, 2026-12-23). The first timer ramp after bias_ok lasted 1770 and 2945 ns. In trim mode 24 back-to-back timer ramps, clock-free like the wait ramps, now run before the first pulse: at least 12 us, the calibration wait. The same decks then gave a first pulse at 15.4 and 17.8 us, widths 499.2 to 499.4 ns (2.6 V) and 506.3 to 506.6 ns (1.8 V), and 58.5 and 40.4 mA at most. The logic bench counts the 24 ramps and fails without them. Every trim-mode converter run recorded in this file (`make stress`, the code-net check) predates this change.
 
 ## Whole converter
 
@@ -83,6 +84,13 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - `make stress`, converter lines, at the chosen step control (periods 120 and 4 ns, tmax 200 ns) with the current blocks (2026-12-23): 0 stops in 2 runs, 2051 CPU s and 435,081 points at 1.8 V, 148 s at 2.6 V. The fixed-step line was not rerun.
 - Whole start-up runs at tt with the chosen settings (signoff sim, 2026-12-23): the 2.6 V run went through in 734 CPU s, and the 2.2 and 1.8 V runs stopped with 'timestep too small' at 107.5 and 120.1 us. The 2.2 V run stopped as the diode current of a pulse passed zero, with the step already near 1 ns, not at a large step. Before the code-net fix the same run stopped at 116.3 us in the same phase of a pulse. A 0.4 ns window on LX minus VOUT while the detector runs moved that stop to 21.1 us.
 - Open: in the converter stress run at 1.8 V (tt, trim code 13, 200 uA, `make stress`, 2026-12-23) the feedback comparator's lower trip sat at about 3.0014 V after the first burst, against 2.9868 V in the threshold bench at tt and 1.8 V (15.6 mV of hysteresis there). After each pulse fb_low crept up over about 50 us and the next trip came after a single pulse, so the output held within about 2 mV of 3.002 V. At 2.6 V the same run kept the full hysteresis (about 720 us cycles). The cause is not found; a bias node that recovers slowly after each pulse is one candidate.
+- Stops and cost, scratch decks made from the start-up bench outside the repository (schematic, tt, 27 C, 2026-12-23, before the trim-mode settling ramps):
+  - The whole start-up runs at 2.2 and 1.8 V stopped again at 107.456 and 120.121 us (signoff sim, unchanged netlist): a fixed deck stops at a fixed point.
+  - Trim-mode decks (code 14, output from 2.8 V, 1 mA, 100 us) ran through at the chosen settings at 1.8 V (60 pulses, 95,238 points, 1617 CPU s) and at 2.6 V (17 pulses, 54,763 points, 913 s). trtol 1 in place of xtrtol 7 also ran through, with 204,749 and 109,969 points; reltol 1e-4 ran through at 2.6 V with 123,060 points; `.option klu` stopped at 75.9 us at 1.8 V and at the initial point at 2.6 V. One run each is no stop rate, and none of these is kept.
+  - A coarser step at the ramp decision stops. A C1 window at about 1.2 ns with steps near 3 ns along the ramp stopped the 2.6 V start-up at 77.1 us, which ran through at the chosen settings; a window on the comparator's first stage at about 1.2 ns stopped a trim deck at 13.8 us. Both stopped just as ramp_done rose. The same windows at 0.4 ns ran through.
+  - A window on the comparator nodes in place of the C1 window (first stage between 0.4 and 1.0 V while the second stage is high, second stage and the detector's second stage between 30 and 70% of VIN) cut the points by 12% (47,838 against 54,763 at 2.6 V; 39,818 in calibration to 75 us, against about 45,000) and moved LX widths by up to 1.6 ns. The start-up at 2.2 V then passed its old stop and entered the band at 86.2 us after enable, but stopped at 258.4 us, where the solver crossed the first stage's rise below 0.4 V in 8 to 13 ns steps; the 1.8 V start-up stopped at 123.2 us, 20 to 40 ns after a turn-off, as a wait ramp started and the detector powered up, the phase of its old stop. Not kept.
+  - Each ramp decision, at the end of an on-time or of a wait ramp, costs 200 to 350 points, most of them steps of 30 to 100 ps while C1 empties through its reset switch and the comparator resets; no window sets those. A pulse costs about 720 points at 2.2 V, 1300 to 1600 at 1.8 V and 2800 to 3200 at 2.6 V, where the diode conducts for about 2 us and the sequencer runs four wait ramps in it.
+  - With six to eight runs sharing the machine a point cost 12 to 17 ms of CPU, against the 6 to 7 ms a point that an earlier note of the tool notes gives for a run alone (not measured again here). A whole start-up run holds the calibration (about 31,000 points) and 60 to 90 pulses, about 95,000 to 190,000 points, so the seven start-up runs alone come to two or three CPU hours here, and with the 19 calibration runs CI cannot hold the start-up, regulation and efficiency benches whole within 200 CPU minutes.
 
 ## Benches
 
