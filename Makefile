@@ -1,4 +1,4 @@
-RTL := rtl/essfot_logic.sv rtl/calibrator.sv rtl/sequencer.sv
+RTL := rtl/essfot_logic.sv rtl/calibrator.sv rtl/sequencer.sv rtl/ramp_toggle.sv
 BUILD := build
 PYTHON ?= python3
 

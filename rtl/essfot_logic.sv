@@ -30,8 +30,6 @@ module essfot_logic #(
   logic       ready;
   logic       wait_ramp;
   logic       settle_start;
-  logic       settle_phase;
-  logic       settle_done_phase;
   logic       settle_ramp;
   logic [4:0] settle_ramps;
   logic       settled;
@@ -64,13 +62,7 @@ module essfot_logic #(
   // times its on-time. Back-to-back timer ramps, clock-free like the wait ramps, hold pulses
   // off for at least 12 us, the calibration wait; a ramp run on a low current only lasts longer.
   assign settle_start = en && trim_en && bias_ok && !settled && !ramp_done;
-  always_ff @(posedge settle_start or negedge en)
-    if (!en) settle_phase <= 1'b0;
-    else     settle_phase <= !settle_done_phase;
-  always_ff @(posedge ramp_done or negedge en)
-    if (!en) settle_done_phase <= 1'b0;
-    else     settle_done_phase <= settle_phase;
-  assign settle_ramp = settle_phase ^ settle_done_phase;
+  ramp_toggle u_settle (.rst_n(en), .start(settle_start), .ramp_done(ramp_done), .ramp(settle_ramp));
   always_ff @(posedge ramp_done or negedge en)
     if (!en)                                  settle_ramps <= '0;
     else if (settle_ramp && !settled)         settle_ramps <= settle_ramps + 5'd1;

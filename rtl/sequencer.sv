@@ -15,11 +15,7 @@ module sequencer #(
 );
 
   logic       start;
-  logic       on_phase;
-  logic       off_phase;
   logic       wait_start;
-  logic       wait_phase;
-  logic       wait_done_phase;
   logic       pulse_phase;
   logic       seen_phase;
   logic       done_phase;
@@ -31,19 +27,9 @@ module sequencer #(
   // SWITCH ON
   // ramp_done stays high until the timer has reset, so a pulse that starts on its fall
   // starts from an empty C1. A wait ramp still running holds the start off until it ends.
-  // sw_on is the XOR of two toggles, so ramp_done ends it as a clock edge and never as
-  // a reset that the start of the next pulse would release.
   assign start = rst_n && ready && fb_low && !ramp_done && !sw_on && !zcd_en && !wait_ramp;
 
-  always_ff @(posedge start or negedge rst_n)
-    if (!rst_n) on_phase <= 1'b0;
-    else        on_phase <= !off_phase;
-
-  always_ff @(posedge ramp_done or negedge rst_n)
-    if (!rst_n) off_phase <= 1'b0;
-    else        off_phase <= on_phase;
-
-  assign sw_on = on_phase ^ off_phase;
+  ramp_toggle u_on (.rst_n(rst_n), .start(start), .ramp_done(ramp_done), .ramp(sw_on));
 
   // DETECTOR PHASE
   // Phases are toggles, not set-reset pairs, so no reset path loops back on itself.
@@ -72,15 +58,7 @@ module sequencer #(
   // ramp_done even when the detector releases meanwhile.
   assign wait_start = zcd_en && !ramp_done && !timeout;
 
-  always_ff @(posedge wait_start or negedge rst_n)
-    if (!rst_n) wait_phase <= 1'b0;
-    else        wait_phase <= !wait_done_phase;
-
-  always_ff @(posedge ramp_done or negedge rst_n)
-    if (!rst_n) wait_done_phase <= 1'b0;
-    else        wait_done_phase <= wait_phase;
-
-  assign wait_ramp = wait_phase ^ wait_done_phase;
+  ramp_toggle u_wait (.rst_n(rst_n), .start(wait_start), .ramp_done(ramp_done), .ramp(wait_ramp));
 
   always_ff @(posedge ramp_done or negedge zcd_en)
     if (!zcd_en)       wait_ramps <= '0;

@@ -29,7 +29,7 @@ All analog blocks use sg13_hv devices and run from VIN. The control logic is Sys
 | lsup, lsdn | ip/lsup.spice, ip/lsdn.spice | level shifters between VDDL and VIN; lsup has a VIN-domain clear, and ramp_done clears the sw_on shifter |
 | damper | ip/damper.spice | cap_cmim behind rsil on VIN, VOUT, LX and the driver supply, which damps the bond-wire resonance |
 | top level | ip/essfot.spice | the blocks, the d_cosim logic and estimated wire loads |
-| logic | rtl/*.sv | calibrator, clock-free sequencer, top |
+| logic | rtl/*.sv | calibrator, clock-free sequencer, ramp flag of two toggles, top |
 
 ## Results
 
