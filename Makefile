@@ -34,7 +34,7 @@ signoff: rtl
 # CI cuts the start-up bench, so this runs it from a copy of the configuration with the cut raised
 startup: rtl
 	mkdir -p $(BUILD)/whole
-	sed 's/^minutes = 0.25$$/minutes = 30/' signoff/essfot.toml > $(BUILD)/whole/essfot.toml
+	sed 's/^minutes = 0.125$$/minutes = 15/' signoff/essfot.toml > $(BUILD)/whole/essfot.toml
 	signoff sim $(BUILD)/whole/essfot.toml startup --corner tt
 
 # STRESS (outside CI)

@@ -90,7 +90,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
   - A coarser step at the ramp decision stops. A C1 window at about 1.2 ns with steps near 3 ns along the ramp stopped the 2.6 V start-up at 77.1 us, which ran through at the chosen settings; a window on the comparator's first stage at about 1.2 ns stopped a trim deck at 13.8 us. Both stopped just as ramp_done rose. The same windows at 0.4 ns ran through.
   - A window on the comparator nodes in place of the C1 window (first stage between 0.4 and 1.0 V while the second stage is high, second stage and the detector's second stage between 30 and 70% of VIN) cut the points by 12% (47,838 against 54,763 at 2.6 V; 39,818 in calibration to 75 us, against about 45,000) and moved LX widths by up to 1.6 ns. The start-up at 2.2 V then passed its old stop and entered the band at 86.2 us after enable, but stopped at 258.4 us, where the solver crossed the first stage's rise below 0.4 V in 8 to 13 ns steps; the 1.8 V start-up stopped at 123.2 us, 20 to 40 ns after a turn-off, as a wait ramp started and the detector powered up, the phase of its old stop. Not kept.
   - Each ramp decision, at the end of an on-time or of a wait ramp, costs 200 to 350 points, most of them steps of 30 to 100 ps while C1 empties through its reset switch and the comparator resets; no window sets those. A pulse costs about 720 points at 2.2 V, 1300 to 1600 at 1.8 V and 2800 to 3200 at 2.6 V, where the diode conducts for about 2 us and the sequencer runs four wait ramps in it.
-  - With six to eight runs sharing the machine a point cost 12 to 17 ms of CPU, against the 6 to 7 ms a point that an earlier note of the tool notes gives for a run alone (not measured again here). A whole start-up run holds the calibration (about 31,000 points) and 60 to 90 pulses, about 95,000 to 190,000 points, so the seven start-up runs alone come to two or three CPU hours here, and with the 19 calibration runs CI cannot hold the start-up, regulation and efficiency benches whole within 200 CPU minutes.
+  - With six to eight runs sharing the machine a point cost 12 to 18 ms of CPU. The first 18 us of the tt calibration deck of a clean-clone CI run, run alone, took 78 CPU s for 22,481 Newton iterations and 7140 time points: 3.5 ms an iteration, 2.9 iterations a point, three quarters of it in the device loads. The session before measured about 1.1 ms an iteration on the same kind of deck, so this machine ran about three times slower on that day, and the old and new logic gave the same iterations and time. In a clean-clone CI run the 19 calibration runs took 1000 to 1250 CPU s each at tt and ff_hot and the one at ss_cold passed its 30 minutes and was stopped, so the configuration now doubles every time-out (patience 2). A whole start-up run holds the calibration (about 31,000 points) and 60 to 90 pulses, about 95,000 to 190,000 points, so the seven start-up runs alone come to two or three CPU hours here, and with the 19 calibration runs CI cannot hold the start-up, regulation and efficiency benches whole within 200 CPU minutes.
 
 ## Benches
 
