@@ -75,7 +75,7 @@ Block figures that no row judges:
 
 The timer's ramp at the DAC codes was last measured with 21 reference units; with the 22 units now in the netlist only the calibration runs above measure it. The lsup figures at ss_cold and ff_hot were measured with a 4 um clear device (clear 0.19 and 0.07 ns), before it became 1 um.
 
-The whole converter runs, but not reliably: 3 of the 19 calibration runs and 2 of the 3 start-up runs at tt stopped with ngspice's 'timestep too small'. A whole calibration run cost 17 to 21 CPU minutes when eight ran at once in the last clean-clone CI run (2026-12-23), on a day when this machine ran about three times slower than the day before, and a whole start-up run costs more. CI therefore runs the calibration and quiescent benches whole, with every time-out doubled, and cuts the start-up, regulation and efficiency benches at 15 s, and their rows stay in signoff/pending with the figures above. doc/failures.md keeps what was tried.
+The whole converter runs, but not reliably: 3 of the 19 calibration runs and 2 of the 3 start-up runs at tt stopped with ngspice's 'timestep too small'. A whole calibration run cost 14 to 28 CPU minutes (28 at ss_cold) when eight ran at once in the clean-clone CI run on 16aedbd (2026-12-23, schematic), on a day when this machine ran about three times slower than the day before, and a whole start-up run costs more. CI therefore runs the calibration and quiescent benches whole, with every time-out doubled, and cuts the start-up, regulation and efficiency benches at 15 s, and their rows stay in signoff/pending with the figures above. doc/failures.md keeps what was tried.
 
 ## Simulation settings
 
