@@ -14,11 +14,12 @@ xbias vin 0 en bias_ok ib_iref ib_timer ib_fb ib_zcd bias_loop bias_loop bias
 xiref vin 0 vref en ib_iref iref_loop iref_loop iout iref
 xtimer vin 0 vref en ib_timer iout ramp_run code4 code3 code2 code1 code0 ramp_done timer
 xfeedback vin 0 vout vref en ib_fb fb_low feedback
-xzcd vin 0 lx vout ib_zcd zcd_en zcd_out zcd
+xzcd vin 0 lx vout ib_zcd zcd_en zcd_out zcd_timeout zcd
 xdn_bias_ok vin vddl 0 bias_ok bias_ok_l lsdn
 xdn_ramp_done vin vddl 0 ramp_done ramp_done_l lsdn
 xdn_fb_low vin vddl 0 fb_low fb_low_l lsdn
 xdn_zcd_out vin vddl 0 zcd_out zcd_out_l lsdn
+xdn_zcd_timeout vin vddl 0 zcd_timeout zcd_timeout_l lsdn
 cw_en en 0 40f
 cw_ramp_run ramp_run 0 25f
 cw_zcd_en zcd_en 0 20f

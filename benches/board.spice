@@ -76,15 +76,19 @@ rclk clk_src clk 50
 * STEP CONTROL
 * ngspice has one max step for a whole run. These branches hold the step near 10 ns while the
 * timer or the detector runs, and near 0.4 ns while the switch gate or an input of the logic is
-* between 10% and 90% of VIN, or while C1 is between 0.57 and 0.70 V (a ramp's decision and the
-* turn-off that follows), through the truncation error of their own capacitors. Between bursts
-* the step is free to grow to the limit of the .tran line. A ramp crossed in 100 ns steps reached
-* its decision in one step and stopped the run. A logic input that changes more than the d_cosim
-* delay before the end of a step makes d_cosim cut that step back, and such forced cuts at the
-* timer's decisions were where the converter runs stopped. The branches read the macro's nets
-* and draw no current from them.
+* between 10% and 90% of VIN, through the truncation error of their own capacitors. Between
+* bursts the step is free to grow to the limit of the .tran line. They read the macro's nets and
+* draw no current from them.
+* A gate flip crossed in one step of 1 ns or more fails Newton now and then, and the kit's OSDI
+* devices never recover from a failed step, so every slow net that precedes a flip has its own
+* term: the second stages of the timer, detector and feedback comparators, the detector's first
+* stage while it runs, the bias_ok buffer and the detector timeout. C1 gets a narrow window at the
+* decision, and once CAL_DONE is high a wide one that also covers the turn-off after it; the
+* narrow window alone stopped pulsing runs.
 .param step_period=120n
 .param step_period_edge=4n
+.param window_low=0.595 window_high=0.625
+.param pulse_window_low=0.57 pulse_window_high=0.70
 bstep step_drive 0 v={sin(2 * pi * time / step_period)
 + * min(1, (v(xessfot.ramp_run) + v(xessfot.zcd_en)) / vdd)}
 rstep step_drive step_hold 1k
@@ -95,7 +99,18 @@ bstep_edge step_edge_drive 0 v={sin(2 * pi * time / step_period_edge) * min(1, 6
 + + max(0, (v(xessfot.zcd_out) / vdd - 0.1) * (0.9 - v(xessfot.zcd_out) / vdd))
 + + max(0, (v(xessfot.fb_low) / vdd - 0.1) * (0.9 - v(xessfot.fb_low) / vdd))
 + + max(0, (v(xessfot.bias_ok) / vdd - 0.1) * (0.9 - v(xessfot.bias_ok) / vdd))
-+ + max(0, (v(xessfot.xtimer.ramp) - 0.57) * (0.70 - v(xessfot.xtimer.ramp)) * 37.9)))}
++ + max(0, (v(xessfot.zcd_timeout) / vdd - 0.1) * (0.9 - v(xessfot.zcd_timeout) / vdd))
++ + max(0, (v(xessfot.xtimer.second) / vdd - 0.1) * (0.9 - v(xessfot.xtimer.second) / vdd))
++ + max(0, (v(xessfot.xzcd.stage) / vdd - 0.1) * (0.9 - v(xessfot.xzcd.stage) / vdd))
++ + max(0, (v(xessfot.xzcd.d2) - 0.05) * (0.6 - v(xessfot.xzcd.d2)) * 2.1 * v(xessfot.zcd_en) / vdd)
++ + max(0, (v(xessfot.xfeedback.stage) / vdd - 0.1) * (0.9 - v(xessfot.xfeedback.stage) / vdd))
++ + max(0, (v(xessfot.xbias.stage1) / vdd - 0.1) * (0.9 - v(xessfot.xbias.stage1) / vdd))
++ + max(0, (v(xessfot.xzcd.timeout_b) / vdd - 0.1) * (0.9 - v(xessfot.xzcd.timeout_b) / vdd))
++ + max(0, (v(xessfot.xtimer.ramp) - window_low) * (window_high - v(xessfot.xtimer.ramp))
++ * 0.64 / ((window_high - window_low) * (window_high - window_low)))
++ + v(cal_done) / vlogic * max(0, (v(xessfot.xtimer.ramp) - pulse_window_low)
++ * (pulse_window_high - v(xessfot.xtimer.ramp))
++ * 0.64 / ((pulse_window_high - pulse_window_low) * (pulse_window_high - pulse_window_low)))))}
 rstep_edge step_edge_drive step_edge_hold 1k
 cstep_edge step_edge_hold 0 1p
 

@@ -11,9 +11,9 @@ ESSFOT on-time calibration with the whole power path, output held below the thre
 vhold hold 0 2.8
 rhold hold voutb 50m
 
-* Calibration ends by 66 us at every corner. Eight pulses follow into the held output, each
-* the on-time, the fall of the inductor current and about 0.3 us of detector wait.
-.tran 2n {72u + 8 * (0.8u + 0.5u * vdd / (3.15 - vdd))} 0 200n
+* Calibration ends by 66 us at every corner. Three pulses are measured in the held output,
+* each the on-time, the fall of the inductor current and the detector's response.
+.tran 2n {72u + 4 * (0.8u + 0.5u * vdd / (3.15 - vdd))} 0 200n
 
 .control
 set wr_singlescale
@@ -21,6 +21,6 @@ set wr_vecnames
 run
 wrdata calibration.dat v(lx) v(vinb) v(cal_done) v(en) v(clk) v(xessfot.ramp_run) v(xessfot.ramp_run_n)
 + v(xessfot.sw_on_n) v(code4) v(code3) v(code2) v(code1) v(code0)
-rusage time
+rusage all
 .endc
 .end

@@ -17,6 +17,7 @@ module logic_tb;
   logic       ramp_done = 1'b0;
   logic       fb_low = 1'b0;
   logic       zcd_out = 1'b0;
+  logic       zcd_timeout = 1'b0;
   logic       bias_en, fb_en, sw_on, ramp_run, zcd_en, cal_done;
   logic [4:0] code;
 
@@ -25,7 +26,6 @@ module logic_tb;
   int  cases = 0;
   real t_code13 = 500.0;
   real clk_phase = 0.0;
-  real wait_start = 0.0;
   bit  clk_run = 1'b0;
   bit  auto_detector = 1'b0;
 
@@ -113,9 +113,47 @@ module logic_tb;
   end
 
   // BEHAVIOURAL DETECTOR
+  // zcd_timeout rises timeout_ns after zcd_en and falls clear_ns after zcd_en falls.
+  real timeout_ns = 30000.0;
+  real clear_ns = 20.0;
+  real timeout_rise = -1.0e9;
+
   always @(posedge zcd_en) if (auto_detector) begin
     #(20) zcd_out = 1'b1;
     #(800) zcd_out = 1'b0;
+  end
+
+  always begin : timeout
+    @(posedge zcd_en);
+    fork
+      #(timeout_ns) begin
+        zcd_timeout = 1'b1;
+        timeout_rise = $realtime;
+      end
+      @(negedge zcd_en);
+    join_any
+    disable fork;
+    if (zcd_en) @(negedge zcd_en);
+    zcd_timeout <= #(clear_ns) 1'b0;
+  end
+
+  // DETECTOR PHASES
+  // No timer ramp may run while the detector waits: each rise of ramp_run or zcd_en and
+  // each fall of sw_on is sampled 1 ps later.
+  real phase_start = 0.0;
+  real phase_end = 0.0;
+  int  detector_ramps = 0;
+
+  always @(posedge zcd_en) phase_start = $realtime;
+
+  always @(negedge zcd_en) phase_end = $realtime;
+
+  always @(posedge ramp_run or posedge zcd_en or negedge sw_on) begin
+    #(0.001);
+    if (zcd_en && !sw_on && ramp_run) begin
+      detector_ramps++;
+      $display("RAMP in the detector phase at %.3f ns", $realtime);
+    end
   end
 
   // CHECKS
@@ -125,6 +163,13 @@ module logic_tb;
       failures++;
       $display("MISS %s", what);
     end
+  endtask
+
+  task automatic report();
+    $display("cases = %0d", cases);
+    $display("failures = %0d", failures);
+    $display("unknown_outputs = %0d", unknown_outputs);
+    $finish;
   endtask
 
   task automatic count_unknown(input string when);
@@ -138,7 +183,7 @@ module logic_tb;
   endtask
 
   // Every on-time must start its own ramp from a timer that has been reset for its whole
-  // reset time, never carry on a wait ramp or a calibration ramp.
+  // reset time, never carry on a calibration ramp or a settling ramp.
   real on_start = 0.0;
   real on_ns = 0.0;
   int  pulses = 0;
@@ -269,9 +314,10 @@ module logic_tb;
     real settle_times [3];
     real recover_times [3];
     real release_offsets [5];
+    real timeout_times [3];
+    real start_due;
     real cal_time;
-    real wait_end;
-    int  wait_ramps_seen;
+    int  ramps_before;
     int  pulses_before;
     int  rule_misses;
     int  long_slot;
@@ -372,48 +418,52 @@ module logic_tb;
     check(sw_on && ramp_run, "pulse starts on fb_low");
     #(ramp_ns(code) + 5);
     check(!sw_on && zcd_en, "pulse ends on ramp_done and the detector is powered");
-    // The detector ends the wait during the second wait ramp, which runs to its end.
+    check(!ramp_run, "no timer ramp while the detector waits");
+    // the behavioural detector falls 820 ns into the phase
     pulses_before = pulses;
     #(820 - 5);
-    check(!zcd_en && !sw_on && ramp_run, "the wait ramp outlives the detector phase");
-    #(2 * (ramp_ns(code) + settle_ns()));
-    check(pulses == pulses_before + 1 && full_on_time(), "next pulse after the wait ramp has ended, with a full on-time");
+    check(!zcd_en && sw_on && pulses == pulses_before + 1 && on_start == phase_end,
+          $sformatf("next pulse starts as the detector phase ends, not %.1f ns after it", on_start - phase_end));
+    wait (!sw_on);
+    check(full_on_time(), $sformatf("next pulse: on-time %.2f ns, want %.2f", on_ns, ramp_ns(code)));
     fb_low = 1'b0;
     #(3000);
     check(!sw_on && !zcd_en, "pulses stop when fb_low falls");
     power_down();
 
-    // DETECTOR RELEASE DURING A WAIT RAMP
-    // The release comes at several points of a wait ramp and of the reset after it.
+    // NEXT PULSE RIGHT AFTER THE RELEASE
+    // The detector releases before and after the timer has reset. The next pulse starts on
+    // the release, or on the fall of ramp_done if that comes later.
     for (int timer = 0; timer < 3; timer++) begin
       set_timer(settle_times[timer], recover_times[timer]);
       calibrate_once(500.0, 0.0);
-      release_offsets = '{1.0, 250.0, ramp_ns(code) - 1.0, ramp_ns(code) + 2.0, ramp_ns(code) + settle_ns() + 0.5};
+      release_offsets = '{1.0, settle_ns() - 0.5, settle_ns() + 0.5, 300.0, 1400.0};
+      fb_low = 1'b1;
       for (int point = 0; point < 5; point++) begin
-        fb_low = 1'b1;
         wait (zcd_en);
-        fb_low = 1'b0;
-        #(30) zcd_out = 1'b1;
-        wait (!ramp_run);
-        @(posedge ramp_run);
-        #(release_offsets[point]) zcd_out = 1'b0;
+        #(0.5) zcd_out = 1'b1;
+        #(release_offsets[point] - 0.5);
+        check(zcd_en && !sw_on, $sformatf("release %.1f ns into the wait: the phase holds until then", release_offsets[point]));
+        zcd_out = 1'b0;
         #(0.001);
-        check(!zcd_en, $sformatf("release %.1f ns into a wait ramp: detector phase ends", release_offsets[point]));
-        check(!sw_on, $sformatf("release %.1f ns into a wait ramp: no pulse while it runs", release_offsets[point]));
-        fb_low = 1'b1;
-        wait (sw_on);
-        check(on_start >= fall_time + settle_ns(),
-              $sformatf("release %.1f ns into a wait ramp: pulse %.1f ns after the ramp fell", release_offsets[point], on_start - fall_time));
+        check(!zcd_en, $sformatf("release %.1f ns into the wait: the detector phase ends", release_offsets[point]));
+        start_due = (release_offsets[point] > settle_ns()) ? phase_end : phase_start + settle_ns();
+
+        fork
+          #(2 * settle_ns());
+          wait (sw_on);
+        join_any
+        disable fork;
+        check(sw_on && on_start > start_due - 0.01 && on_start < start_due + 0.01,
+              $sformatf("release %.1f ns into the wait: pulse %.1f ns after the release, want %.1f",
+                        release_offsets[point], on_start - phase_end, start_due - phase_end));
+        if (!sw_on) break;
+
         wait (!sw_on);
         check(full_on_time(),
-              $sformatf("release %.1f ns into a wait ramp: on-time %.2f ns, want %.2f", release_offsets[point], on_ns, ramp_ns(code)));
-        fb_low = 1'b0;
-        wait (zcd_en);
-        zcd_out = 1'b1;
-        #(50) zcd_out = 1'b0;
-        wait (!ramp_run);
-        #(100);
+              $sformatf("release %.1f ns into the wait: on-time %.2f ns, want %.2f", release_offsets[point], on_ns, ramp_ns(code)));
       end
+      fb_low = 1'b0;
       power_down();
     end
     set_timer(20.0, 10.0);
@@ -448,44 +498,70 @@ module logic_tb;
     power_down();
 
     // S1: DIODE STILL CONDUCTING AFTER A RESTART
-    // Back-to-back wait ramps time out after 64 ramps, each from a reset timer.
+    // LX stays above VOUT and the detector output stays high, so zcd_timeout ends each wait.
+    // The detector output falls with zcd_en, as the detector's output gate forces it.
+    timeout_times = '{30000.0, 20000.0, 50000.0};
     for (int timer = 0; timer < 3; timer++) begin
       set_timer(settle_times[timer], recover_times[timer]);
+      timeout_ns = timeout_times[timer];
       calibrate_once(500.0, 0.0);
       stale_starts = 0;
+      ramps_before = detector_ramps;
       fb_low = 1'b1;
-      wait (zcd_en);
-      wait_start = $realtime;
-      zcd_out = 1'b1;
-      wait_ramps_seen = 0;
-      fork
-        begin
-          #(60000);
-        end
-        begin
-          wait (sw_on);
-        end
-        forever begin
-          @(posedge ramp_run);
-          if (zcd_en) wait_ramps_seen++;
-        end
-      join_any
-      disable fork;
-      wait_end = $realtime;
-      check(sw_on, "S1: the detector wait ends on its timeout and the next pulse starts");
-      check(wait_end - wait_start > 15000.0 && wait_end - wait_start < 45000.0,
-            $sformatf("S1: the wait lasted %.0f ns", wait_end - wait_start));
-      check(wait_ramps_seen == 64, $sformatf("S1: %0d wait ramps before the timeout, want 64", wait_ramps_seen));
-      check(stale_starts == 0, $sformatf("S1: %0d ramps started before the timer had reset", stale_starts));
-      // 64 ramps and 65 resets, the first after the pulse and the last before the next
-      check(wait_end - wait_start > 64 * ramp_ns(code) + 65 * settle_ns() - 1.0
-              && wait_end - wait_start < 64 * ramp_ns(code) + 65 * settle_ns() + 1.0,
-            $sformatf("S1: the wait lasted %.1f ns, want %.1f ns", wait_end - wait_start, 64 * ramp_ns(code) + 65 * settle_ns()));
-      wait (!sw_on);
-      check(full_on_time(), $sformatf("S1: on-time after the timeout %.2f ns", on_ns));
+      for (int phase = 0; phase < 2; phase++) begin
+        wait (zcd_en);
+        #(20) zcd_out = 1'b1;
+        fork
+          #(2 * timeout_ns);
+          wait (!zcd_en);
+        join_any
+        disable fork;
+        zcd_out = 1'b0;
+        #(0.001);
+        check(!zcd_en && phase_end == timeout_rise,
+              $sformatf("S1 timeout %.0f ns, phase %0d: the wait ends on zcd_timeout", timeout_ns, phase));
+        check(phase_end - phase_start > timeout_ns - 0.01 && phase_end - phase_start < timeout_ns + 0.01,
+              $sformatf("S1 timeout %.0f ns, phase %0d: the wait lasted %.1f ns", timeout_ns, phase, phase_end - phase_start));
+        check(sw_on && on_start == phase_end,
+              $sformatf("S1 timeout %.0f ns, phase %0d: the next pulse starts on the timeout", timeout_ns, phase));
+        if (!sw_on) break;
+
+        wait (!sw_on);
+        check(full_on_time(), $sformatf("S1 timeout %.0f ns, phase %0d: on-time %.2f ns", timeout_ns, phase, on_ns));
+      end
+      check(detector_ramps == ramps_before,
+            $sformatf("S1 timeout %.0f ns: %0d timer ramps during the detector phases", timeout_ns, detector_ramps - ramps_before));
+      check(stale_starts == 0, $sformatf("S1 timeout %.0f ns: %0d ramps started before the timer had reset", timeout_ns, stale_starts));
+      fb_low = 1'b0;
       power_down();
     end
+    timeout_ns = 30000.0;
     set_timer(20.0, 10.0);
+
+    // DETECTOR NEVER HIGH
+    // A low detector output counts only after a high in the same phase, so zcd_timeout ends
+    // this wait.
+    calibrate_once(500.0, 0.0);
+    ramps_before = detector_ramps;
+    fb_low = 1'b1;
+    wait (zcd_en);
+    #(timeout_ns - 100);
+    check(zcd_en && !sw_on, "never high: the low detector output holds the wait");
+    fork
+      #(200);
+      wait (!zcd_en);
+    join_any
+    disable fork;
+    #(0.001);
+    check(!zcd_en && phase_end == timeout_rise, "never high: the wait ends on zcd_timeout");
+    check(phase_end - phase_start > timeout_ns - 0.01 && phase_end - phase_start < timeout_ns + 0.01,
+          $sformatf("never high: the wait lasted %.1f ns", phase_end - phase_start));
+    check(sw_on && on_start == phase_end, "never high: the next pulse starts on the timeout");
+    if (sw_on) wait (!sw_on);
+    check(full_on_time(), $sformatf("never high: on-time %.2f ns", on_ns));
+    check(detector_ramps == ramps_before, "never high: no timer ramp during the wait");
+    fb_low = 1'b0;
+    power_down();
 
     // R5: BIAS WITHHELD, BOTH MODES
     for (int mode = 0; mode < 2; mode++) begin
@@ -535,16 +611,23 @@ module logic_tb;
       power_down();
     end
     trim_en = 1'b0;
+    check(detector_ramps == 0, $sformatf("%0d timer ramps ran in a detector phase", detector_ramps));
 
     // RESET AFTER USE
     en = 1'b0;
     #(10);
     count_unknown("after shutdown");
 
-    $display("cases = %0d", cases);
-    $display("failures = %0d", failures);
-    $display("unknown_outputs = %0d", unknown_outputs);
-    $finish;
+    report();
+  end
+
+  // WATCHDOG
+  // A case stuck on a wait, such as a switch that never turns off, ends the run as a miss,
+  // so the figures are still printed. The whole run takes about 270 ms of simulated time.
+  initial begin
+    #(400.0e6);
+    check(1'b0, $sformatf("the run stalled, %0d cases done", cases));
+    report();
   end
 
 endmodule

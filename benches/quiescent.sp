@@ -18,6 +18,6 @@ set wr_singlescale
 set wr_vecnames
 run
 wrdata quiescent.dat v(cal_done) v(en) v(clk) v(lx) i(vsense_vin) i(vsense_vout)
-rusage time
+rusage all
 .endc
 .end

@@ -1,4 +1,4 @@
-ESSFOT regulation at a fixed load, starting above the upper trip point
+ESSFOT regulation at a fixed load over two hysteretic cycles
 
 * The logic's own path delay, ramp_done or CLK to its outputs in the kit's typical cells
 .model essfot_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/essfot_cosim.vvp"] delay=0.5n
@@ -7,19 +7,26 @@ ESSFOT regulation at a fixed load, starting above the upper trip point
 .include benches/board.spice
 .include ip/essfot.spice
 
-* iload comes from the row. The output starts above the upper trip, so the feedback comparator
-* wakes with fb_low low, and reaches the lower trip (2.987 V at tt) once calibration is over.
-* The run then holds one whole hysteretic cycle of about 27 mV of the output capacitor, drawn
-* by the load and put back at up to 11 mA, and a margin.
-.param vstart={max(3.02, 2.987 + iload * 75u / 4.7u)}
+* iload comes from the row.
+.param cycles=2
+* Pulses may start t_first from time zero: at the end of calibration, or 15 to 18 us after
+* enable in trim mode, where the trim search sets t_first. The output starts a few mV above the
+* lower trip (2.987 V at tt) by then, so the first burst comes soon after. A hysteretic cycle is
+* taken as 25 mV of the output capacitor, drawn by the load and put back at the most that pulses
+* with no wait deliver.
+.param t_first=70u
+.param vstart={2.992 + iload * t_first / 4.7u}
+.param ipk={vdd * 0.5u / 22u}
+.param toff={22u * ipk / (3.35 - vdd)}
+.param imax={0.5 * ipk * toff / (0.6u + toff)}
 .ic v(voutb)={vstart} v(cout_esl)={vstart} v(cout_top)={vstart}
-.tran 2n {(vstart - 2.975) * 4.7u / iload + 1.3 * 4.7u * 27m * (1 / iload + 1 / (11m - iload))} 0 200n
+.tran 2n {t_first + 2u + (cycles + 1.5) * 4.7u * 25m * (1 / iload + 1 / (imax - iload))} 0 200n
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata regulation.dat v(voutb) v(lx) v(xessfot.gate) v(xessfot.fb_low) i(vil) v(cal_done) v(en) v(vinb)
-rusage time
+wrdata regulation.dat v(voutb) v(cout_top) v(lx) v(xessfot.gate) v(xessfot.fb_low) i(vil) v(cal_done) v(en) v(vinb)
+rusage all
 .endc
 .end

@@ -16,7 +16,8 @@ ESSFOT start-up from enable, output precharged to 2.8 V, 1 mA load
 set wr_singlescale
 set wr_vecnames
 run
-wrdata startup.dat v(voutb) v(lx) v(xessfot.gate) v(xessfot.fb_low) i(vil) v(cal_done) v(en) v(vinb)
-rusage time
+wrdata startup.dat v(voutb) v(cout_top) v(lx) v(xessfot.gate) v(xessfot.fb_low) i(vil) v(cal_done) v(en) v(vinb)
+wrdata edges.dat v(xessfot.ramp_run) v(xessfot.ramp_done) v(xessfot.zcd_en) v(xessfot.zcd_out)
+rusage all
 .endc
 .end

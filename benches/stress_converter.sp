@@ -15,6 +15,6 @@ set wr_singlescale
 set wr_vecnames
 run
 wrdata stress.dat v(voutb) v(lx) v(xessfot.fb_low)
-rusage time
+rusage all
 .endc
 .end

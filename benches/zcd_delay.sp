@@ -21,7 +21,8 @@ imirror mirror_supply mirror_gate 1u
 xmirror_diode mirror_gate mirror_gate 0 0 sg13_hv_nmos w=2u l=1u
 xmirror ibias mirror_gate 0 0 sg13_hv_nmos w=2u l=1u
 
-xzcd vin_pin 0 lx vout ibias zcd_en zcd_out zcd
+xzcd vin_pin 0 lx vout ibias zcd_en zcd_out zcd_timeout zcd
+ctimeout_load zcd_timeout 0 5f
 
 * LSDN STAND-IN
 vload_supply load_supply 0 {vdd}

@@ -2,17 +2,48 @@ import pathlib
 import re
 import sys
 
-PATTERNS = [re.compile(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)"),
-            re.compile(r"Total CPU time \(seconds\) = ([0-9.eE+-]+)")]
+SECONDS = [re.compile(r"^Total analysis time \(seconds\) = (\S+)\s*$", re.MULTILINE),
+           re.compile(r"^Total CPU time \(seconds\) = (\S+)\s*$", re.MULTILINE)]
+COUNTS = {
+    "accepted": re.compile(r"^Accepted timepoints = (\S+)\s*$", re.MULTILINE),
+    "rejected": re.compile(r"^Rejected timepoints = (\S+)\s*$", re.MULTILINE),
+    "iterations": re.compile(r"^Transient iterations = (\S+)\s*$", re.MULTILINE),
+}
+COLUMNS = ["seconds"] + list(COUNTS)
+NOT_READ = "not read"
 
 
-def run_seconds(log):
-    text = log.read_text(errors="replace")
-    for pattern in PATTERNS:
-        found = pattern.findall(text)
-        if found:
-            return float(found[-1])
-    return None
+def last_number(pattern, text, kind):
+    found = pattern.findall(text)
+    if not found:
+        return None
+    try:
+        return kind(found[-1])
+    except ValueError:
+        return None
+
+
+def run_cost(log):
+    """Seconds, accepted and rejected time points and transient iterations of one run; None where not read."""
+    text = pathlib.Path(log).read_text(errors="replace")
+    cost = {"seconds": None}
+    for pattern in SECONDS:
+        cost["seconds"] = last_number(pattern, text, float)
+        if cost["seconds"] is not None:
+            break
+    for name, pattern in COUNTS.items():
+        cost[name] = last_number(pattern, text, int)
+    return cost
+
+
+def cell(value, name):
+    if value is None:
+        return f"{NOT_READ:>12s}"
+    return f"{value:12.3f}" if name == "seconds" else f"{value:12d}"
+
+
+def row(name, cost):
+    return f"{name:60s}" + "".join(cell(cost[column], column) for column in COLUMNS)
 
 
 def main(argv=None):
@@ -20,15 +51,29 @@ def main(argv=None):
     if len(argv) != 1:
         print("usage: python3 -m essfot.cputime BUILD_FOLDER", file=sys.stderr)
         return 2
-    logs = sorted(pathlib.Path(argv[0]).glob("**/run.log"))
+    folder = pathlib.Path(argv[0])
+    logs = sorted(folder.glob("**/run.log"))
     if not logs:
-        print(f"no run logs under {argv[0]}", file=sys.stderr)
+        print(f"no run logs under {folder}", file=sys.stderr)
         return 1
-    print(f"{'run':60s} {'seconds':>9s}")
+
+    # one row a run
+    print(f"{'run':60s}" + "".join(f"{column:>12s}" for column in COLUMNS))
+    costs = []
     for log in logs:
-        seconds = run_seconds(log)
-        name = str(log.parent.relative_to(argv[0]))
-        print(f"{name:60s} {seconds:9.1f}" if seconds is not None else f"{name:60s} {'not read':>9s}")
+        cost = run_cost(log)
+        costs.append(cost)
+        print(row(str(log.parent.relative_to(folder)), cost))
+
+    # sums over the runs that reported each figure
+    total = {}
+    missing = {}
+    for column in COLUMNS:
+        values = [cost[column] for cost in costs if cost[column] is not None]
+        total[column] = sum(values) if values else None
+        missing[column] = len(costs) - len(values)
+    print(row("total over the runs read", total))
+    print(f"{'runs not read':60s}" + "".join(f"{missing[column]:12d}" for column in COLUMNS))
     return 0
 
 

@@ -32,25 +32,34 @@ def first_rise(time, values, level, after=0.0):
 
 
 def band_entry(time, values, low, high, after):
-    """First time after the given one at which values lie inside [low, high]."""
-    inside = (values >= low) & (values <= high) & (time >= after)
-    index = np.nonzero(inside)[0]
-    if len(index) == 0:
-        raise MeasurementError(f"never inside {low:g} to {high:g}")
-    first = index[0]
-    if first == 0 or time[first - 1] < after:
-        return time[first]
-    edge = low if values[first - 1] < low else high
-    return time[first - 1] + (edge - values[first - 1]) * (time[first] - time[first - 1]) / (values[first] - values[first - 1])
+    """Last entry into [low, high] at or after the given time; values stay inside from there to the end of the record."""
+    time = np.asarray(time)
+    values = np.asarray(values)
+    if len(time) == 0 or time[-1] < after:
+        raise MeasurementError(f"no samples after {after:g} s")
+    inside = (values >= low) & (values <= high)
+    if not inside[-1]:
+        raise MeasurementError(f"{values[-1]:g} at the end of the record, outside {low:g} to {high:g}")
+    outside = np.nonzero(~inside & (time >= after))[0]
+    if len(outside) == 0:
+        return time[time >= after][0]
+    last = outside[-1]
+    edge = low if values[last] < low else high
+    return time[last] + (edge - values[last]) * (time[last + 1] - time[last]) / (values[last + 1] - values[last])
 
 
-def time_average(time, values, start, stop):
-    """Trapezoidal mean of values over [start, stop]."""
+def integral(time, values, start, stop):
+    """Trapezoidal integral of values over [start, stop]."""
     if not (time[0] <= start < stop <= time[-1]):
         raise MeasurementError(f"window {start:g} to {stop:g} s lies outside the record")
     grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
     samples = np.interp(grid, time, values)
-    return np.trapezoid(samples, grid) / (stop - start)
+    return np.trapezoid(samples, grid)
+
+
+def time_average(time, values, start, stop):
+    """Trapezoidal mean of values over [start, stop]."""
+    return integral(time, values, start, stop) / (stop - start)
 
 
 def cycle_window(time, request, level, cycles, after=0.0, idle=5e-6):
@@ -71,12 +80,14 @@ def cycle_window(time, request, level, cycles, after=0.0, idle=5e-6):
     return starts[-cycles - 1], starts[-1]
 
 
-def efficiency_pct(time, input_power, output_power, start, stop):
-    power_in = time_average(time, input_power, start, stop)
-    power_out = time_average(time, output_power, start, stop)
-    if power_in <= 0 or power_out <= 0:
-        raise MeasurementError(f"input power {power_in:g} W and output power {power_out:g} W must be positive")
-    return 100.0 * power_out / power_in
+def efficiency_with_storage_pct(time, input_power, output_power, vcap, capacitance, start, stop):
+    """Output energy, with the energy the output capacitor gained, over input energy, both over [start, stop]."""
+    energy_in = integral(time, input_power, start, stop)
+    v_start, v_stop = np.interp([start, stop], time, vcap)
+    energy_out = integral(time, output_power, start, stop) + 0.5 * capacitance * (v_stop ** 2 - v_start ** 2)
+    if energy_in <= 0 or energy_out <= 0:
+        raise MeasurementError(f"input energy {energy_in:g} J and output energy {energy_out:g} J must be positive")
+    return 100.0 * energy_out / energy_in
 
 
 def rearmed_rises(time, values, level, rearm):
@@ -120,3 +131,16 @@ def worst_magnitude(values):
     if values.size == 0:
         raise MeasurementError("nothing to take the worst of")
     return values[np.argmax(np.abs(values))]
+
+
+def most_rises_per_window(time, values, level, window, window_level):
+    """Most rises of values through level between one rise of window and the next.
+
+    Rises before the first window rise are not counted.
+    """
+    starts = crossings(time, window, window_level, "rise")
+    if len(starts) == 0:
+        raise MeasurementError(f"the window signal never rises through {window_level:g}")
+    rises = crossings(time, values, level, "rise")
+    counts, _ = np.histogram(rises, bins=np.append(starts, np.inf))
+    return int(np.max(counts))

@@ -10,13 +10,17 @@ from essfot.waveform import MeasurementError, read_wrdata
 
 BAND = (2.91, 3.09)
 STARTUP_CYCLES = 1
-REGULATION_CYCLES = 1
-ON_TIME_PULSES = 8
+REGULATION_CYCLES = 2
+EFFICIENCY_CYCLES = 4
+OUTPUT_CAPACITANCE = 4.7e-6  # cout in benches/board.spice
+ON_TIME_PULSES = 3
 TURN_ON_LEVEL = 0.5  # share of VIN on the switch gate
 TURN_ON_REARM = 0.1  # the Miller plateau can dip back through TURN_ON_LEVEL at turn-on
 
-CONVERTER = ["v(voutb)", "v(lx)", "v(xessfot.gate)", "v(xessfot.fb_low)", "i(vil)", "v(cal_done)", "v(en)", "v(vinb)"]
+CONVERTER = ["v(voutb)", "v(cout_top)", "v(lx)", "v(xessfot.gate)", "v(xessfot.fb_low)", "i(vil)", "v(cal_done)",
+             "v(en)", "v(vinb)"]
 POWER = CONVERTER + ["i(vstore)", "i(vddl_src)", "v(vddl)", "i(vload)"]
+EDGES = ["v(xessfot.ramp_run)", "v(xessfot.ramp_done)", "v(xessfot.zcd_en)", "v(xessfot.zcd_out)"]
 
 
 def run_folder():
@@ -56,12 +60,27 @@ def post_startup(folder):
     wave = read_wrdata(folder / "startup.dat", CONVERTER)
     time = wave["time"]
     t_en = enable_time(wave)
-    entry = measure.band_entry(time, wave["v(voutb)"], *BAND, after=t_en)
+
+    # Read the band on the capacitor node: the pin carries a spike of about 110 mV at each diode turn-on.
+    entry = measure.band_entry(time, wave["v(cout_top)"], *BAND, after=t_en)
     figure("t_band_us", 1e6 * (entry - t_en))
     figure("vout_max", np.max(wave["v(voutb)"][time >= t_en]))
+    figure("vcap_max", np.max(wave["v(cout_top)"][time >= t_en]))
+
     regulation_figures(wave, entry, STARTUP_CYCLES)
     cal_done = measure.first_rise(time, wave["v(cal_done)"], 0.5 * np.max(wave["v(cal_done)"]), t_en)
     figure("t_cal_us", 1e6 * (cal_done - t_en))
+    edge_figures(folder / "edges.dat", np.mean(wave["v(vinb)"]))
+
+
+def edge_figures(path, vin):
+    """One ramp_done rise a ramp and one zcd_out rise a detector phase, as the logic samples them."""
+    wave = read_wrdata(path, EDGES)
+    time = wave["time"]
+    figure("ramp_done_rises_max", measure.most_rises_per_window(time, wave["v(xessfot.ramp_done)"], 0.5 * vin,
+                                                                 wave["v(xessfot.ramp_run)"], 0.5 * vin))
+    figure("zcd_out_rises_max", measure.most_rises_per_window(time, wave["v(xessfot.zcd_out)"], 0.5 * vin,
+                                                               wave["v(xessfot.zcd_en)"], 0.5 * vin))
 
 
 def post_regulation(folder):
@@ -75,10 +94,15 @@ def post_efficiency(folder):
     wave = read_wrdata(folder / "efficiency.dat", POWER)
     time = wave["time"]
     cal_done = measure.first_rise(time, wave["v(cal_done)"], 0.5 * np.max(wave["v(cal_done)"]), enable_time(wave))
-    start, stop = regulation_figures(wave, cal_done, REGULATION_CYCLES)
+    start, stop = regulation_figures(wave, cal_done, EFFICIENCY_CYCLES)
     input_power = -wave["v(vinb)"] * wave["i(vstore)"] - wave["v(vddl)"] * wave["i(vddl_src)"]
     output_power = wave["v(voutb)"] * wave["i(vload)"]
-    figure("efficiency_pct", measure.efficiency_pct(time, input_power, output_power, start, stop))
+
+    # Count the energy the output capacitor gained as output: the cycle starts that bound the window
+    # need not find it at the same voltage.
+    efficiency = measure.efficiency_with_storage_pct(time, input_power, output_power, wave["v(cout_top)"],
+                                                     OUTPUT_CAPACITANCE, start, stop)
+    figure("efficiency_pct", efficiency)
 
 
 CALIBRATION = ["v(lx)", "v(vinb)", "v(cal_done)", "v(en)", "v(clk)", "v(xessfot.ramp_run)",

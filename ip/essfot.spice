@@ -18,7 +18,7 @@ xtimer VIN VSS VREF bias_en ib_timer iout ramp_run code4_vin code3_vin code2_vin
 
 * OUTPUT SENSING
 xfeedback VIN VSS VOUT VREF fb_en ib_fb fb_low feedback
-xzcd VIN VSS LX VOUT ib_zcd zcd_en zcd_out zcd
+xzcd VIN VSS LX VOUT ib_zcd zcd_en zcd_out zcd_timeout zcd
 
 * POWER PATH
 xdriver VIN PGND sw_on gate driver
@@ -55,6 +55,7 @@ xdn_bias_ok VIN VDDL VSS bias_ok bias_ok_l lsdn
 xdn_ramp_done VIN VDDL VSS ramp_done ramp_done_l lsdn
 xdn_fb_low VIN VDDL VSS fb_low fb_low_l lsdn
 xdn_zcd_out VIN VDDL VSS zcd_out zcd_out_l lsdn
+xdn_zcd_timeout VIN VDDL VSS zcd_timeout zcd_timeout_l lsdn
 
 * LOGIC
 * Every bridge has one threshold at half of VDDL: a band between in_low and in_high reads as
@@ -62,9 +63,9 @@ xdn_zcd_out VIN VDDL VSS zcd_out zcd_out_l lsdn
 .model essfot_in adc_bridge in_low={0.5 * vlogic} in_high={0.5 * vlogic} rise_delay=10p fall_delay=10p
 .model essfot_out dac_bridge out_low=0 out_high={vlogic} out_undef={vlogic/2} input_load=1e-15
 + t_rise=0.2n t_fall=0.2n
-ain [EN CLK TRIM_EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 bias_ok_l ramp_done_l fb_low_l zcd_out_l]
-+ [d_en d_clk d_trim_en d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_bias_ok d_ramp_done d_fb_low d_zcd_out] essfot_in
-alogic [d_en d_clk d_trim_en d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_bias_ok d_ramp_done d_fb_low d_zcd_out]
+ain [EN CLK TRIM_EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 bias_ok_l ramp_done_l fb_low_l zcd_out_l zcd_timeout_l]
++ [d_en d_clk d_trim_en d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_bias_ok d_ramp_done d_fb_low d_zcd_out d_zcd_timeout] essfot_in
+alogic [d_en d_clk d_trim_en d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_bias_ok d_ramp_done d_fb_low d_zcd_out d_zcd_timeout]
 + [d_bias_en d_fb_en d_sw_on d_ramp_run d_zcd_en d_code4 d_code3 d_code2 d_code1 d_code0 d_cal_done] essfot_logic
 aout [~d_bias_en ~d_fb_en ~d_sw_on ~d_ramp_run ~d_zcd_en ~d_code4 ~d_code3 ~d_code2 ~d_code1 ~d_code0]
 + [bias_en_n fb_en_n sw_on_n ramp_run_n zcd_en_n code4_n code3_n code2_n code1_n code0_n] essfot_out
@@ -85,6 +86,7 @@ cw_bias_ok bias_ok VSS 15f
 cw_ramp_done ramp_done VSS 15f
 cw_fb_low fb_low VSS 15f
 cw_zcd_out zcd_out VSS 15f
+cw_zcd_timeout zcd_timeout VSS 15f
 cw_ib_iref ib_iref VSS 20f
 cw_ib_timer ib_timer VSS 20f
 cw_ib_fb ib_fb VSS 30f

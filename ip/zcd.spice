@@ -1,4 +1,4 @@
-.subckt zcd VIN VSS LX VOUT ibias zcd_en zcd_out
+.subckt zcd VIN VSS LX VOUT ibias zcd_en zcd_out zcd_timeout
 * ENABLE
 xp1 en_b zcd_en VIN VIN sg13_hv_pmos w=1u l=0.4u ; minimum inverter
 xn1 en_b zcd_en VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; minimum inverter
@@ -45,6 +45,20 @@ xp9 zcd_out stage nor_mid VIN sg13_hv_pmos w=2u l=0.4u ; NOR
 xn8 zcd_out stage VSS VSS sg13_hv_nmos w=1u l=0.45u ; NOR
 xn9 zcd_out en_b VSS VSS sg13_hv_nmos w=1u l=0.45u ; NOR
 
+* TIMEOUT
+* A restart from VOUT below VIN leaves LX above VOUT with the diode still conducting, so the
+* detector can hold its phase for ever. A trickle from the detector's own bias charges a small
+* cap while zcd_en is high and releases the phase after about 30 us. The snap device makes the
+* slow crossing regenerative, so the inverters see one clean edge.
+xt_src timeout_cap ibias vsw VIN sg13_hv_pmos w=0.5u l=16u ; 1/64 of the 1 uA diode, about 16 nA
+xt_cap timeout_cap VSS cap_cmim w=18u l=18u ; about 0.5 pF, 32 mV/us
+xt_reset timeout_cap en_b VSS VSS sg13_hv_nmos w=1u l=0.45u ; empties the cap within ns, beats xt_snap
+xt_inv1p timeout_b timeout_cap VIN VIN sg13_hv_pmos w=0.5u l=2u ; long, the input moves slowly
+xt_inv1n timeout_b timeout_cap VSS VSS sg13_hv_nmos w=0.5u l=2u ; long, the input moves slowly
+xt_snap timeout_cap timeout_b vsw VIN sg13_hv_pmos w=0.5u l=1u ; positive feedback once the trip begins
+xt_inv2p zcd_timeout timeout_b VIN VIN sg13_hv_pmos w=1u l=0.4u ; drives lsdn
+xt_inv2n zcd_timeout timeout_b VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; drives lsdn
+
 * WIRE LOADS
 * Metal2 at about 0.17 fF/um, lengths from a floorplan of about 120 um by 80 um.
 * Both dividers get the same loads, so the taps stay matched.
@@ -66,4 +80,6 @@ cw_d1 d1 VSS 3f ; 20 um
 cw_d2 d2 VSS 3f ; 20 um
 cw_stage stage VSS 3f ; 20 um
 cw_nor_mid nor_mid VSS 1f ; 5 um
+cw_timeout_cap timeout_cap VSS 2f ; 10 um, local
+cw_timeout_b timeout_b VSS 1f ; 5 um, local
 .ends

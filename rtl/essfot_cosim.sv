@@ -2,30 +2,31 @@
 `timescale 1ns / 1ps
 
 module essfot_cosim (
-  input  logic [11:0] din,
+  input  logic [12:0] din,
   output logic [10:0] dout
 );
 
-  // INPUT ORDER: en clk trim_en trim[4:0] bias_ok ramp_done fb_low zcd_out
+  // INPUT ORDER: en clk trim_en trim[4:0] bias_ok ramp_done fb_low zcd_out zcd_timeout
   logic       bias_en, fb_en, sw_on, ramp_run, zcd_en, cal_done;
   logic [4:0] code;
 
   essfot_logic u_logic (
-    .en        (din[11]),
-    .clk       (din[10]),
-    .trim_en   (din[9]),
-    .trim      (din[8:4]),
-    .bias_ok   (din[3]),
-    .ramp_done (din[2]),
-    .fb_low    (din[1]),
-    .zcd_out   (din[0]),
-    .bias_en   (bias_en),
-    .fb_en     (fb_en),
-    .sw_on     (sw_on),
-    .ramp_run  (ramp_run),
-    .zcd_en    (zcd_en),
-    .code      (code),
-    .cal_done  (cal_done)
+    .en          (din[12]),
+    .clk         (din[11]),
+    .trim_en     (din[10]),
+    .trim        (din[9:5]),
+    .bias_ok     (din[4]),
+    .ramp_done   (din[3]),
+    .fb_low      (din[2]),
+    .zcd_out     (din[1]),
+    .zcd_timeout (din[0]),
+    .bias_en     (bias_en),
+    .fb_en       (fb_en),
+    .sw_on       (sw_on),
+    .ramp_run    (ramp_run),
+    .zcd_en      (zcd_en),
+    .code        (code),
+    .cal_done    (cal_done)
   );
 
   // OUTPUT DELAYS

@@ -4,7 +4,7 @@
 module essfot_logic #(
   parameter int SLOT_CYCLES = 5,
   parameter int WAIT_CYCLES = 96,  // ramps settle within 70 cycles of bias_ok at ss_cold
-  parameter int SETTLE_RAMPS = 24  // trim mode: at least 12 us of ramps, as long as the wait
+  parameter int SETTLE_RAMPS = 24  // trim mode: at least 12 us of ramps, as long as the calibration wait
 ) (
   input  logic       en,
   input  logic       clk,
@@ -14,6 +14,7 @@ module essfot_logic #(
   input  logic       ramp_done,
   input  logic       fb_low,
   input  logic       zcd_out,
+  input  logic       zcd_timeout,
   output logic       bias_en,
   output logic       fb_en,
   output logic       sw_on,
@@ -28,7 +29,6 @@ module essfot_logic #(
   logic       cal_finished;
   logic       cal_rst_n;
   logic       ready;
-  logic       wait_ramp;
   logic       settle_start;
   logic       settle_ramp;
   logic [4:0] settle_ramps;
@@ -59,8 +59,8 @@ module essfot_logic #(
   // TRIM-MODE SETTLING
   // bias_ok rises at half of the core current, so the DAC current is still rising then. In
   // trim mode there is no calibration wait, and the first pulse of a start-up ran 2.3 to 4.7
-  // times its on-time. Back-to-back timer ramps, clock-free like the wait ramps, hold pulses
-  // off for at least 12 us, the calibration wait; a ramp run on a low current only lasts longer.
+  // times its on-time. Back-to-back clock-free timer ramps hold pulses off for at least
+  // 12 us, the calibration wait; a ramp run on a low current only lasts longer.
   assign settle_start = en && trim_en && bias_ok && !settled && !ramp_done;
   ramp_toggle u_settle (.rst_n(en), .start(settle_start), .ramp_done(ramp_done), .ramp(settle_ramp));
   always_ff @(posedge ramp_done or negedge en)
@@ -73,16 +73,16 @@ module essfot_logic #(
   assign ready = bias_ok && cal_done && !cal_ramp && (settled || !trim_en) && !settle_ramp;
 
   sequencer u_sequencer (
-    .rst_n     (en),
-    .ready     (ready),
-    .fb_low    (fb_low),
-    .ramp_done (ramp_done),
-    .zcd_out   (zcd_out),
-    .sw_on     (sw_on),
-    .wait_ramp (wait_ramp),
-    .zcd_en    (zcd_en)
+    .rst_n       (en),
+    .ready       (ready),
+    .fb_low      (fb_low),
+    .ramp_done   (ramp_done),
+    .zcd_out     (zcd_out),
+    .zcd_timeout (zcd_timeout),
+    .sw_on       (sw_on),
+    .zcd_en      (zcd_en)
   );
 
-  assign ramp_run = sw_on || cal_ramp || wait_ramp || settle_ramp;
+  assign ramp_run = sw_on || cal_ramp || settle_ramp;
 
 endmodule
