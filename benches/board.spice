@@ -84,7 +84,9 @@ rclk clk_src clk 50
 * term: the second stages of the timer, detector and feedback comparators, the detector's first
 * stage while it runs, the bias_ok buffer and the detector timeout. C1 gets a narrow window at the
 * decision, and once CAL_DONE is high a wide one that also covers the turn-off after it; the
-* narrow window alone stopped pulsing runs.
+* narrow window alone stopped pulsing runs. The feedback comparator's second stage creeps across
+* most of its range while the output is inside the hysteresis, so its term covers only the
+* region where fb_low's inverter flips.
 .param step_period=120n
 .param step_period_edge=4n
 .param window_low=0.595 window_high=0.625
@@ -103,7 +105,7 @@ bstep_edge step_edge_drive 0 v={sin(2 * pi * time / step_period_edge) * min(1, 6
 + + max(0, (v(xessfot.xtimer.second) / vdd - 0.1) * (0.9 - v(xessfot.xtimer.second) / vdd))
 + + max(0, (v(xessfot.xzcd.stage) / vdd - 0.1) * (0.9 - v(xessfot.xzcd.stage) / vdd))
 + + max(0, (v(xessfot.xzcd.d2) - 0.05) * (0.6 - v(xessfot.xzcd.d2)) * 2.1 * v(xessfot.zcd_en) / vdd)
-+ + max(0, (v(xessfot.xfeedback.stage) / vdd - 0.1) * (0.9 - v(xessfot.xfeedback.stage) / vdd))
++ + max(0, (v(xessfot.xfeedback.stage) / vdd - 0.3) * (0.55 - v(xessfot.xfeedback.stage) / vdd) * 10.24)
 + + max(0, (v(xessfot.xbias.stage1) / vdd - 0.1) * (0.9 - v(xessfot.xbias.stage1) / vdd))
 + + max(0, (v(xessfot.xzcd.timeout_b) / vdd - 0.1) * (0.9 - v(xessfot.xzcd.timeout_b) / vdd))
 + + max(0, (v(xessfot.xtimer.ramp) - window_low) * (window_high - v(xessfot.xtimer.ramp))

@@ -7,10 +7,11 @@ ESSFOT start-up from enable, output precharged to 2.8 V, 1 mA load
 .include benches/board.spice
 .include ip/essfot.spice
 
-* Calibration takes about 65 us and the climb from 2.8 V about 115 us at 1.8 V and 35 us at
-* 2.6 V. The first idle gap and one whole hysteretic cycle of about 130 us each follow.
+* Calibration takes about 65 us and the climb from 2.8 V about 85 us at 1.8 V and 40 us at
+* 2.6 V. The first idle gap and one whole hysteretic cycle follow; at 2.6 V the first burst
+* overshoots the upper trip by about 15 mV, so that gap lasts about 160 us.
 .ic v(voutb)=2.8 v(cout_esl)=2.8 v(cout_top)=2.8
-.tran 2n {410u + 80u * (2.6 - vdd) / 0.8} 0 200n
+.tran 2n 520u 0 200n
 
 .control
 set wr_singlescale

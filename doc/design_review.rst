@@ -6,8 +6,10 @@ specification and the plan. Each finding R1 to R8 was worked by hand from the
 kit's model parameters and then fixed in the plan. A second reading of the plan
 added S1. The first landing was then read block by block and its converter decks
 rerun with one change at a time, which gave L1 to L7, and a reading of the next
-steps gave N1 to N4. The first whole quiescent run gave N5. The last column says whether the test or run that covers
-the finding exists in this tree now.
+steps gave N1 to N4. The first whole quiescent run gave N5. A reading of the
+third landing's netlists, benches and CI run folders, with the calibration deck
+rerun at sixteen seeds, gave M1 to M5. The last column says whether the test or
+run that covers the finding exists in this tree now.
 
 .. list-table::
    :header-rows: 1
@@ -103,10 +105,13 @@ the finding exists in this tree now.
        enable the Schottky still carries the load after the first pulse, LX
        never falls below VOUT and the sequencer waits for ever.
      - hangs the converter after an ordinary restart
-     - The detector wait also ends after 64 back-to-back timer ramps, about
-       30 us at 500 ns a ramp, while normal conduction lasts under 3 us.
-     - ``logic`` bench S1 case (detector held high). A whole-converter
-       re-enable bench from VOUT = VIN - V_F is not built yet.
+     - The detector ends its own wait: a trickle from its bias charges
+       0.5 pF while zcd_en is high and raises zcd_timeout after about 30 us,
+       while normal conduction lasts under 3 us.
+     - ``zcd_timeout`` bench at every corner (28.9 to 30.0 us); ``logic``
+       bench S1 cases (detector held high, detector never high). A
+       whole-converter re-enable bench from VOUT = VIN - V_F is not built
+       yet.
      - partly
    * - L1
      - Every whole-converter run stopped with 'timestep too small' within 40
@@ -154,11 +159,11 @@ the finding exists in this tree now.
      - An on-time that started during a detector-wait ramp inherited it, so
        LX was low for 499 ns and then for 378, 155, 128, 190 and 55 ns.
      - breaks ton_calibrated, the peak current and efficiency
-     - A wait ramp ends only on ramp_done, sw_on starts only with no ramp
-       running and ramp_done low, and CAL_DONE comes one idle cycle after
-       the last slot.
+     - No timer ramp runs in the detector wait any more (S1), sw_on starts
+       only with ramp_done low and no calibration ramp, and CAL_DONE comes
+       one idle cycle after the last slot.
      - ``logic`` bench cases with the behavioural timer's reset and recovery
-       times; ``calibration`` prints the shortest and longest of 8 LX widths.
+       times; ``calibration`` prints the shortest and longest of 3 LX widths.
      - yes
    * - L6
      - The up-shifters hold their state without VDDL, so sw_on stays high
@@ -223,3 +228,51 @@ the finding exists in this tree now.
      - ``quiescent`` in CI (562.6 uA before, 3.90 uA after, tt) and the
        planted fault ``code_net_pins``, which CI catches.
      - yes
+   * - M1
+     - Calibration at tt, seeds 1, 6 and 16 stop at 84.4, 70.0 and 16.1 us,
+       each 14 to 18 ns after a timer reset began: the comparator's second
+       stage climbs slowly, no step-control term watches it, and the step
+       that crosses the done inverters' flip fails Newton for good.
+     - blocks every converter row
+     - A step-control term on every slow net ahead of a gate flip: the
+       timer's second stage, the detector's second stage and first-stage
+       tap, the feedback comparator's second stage where its output
+       inverter flips, the bias_ok buffer and the detector timeout. The C1
+       window stays, narrow in the search and wide while pulsing.
+     - ``calibration`` at every corner and 16 samples in CI. Start-ups at tt
+       (signoff sim) print ``ramp_done_rises_max`` and ``zcd_out_rises_max``,
+       one rise an event at 2.2 V. CI still cuts the start-up bench.
+     - partly
+   * - M2
+     - Start-up band entry read on the output pin catches the ESL and ESR
+       spike of a diode turn-on, about 110 mV, so a slow climb reads early.
+     - weakens startup_time
+     - Band entry on the capacitor's own node, the last entry after which it
+       stays in the band; the pin's peak stays in ``vout_max``.
+     - pytest: a slow ramp with 120 mV, 2 ns spikes on the pin, a capacitor
+       that leaves the band and comes back, one that ends outside.
+     - yes
+   * - M3
+     - Efficiency over one cycle without the capacitor's energy: 1 mV
+       between the window's ends is about 5% of a 1 mA cycle.
+     - weakens efficiency_1ma
+     - Four whole cycles, and ½C(V_end² − V_start²) on the capacitor node
+       added to the output energy.
+     - pytest: window ends 1 mV apart give the worked answer; four cycle
+       starts fail.
+     - yes
+   * - M4
+     - The feedback hysteresis spans 1.8 to 39.9 mV over the 16 threshold
+       samples, under 2 mV in three.
+     - regulation, efficiency window
+     - Not fixed yet. The second stage also creeps across most of its range
+       inside the hysteresis band at tt (threshold bench).
+     - none yet
+     - no
+   * - M5
+     - The uncalibrated on-time is read on calibration ramps that the
+       calibrator cuts at 500 ns.
+     - weakens ton_uncalibrated
+     - Not fixed yet.
+     - none yet
+     - no

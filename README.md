@@ -23,13 +23,13 @@ All analog blocks use sg13_hv devices and run from VIN. The control logic is Sys
 | iref | ip/iref.spice | V_REF across about 1.2 MOhm of rppd through an NMOS follower, the DAC reference current |
 | timer | ip/timer.spice | DAC I_u·(44 + code), C1 = 1 pF cap_cmim with reset, dump between ramps, ramp comparator reset with C1; ramp_done rises on a true crossing and falls once the timer is reset |
 | feedback | ip/feedback.spice | rhigh divider 5:1 opened in shutdown, hysteretic comparator |
-| zcd | ip/zcd.spice | matched rppd dividers of LX and VOUT, comparator, powered only while zcd_en is high |
+| zcd | ip/zcd.spice | matched rppd dividers of LX and VOUT, comparator, powered only while zcd_en is high; a timeout of about 30 us from a trickle into 0.5 pF ends a wait in which LX never falls below VOUT |
 | driver | ip/driver.spice | tapered chain, turn-off slowed by a fast path that stops near the Miller plateau |
 | power_nmos | ip/power_nmos.spice | 2400 um sg13_hv_nmos at L = 0.45 um, about 1 Ohm |
 | lsup, lsdn | ip/lsup.spice, ip/lsdn.spice | level shifters between VDDL and VIN; lsup has a VIN-domain clear, and ramp_done clears the sw_on shifter |
 | damper | ip/damper.spice | cap_cmim behind rsil on VIN, VOUT, LX and the driver supply, which damps the bond-wire resonance |
 | top level | ip/essfot.spice | the blocks, the d_cosim logic and estimated wire loads |
-| logic | rtl/*.sv | calibrator, clock-free sequencer, ramp flag of two toggles, top |
+| logic | rtl/*.sv | calibrator, clock-free sequencer (no timer ramp in the detector wait), ramp flag of two toggles, top |
 
 ## Results
 
@@ -86,7 +86,8 @@ Every whole-converter deck includes benches/board.spice and ip/essfot.spice and 
 - Every block has estimated wire loads on its inner nets, net by net (cw_ capacitors with their estimate).
 - The d_cosim model carries the logic's own path delay, 0.5 ns, from the kit's typical standard cells.
 - The calibration clock is a PULSE source with 1 ns edges and a fixed number of cycles (576, 72 us), which covers calibration at every corner. Its breakpoints give the logic exact edges, and once it stops the step can grow.
-- ngspice has one max step for a whole run, so the board model has a step control: branches that read the macro's nets and hold the step near 10 ns while the timer or the detector runs, near 0.4 ns while a logic input or the switch gate swings or while C1 is between 0.57 and 0.70 V, and leave it free to grow to 200 ns between bursts.
+- ngspice has one max step for a whole run, so the board model has a step control: branches that read the macro's nets and hold the step near 10 ns while the timer or the detector runs, near 0.4 ns while a logic input or the switch gate swings, and leave it free to grow to 200 ns between bursts.
+- A gate flip crossed in one step of 1 ns or more fails Newton now and then, and the kit's OSDI devices never recover from it. So every slow net ahead of a flip has a 0.4 ns term too: the second stages of the timer and detector comparators, the detector's first-stage tap while it runs, the feedback comparator's second stage where fb_low's inverter flips, the bias_ok buffer and the detector timeout. C1 has a window of 0.595 to 0.625 V during calibration and 0.57 to 0.70 V once CAL_DONE is high, which also covers the turn-off.
 
 `make stress` counts the runs that stop: the timer stretched to at least 150 ramps at codes 0, 15 and 31 at 1.8 and 2.6 V, at the first landing's settings and at max steps of 3 to 20 ns, and the converter in trim mode at 200 uA with idle gaps ended by feedback trips. Its results go to build/stress/*/stress.txt.
 

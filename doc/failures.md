@@ -55,11 +55,11 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 ## logic
 
-- An on-time that started as the detector released inherited the running wait ramp (logic bench, release during a wait ramp, with the first landing's sequencer). wait_ramp was zcd_en && !ramp_done, so it fell with zcd_en while sw_on rose in the same instant, and ramp_run never fell. With the behavioural timer's reset and recovery times the next on-time was 1 ns, or short by the charge left on C1. The wait ramp now starts on the fall of ramp_done and ends only on its rise, and sw_on may start only with no wait ramp, no calibration ramp and ramp_done low. Fifteen release points at three timer settings give full on-times.
+- An on-time that started as the detector released inherited the running wait ramp (logic bench, release during a wait ramp, with the first landing's sequencer). wait_ramp was zcd_en && !ramp_done, so it fell with zcd_en while sw_on rose in the same instant, and ramp_run never fell. With the behavioural timer's reset and recovery times the next on-time was 1 ns, or short by the charge left on C1. The wait ramp now starts on the fall of ramp_done and ends only on its rise, and sw_on may start only with no wait ramp, no calibration ramp and ramp_done low. Fifteen release points at three timer settings gave full on-times. The wait ramps were later removed, when the detector got its own timeout (whole converter, below).
 - The first pulse after CAL_DONE could start on a timer still in reset, because a last ramp ended at its slot end gives no ramp_done. One idle clock cycle now separates the last slot from CAL_DONE (39 trials, full first on-times).
-- Yosys's read_slang refused three flip-flops (sw_on, the wait ramp and the calibration ramp) with two asynchronous loads each. sw_on and the wait ramp are now XORs of two toggles, and the calibration ramp is a clocked slot flag gated by a flip-flop that ramp_done sets. The logic now synthesises with no latch and no combinational loop. The OpenROAD flow has not been run.
+- Yosys's read_slang refused three flip-flops (sw_on, the wait ramp and the calibration ramp) with two asynchronous loads each. sw_on and the wait ramp were made XORs of two toggles, and the calibration ramp is a clocked slot flag gated by a flip-flop that ramp_done sets. The logic now synthesises with no latch and no combinational loop. The OpenROAD flow has not been run.
 - The logic's 0.5 ns path delay written as a Verilog delay in the d_cosim wrapper voided calibration runs with 'time reversal' errors from the Icarus shim (5 in the first 6 slots), because Icarus ran ahead of ngspice. The delay now sits in the d_cosim model's delay parameter, whose 1 ns default had made the logic 1 ns late in every earlier converter run.
-- In trim mode the first pulse of a start-up ran 2.3 to 4.7 times its on-time, because bias_ok rises at half of the core current and trim mode had no wait after it: 1143 ns at 2.6 V and 2364 ns at 1.8 V, with 130 and 174 mA of inductor current against 58 and 40 mA in the later pulses (trim-mode scratch decks made from the start-up bench outside the repository, schematic, tt, code 14, output from 2.8 V, 1 mA, 2026-12-23). The first timer ramp after bias_ok lasted 1770 and 2945 ns. In trim mode 24 back-to-back timer ramps, clock-free like the wait ramps, now run before the first pulse: at least 12 us, the calibration wait. The same decks then gave a first pulse at 15.4 and 17.8 us, widths 499.2 to 499.4 ns (2.6 V) and 506.3 to 506.6 ns (1.8 V), and 58.5 and 40.4 mA at most. The logic bench counts the 24 ramps and fails without them. Every trim-mode converter run recorded in this file (`make stress`, the code-net check) predates this change.
+- In trim mode the first pulse of a start-up ran 2.3 to 4.7 times its on-time, because bias_ok rises at half of the core current and trim mode had no wait after it: 1143 ns at 2.6 V and 2364 ns at 1.8 V, with 130 and 174 mA of inductor current against 58 and 40 mA in the later pulses (trim-mode scratch decks made from the start-up bench outside the repository, schematic, tt, code 14, output from 2.8 V, 1 mA, 2026-12-23). The first timer ramp after bias_ok lasted 1770 and 2945 ns. In trim mode 24 back-to-back clock-free timer ramps now run before the first pulse: at least 12 us, the calibration wait. The same decks then gave a first pulse at 15.4 and 17.8 us, widths 499.2 to 499.4 ns (2.6 V) and 506.3 to 506.6 ns (1.8 V), and 58.5 and 40.4 mA at most. The logic bench counts the 24 ramps and fails without them. Every trim-mode converter run recorded in this file (`make stress`, the code-net check) predates this change.
 
 ## Whole converter
 
@@ -91,6 +91,13 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
   - A window on the comparator nodes in place of the C1 window (first stage between 0.4 and 1.0 V while the second stage is high, second stage and the detector's second stage between 30 and 70% of VIN) cut the points by 12% (47,838 against 54,763 at 2.6 V; 39,818 in calibration to 75 us, against about 45,000) and moved LX widths by up to 1.6 ns. The start-up at 2.2 V then passed its old stop and entered the band at 86.2 us after enable, but stopped at 258.4 us, where the solver crossed the first stage's rise below 0.4 V in 8 to 13 ns steps; the 1.8 V start-up stopped at 123.2 us, 20 to 40 ns after a turn-off, as a wait ramp started and the detector powered up, the phase of its old stop. Not kept.
   - Each ramp decision, at the end of an on-time or of a wait ramp, costs 200 to 350 points, most of them steps of 30 to 100 ps while C1 empties through its reset switch and the comparator resets; no window sets those. A pulse costs about 720 points at 2.2 V, 1300 to 1600 at 1.8 V and 2800 to 3200 at 2.6 V, where the diode conducts for about 2 us and the sequencer runs four wait ramps in it.
   - With six to eight runs sharing the machine a point cost 12 to 18 ms of CPU. The first 18 us of the tt calibration deck of a clean-clone CI run, run alone, took 78 CPU s for 22,481 Newton iterations and 7140 time points: 3.5 ms an iteration, 2.9 iterations a point, three quarters of it in the device loads. The session before measured about 1.1 ms an iteration on the same kind of deck, so this machine ran about three times slower on that day, and the old and new logic gave the same iterations and time. In a clean-clone CI run the 19 calibration runs took 1000 to 1250 CPU s each at tt and ff_hot and the one at ss_cold passed its 30 minutes and was stopped, so the configuration now doubles every time-out (patience 2). A whole start-up run holds the calibration (about 31,000 points) and 60 to 90 pulses, about 95,000 to 190,000 points, so the seven start-up runs alone come to two or three CPU hours here, and with the 19 calibration runs CI cannot hold the start-up, regulation and efficiency benches whole within 200 CPU minutes.
+
+- Runs of 2026-12-24 below are `signoff sim` runs of scratch copies of the tree (schematic, tt unless named, six to eight runs at once on this machine). The three step-control terms of the stop study (timer second stage, detector stage and d2) were added, with terms on the feedback comparator's second stage, the bias_ok buffer and the new detector timeout.
+- With those terms and no C1 window at all, runs still stopped: calibration at tt at 66.9 us and at ss_cold at 40.7 us, start-ups at 1.8 and 2.6 V at 71.8 and 73.9 us. Without the window the solver took 8.4 Newton iterations a point against 4.1 with it, so the cost hardly fell (33,280 points and 278,388 iterations to 66.9 us).
+- Where the points of a calibration run go (tt, window 0.57 to 0.70 V, the three terms): 62,853 accepted points and 256,113 iterations, 889 CPU s. The wait took 3,394, the 80 search slots 36,609 (about 16 points after each of the clock's four corners a cycle, about 60 at each ramp start, 100 to 270 in the window and about 100 in the reset), and the eight pulses 22,849. Each pulse held four timer decisions at 400 to 500 points each: the on-time and three detector-wait ramps, the last of which held the next pulse off until it ended.
+- The detector wait is now timed inside the detector. A trickle of about 16 nA from its own bias charges 0.5 pF while zcd_en is high, and an inverter with a snap device raises zcd_timeout after 28.9 to 30.0 us (`zcd_timeout` bench, three corners; one rise and one fall, cleared 4.5 to 8.3 ns after zcd_en falls). The logic releases the wait on it and runs no timer ramp in the detector phase. A pulse at 2.6 V then costs about 870 points against 2,800 before.
+- A narrow C1 window (0.595 to 0.625 V) cut the tt calibration run to 55,401 points with the same code and on-times within 0.7 ns of the wide window. Pulsing runs stopped with it: the start-ups at 1.8 and 2.6 V at 100.7 and 91.0 us, and the ss_cold calibration at 69.2 us. The narrow window now holds during the search and the wide one once CAL_DONE is high; with the wide window everywhere the start-ups at 2.2 and 2.6 V ran through.
+- The feedback comparator's second stage creeps from 0.17 to 0.98 V while the output climbs the last 20 mV to the upper trip (threshold bench at tt, slow ramp), and fb_low flips only at 3.006 V. With a 10 to 90% term on that node every pulse inside the hysteresis band cost about 4,350 points against about 700 below it (start-up at 2.2 V: 174,423 points, 663,206 iterations). The term now covers only 30 to 55% of VIN, where fb_low's inverter flips. The creep itself is the hysteresis fault found in review and stays open.
 
 ## Benches
 
