@@ -34,7 +34,7 @@ signoff: rtl
 # CI cuts the start-up bench, so this runs it from a copy of the configuration with the cut raised
 startup: rtl
 	mkdir -p $(BUILD)/whole
-	sed 's/^minutes = 0.125$$/minutes = 15/' signoff/essfot.toml > $(BUILD)/whole/essfot.toml
+	sed 's/^minutes = 0.125$$/minutes = 60/' signoff/essfot.toml > $(BUILD)/whole/essfot.toml
 	signoff sim $(BUILD)/whole/essfot.toml startup --corner tt
 
 # STRESS (outside CI)
@@ -45,7 +45,7 @@ stress: rtl
 	$(PYTHON) -m essfot.stress --out $(BUILD)/stress/timer_loop --mode loop --xtrtol 7 --tmax 3 5 10 20
 	$(PYTHON) -m essfot.stress --out $(BUILD)/stress/timer_slot --mode slot --xtrtol 7 --tmax 3 5 10 20
 	$(PYTHON) -m essfot.stress_converter --out $(BUILD)/stress/converter_fixed_step --tmax 20 200 --step-period 1e9 --edge-period 1e9
-	$(PYTHON) -m essfot.stress_converter --out $(BUILD)/stress/converter_step_control --tmax 200 --step-period 120 --edge-period 4
+	$(PYTHON) -m essfot.stress_converter --out $(BUILD)/stress/converter_step_control --tmax 200 --step-period 120 --edge-period 4 --vdd 1.8 2.2 2.6
 	grep -h "^total\|^tmax" $(BUILD)/stress/*/stress.txt
 
 clean:
