@@ -81,8 +81,10 @@ rclk clk_src clk 50
 * draw no current from them.
 * A gate flip crossed in one step of 1 ns or more fails Newton now and then, and the kit's OSDI
 * devices never recover from a failed step, so every slow net that precedes a flip has its own
-* term: the second stages of the timer, detector and feedback comparators, the detector's first
-* stage while it runs, the bias_ok buffer and the detector timeout. C1 gets a narrow window at the
+* term: the first and second stages of the timer comparator, the second stages of the detector
+* and feedback comparators, the detector's first stage while it runs, the bias_ok buffer and the
+* detector timeout. At ff_hot the timer's second stage falls within 3 ns once it starts, so its
+* own term comes too late and the first stage carries the warning. C1 gets a narrow window at the
 * decision, and once CAL_DONE is high a wide one that also covers the turn-off after it; the
 * narrow window alone stopped pulsing runs. The feedback comparator's second stage creeps across
 * most of its range while the output is inside the hysteresis, so its term covers only the
@@ -103,6 +105,7 @@ bstep_edge step_edge_drive 0 v={sin(2 * pi * time / step_period_edge) * min(1, 6
 + + max(0, (v(xessfot.bias_ok) / vdd - 0.1) * (0.9 - v(xessfot.bias_ok) / vdd))
 + + max(0, (v(xessfot.zcd_timeout) / vdd - 0.1) * (0.9 - v(xessfot.zcd_timeout) / vdd))
 + + max(0, (v(xessfot.xtimer.second) / vdd - 0.1) * (0.9 - v(xessfot.xtimer.second) / vdd))
++ + max(0, (v(xessfot.xtimer.first_out) - 0.2) * (0.8 - v(xessfot.xtimer.first_out)) * 1.78)
 + + max(0, (v(xessfot.xzcd.stage) / vdd - 0.1) * (0.9 - v(xessfot.xzcd.stage) / vdd))
 + + max(0, (v(xessfot.xzcd.d2) - 0.05) * (0.6 - v(xessfot.xzcd.d2)) * 2.1 * v(xessfot.zcd_en) / vdd)
 + + max(0, (v(xessfot.xfeedback.stage) / vdd - 0.3) * (0.55 - v(xessfot.xfeedback.stage) / vdd) * 10.24)
