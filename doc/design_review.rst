@@ -124,8 +124,9 @@ run that covers the finding exists in this tree now.
        lets it grow to 200 ns between bursts.
      - ``make stress`` (timer at codes 0, 15 and 31, 1.8 and 2.6 V, 150
        ramps or more; converter with idle gaps ended by feedback trips, 0
-       stops in 2). Whole runs still stop: 3 of 19 calibration runs and 2
-       of 3 start-up runs at tt.
+       stops in 2, before M1). With the M1 terms the 19 calibration runs and
+       the quiescent run of CI ran through (c278336), and so did the start-ups
+       at tt, 2.2 and 2.6 V (signoff sim); CI cuts the start-up bench.
      - partly
    * - L2
      - With in_low 0.45 and in_high 0.55 of VDDL a bridge input inside the
@@ -205,11 +206,13 @@ run that covers the finding exists in this tree now.
      - CI time
      - A wait of 96 cycles set from ``timer_settle``, 5-cycle slots, up-
        shifters of 9 devices in place of 14, and the clock stopped by its
-       own cycle count. A trim search for regulation and efficiency is not
-       built.
-     - CI's table of CPU times. A whole calibration run still costs 6 to
-       15 CPU minutes when eight run at once, and the 44 converter runs
-       about 300, so CI cuts the start-up, regulation and efficiency benches.
+       own cycle count. Regulation and efficiency are trim searches: the
+       calibrator's search on the timer alone (about 30 CPU s), then the
+       converter in trim mode.
+     - CI's table of CPU seconds, time points and iterations. A calibration
+       run still costs 12 to 33 CPU minutes when eight run at once (CI of
+       c278336), and a trim-mode converter run 19 to 51 at tt, so CI cuts
+       the start-up, regulation and efficiency benches.
      - partly
    * - N4
      - Turning the switch off within a few microseconds of a VDDL loss still
@@ -239,9 +242,10 @@ run that covers the finding exists in this tree now.
        tap, the feedback comparator's second stage where its output
        inverter flips, the bias_ok buffer and the detector timeout. The C1
        window stays, narrow in the search and wide while pulsing.
-     - ``calibration`` at every corner and 16 samples in CI. Start-ups at tt
-       (signoff sim) print ``ramp_done_rises_max`` and ``zcd_out_rises_max``,
-       one rise an event at 2.2 V. CI still cuts the start-up bench.
+     - ``calibration`` at every corner and 16 samples in CI, none stopped
+       (c278336). Start-ups at tt (signoff sim) print ``ramp_done_rises_max``
+       and ``zcd_out_rises_max``, one rise an event at 2.2 and 2.6 V. CI still
+       cuts the start-up bench, and ss_cold and ff_hot were not run whole.
      - partly
    * - M2
      - Start-up band entry read on the output pin catches the ESL and ESR

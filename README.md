@@ -33,32 +33,50 @@ All analog blocks use sg13_hv devices and run from VIN. The control logic is Sys
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads. Nothing is drawn or extracted yet, and the real-number model is not built. Block figures come from `signoff sim signoff/essfot.toml BENCH` runs on 2026-12-23 at the three corners (run folders build/signoff/*). The converter figures come from whole `signoff sim` runs of 2026-12-23 with the current netlist, the same decks that CI runs, with the cut of the start-up and efficiency benches raised. The CI run of 835a2d8 in a clean clone gave the same calibration, quiescent and block figures.
+Every figure below comes from the schematic with estimated wire loads. Nothing is drawn or extracted yet, and the real-number model is not built. The block, calibration and quiescent figures come from the clean-clone CI run of c278336 (2026-12-24, run folders build/signoff/essfot/spec/*). The converter figures come from whole `signoff sim` runs of 2026-12-24 on the netlist of ba22501, whose step control lacked only the first-stage timer term that c278336 added.
 
 | row | bench figure | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | bias_loop_gain | bias_loop.peak_gain | at most 0.8 | 0.361 | 0.364 | 0.360 |
 | bias_startup | bias_startup.t_settle_us | at most 20 us | 5.83 | 6.81 | 5.07 |
 | iref_phase_margin | iref_loop.phase_margin_deg | at least 60 deg | 88.3 | 88.6 | 88.1 |
-| threshold (nominal) | threshold.vout_trip_rise / vout_trip_fall | 2.91 to 3.09 V | 3.005 / 2.987 | 3.001 / 2.988 | 3.007 / 2.986 |
 | threshold_mismatch_rise / _fall | threshold, 16 fixed-seed samples at tt | 2.91 to 3.09 V | 2.947 to 3.034 / 2.945 to 3.020 | | |
 | shutdown | shutdown.ishdn_na, whole converter with EN low | at most 150 nA at ff_hot | | | 37.3 |
 | switch_leakage (project) | power_leak.ileak_na | at most 90 nA at ff_hot | | | 33.5 |
 | vddl_loss_lx_peak (project) | vddl_loss.lx_peak_v, VDDL lost mid-pulse at 2.6 V, -20 C | at most 3.6 V | 3.457 | 3.466 | 3.446 |
 | vddl_loss_il_peak (project) | vddl_loss.il_peak_ma, same run | at most 75 mA | 50.5 | 59.4 | 42.6 |
-| ton_calibrated | calibration.ton_ns, farthest of 8 LX widths from 500 ns | 480 to 520 ns | 503.96 (code 14) | 499.77 (code 27) | 495.27 (code 4) |
-| ton_calibrated_mismatch | the same, 16 fixed-seed samples at tt | 480 to 520 ns | 496.5 to 506.5 in 13 samples, 3 stopped | | |
-| ton_uncalibrated (stretch) | calibration.ton_uncal_ns, code 15 | printed | 492.5; 473.2 to 501.1 over the 13 samples | 501.0 | 405.8 |
+| ton_calibrated | calibration.ton_ns, farthest of 3 LX widths from 500 ns | 480 to 520 ns | 503.97 (code 14) | 499.85 (code 27) | 495.17 (code 4) |
+| ton_calibrated_mismatch | the same, 16 fixed-seed samples at tt | 480 to 520 ns | 496.61 to 506.31, every sample | | |
+| ton_uncalibrated (stretch) | calibration.ton_uncal_ns, mean of the first 16 calibration ramps, code 15 | printed | 492.5; 473.2 to 500.9 over the samples | 501.0 | 405.7 |
 | code_margin (project) | calibration.code | 2 to 29 | 14; 12 to 15 over the samples | 27 | 4 |
 | quiescent | quiescent.iq_ua, VIN pin and divider | at most 8 uA at tt | 3.90 | | |
-| efficiency_1ma | efficiency.efficiency_pct, 1 mA, 2.2 V | at least 70% | 85.4 | 83.7 | 87.4 |
-| logic_bench, logic_reset | logic.failures, logic.unknown_outputs | 0 | 0, 0 (4433 cases) | | |
+| logic_bench, logic_reset | logic.failures, logic.unknown_outputs | 0 | 0, 0 (4448 cases) | | |
+| regulates_typical | startup.vout_mean, 1 mA | 2.91 to 3.09 V | 3.0014 (2.2 V) | | |
+| startup_time | startup.t_band_us, on the capacitor | at most 400 us | 102.9 (2.2 V), 90.6 (2.6 V) | | |
+| startup_overshoot | startup.vout_max, on the pin | at most 3.15 V | 3.079 (2.2 V), 3.122 (2.6 V) | | |
+| lx_peak (project) | startup.lx_peak_v | at most 3.6 V | 3.398 (2.2 V), 3.415 (2.6 V) | | |
+| turn_on_current (project) | startup.il_turn_on_max_ma | at most 1 mA | 0.48 (2.2 V), 0.24 (2.6 V) | | |
+| vout_regulated | regulation.vout_mean, trim search | 2.91 to 3.09 V | 2.9981 (2.6 V, 5 mA) | | |
+| efficiency_1ma | efficiency.efficiency_pct, trim search, four cycles with the capacitor's energy | at least 70% | 85.37 | | |
 
-The calibrated on-time spread over the 13 samples is 9.9 ns (2.0%), against 27.9 ns (5.7%) for the uncalibrated code-15 ramp at the same samples. Across the corners the uncalibrated ramp spans 405.8 to 501.0 ns and the calibrated on-time 495.3 to 504.0 ns. The LX on-time exceeds the logic's own sw_on width by 3.9 to 4.9 ns (calibration.path_difference_ns), the turn-off path of the driver and switch against the turn-on path. In the efficiency runs the output averaged 3.0011 to 3.0016 V over one hysteretic cycle at 1 mA.
+The start-up peak on the pin is a spike across the capacitor's ESL and ESR as the diode turns on; the capacitor itself peaked at 3.014 V (2.2 V) and 3.022 V (2.6 V). Band entry is read on the capacitor and is the last entry, after which it stays in the band. In every start-up run ramp_done rose once a ramp and zcd_out once a detector phase (startup.ramp_done_rises_max and zcd_out_rises_max, both 1). The entry times agree with a count of charge: at 2.6 V a pulse delivers about 51 nC, so the 520 nC from 2.8 to 2.91 V plus the load take about 11 pulses, about 28 us after CAL_DONE at 63.1 us. The regulation and efficiency figures come from the trim searches at tt, which found code 14 as calibration did, with LX on-times of 503.8 to 504.0 ns; they ran with the step control of e6e1641.
 
-Three whole start-up runs at tt were made (signoff sim, 2026-12-23). At 2.6 V the output entered the band 66.3 us after enable, peaked at 3.121 V and averaged 3.0027 V over one cycle. The peak is a spike on the output pin as the diode turns on, across the capacitor's ESL and ESR; over the 2 us around it the output averaged 3.008 V. The LX peak was 3.410 V and the inductor current at turn-on at most 0.14 mA. The runs at 2.2 and 1.8 V stopped with 'timestep too small' at 107.5 and 120.1 us, so regulates_typical has no figure from the current netlist. A run made before the code-net fix (doc/failures.md) met it at 3.0016 V.
+Whole-converter runs cost, in accepted time points and Newton iterations, with six to eight runs at once (the CI run of c278336 where marked, else the `signoff sim` runs above):
 
-Block figures that no row judges:
+| run | time points | iterations | CPU s |
+|---|---|---|---|
+| calibration, tt (CI) | 45,219 | 184,872 | 1033 |
+| calibration, ss_cold (CI) | 45,892 | 207,164 | 2002 |
+| calibration, ff_hot (CI) | 50,680 | 208,343 | 1167 |
+| calibration, 16 samples at tt (CI) | 41,807 to 47,095 | 167,715 to 195,873 | 720 to 1056 |
+| start-up, tt, 2.2 V | 118,931 | 480,897 | 1727 |
+| start-up, tt, 2.6 V | 93,671 | 362,767 | 1326 |
+| regulation, tt, 2.6 V, 5 mA (trim) | 99,843 | 335,198 | 1141 |
+| efficiency, tt (trim) | 253,190 | 860,059 | 3066 |
+
+A calibration run spends about 36,000 points in the search: about 16 after each of the clock's four corners a cycle, and the rest at ramp starts, decisions and resets. A pulse costs about 770 points, but a pulse inside the feedback hysteresis costs 4,300 to 8,000, because the feedback comparator's second stage creeps across its range there and its step-control term holds the step small.
+
+Block figures that no row judges, from `signoff sim` runs of 2026-12-23 unless dated:
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -67,6 +85,7 @@ Block figures that no row judges:
 | timer settling, bias_ok to a ramp within 0.2% (us) | 4.16 | 8.74 | 4.73 |
 | feedback hysteresis at VOUT (mV) | 18.2 | 13.1 | 20.8 |
 | zcd delay, LX below VOUT to zcd_out low (ns) | 26.1 | 18.3 | 38.9 |
+| zcd timeout, zcd_en rise to zcd_timeout rise, LX held above VOUT (us), 2026-12-24 | 29.96 | 28.88 | 29.87 |
 | power switch on-resistance at 45 mA (Ohm) | 0.995 | 1.091 | 0.997 |
 | driver gate rise / fall (ns) | 2.42 / 17.8 | 3.18 / 23.5 | 1.91 / 14.5 |
 | driver turn-off minus turn-on delay (ns) | 4.64 | 4.55 | 4.35 |
@@ -75,7 +94,7 @@ Block figures that no row judges:
 
 The timer's ramp at the DAC codes was last measured with 21 reference units; with the 22 units now in the netlist only the calibration runs above measure it. The lsup figures at ss_cold and ff_hot were measured with a 4 um clear device (clear 0.19 and 0.07 ns), before it became 1 um.
 
-The whole converter runs, but not reliably: 3 of the 19 calibration runs and 2 of the 3 start-up runs at tt stopped with ngspice's 'timestep too small'. A whole calibration run cost 14 to 28 CPU minutes (28 at ss_cold) when eight ran at once in the clean-clone CI run on 16aedbd (2026-12-23, schematic), on a day when this machine ran about three times slower than the day before, and a whole start-up run costs more. CI therefore runs the calibration and quiescent benches whole, with every time-out doubled, and cuts the start-up, regulation and efficiency benches at 15 s, and their rows stay in signoff/pending with the figures above. doc/failures.md keeps what was tried.
+CI runs the calibration and quiescent benches whole, with every time-out doubled, and cuts the start-up, regulation and efficiency benches at 15 s, since the whole-converter runs do not fit its time; their rows stay in signoff/pending with the figures above. The clean-clone CI run of c278336 took about 54 minutes on 8 cores and 342 CPU minutes in the runs whose time it read, 309 of them in the 19 calibration runs, against a budget of 200. None of its whole-converter runs stopped. doc/failures.md keeps what was tried.
 
 ## Simulation settings
 
