@@ -59,7 +59,7 @@ Every figure below comes from the schematic with estimated wire loads. Nothing i
 | vout_regulated | regulation.vout_mean, trim search | 2.91 to 3.09 V | 2.9981 (2.6 V, 5 mA) | | |
 | efficiency_1ma | efficiency.efficiency_pct, trim search, four cycles with the capacitor's energy | at least 70% | 85.37 | | |
 
-The start-up run at tt and 1.8 V had not finished after its cap of 120 minutes (about 115 CPU minutes with six to eight runs sharing the machine), so `make startup`, which runs the bench at tt at 1.8, 2.2 and 2.6 V, gives no 1.8 V figure yet. The start-up peak on the pin is a spike across the capacitor's ESL and ESR as the diode turns on; the capacitor itself peaked at 3.014 V (2.2 V) and 3.022 V (2.6 V). Band entry is read on the capacitor and is the last entry, after which it stays in the band. In every start-up run ramp_done rose once a ramp and zcd_out once a detector phase (startup.ramp_done_rises_max and zcd_out_rises_max, both 1). The entry times agree with a count of charge: at 2.6 V a pulse delivers about 51 nC, so the 520 nC from 2.8 to 2.91 V plus the load take about 11 pulses, about 28 us after CAL_DONE at 63.1 us. The regulation and efficiency figures come from the trim searches at tt, which found code 14 as calibration did, with LX on-times of 503.8 to 504.0 ns; they ran with the step control of e6e1641.
+The start-up run at tt and 1.8 V had not finished after its cap of 120 minutes (about 115 CPU minutes with six to eight runs sharing the machine), so `make startup`, which runs the bench at tt at 1.8, 2.2 and 2.6 V, gives no 1.8 V figure yet. The start-up peak on the pin is a spike across the capacitor's ESL and ESR as the diode turns on; the capacitor itself peaked at 3.014 V (2.2 V) and 3.022 V (2.6 V). Band entry is read on the capacitor and is the last entry, after which it stays in the band. In both start-up runs that finished, ramp_done rose once a ramp and zcd_out once a detector phase (startup.ramp_done_rises_max and zcd_out_rises_max, both 1). The entry times agree with a count of charge: at 2.6 V a pulse delivers about 51 nC, so the 520 nC from 2.8 to 2.91 V plus the load take about 11 pulses, about 28 us after CAL_DONE at 63.1 us. The regulation and efficiency figures come from the trim searches at tt, which found code 14 as calibration did, with LX on-times of 503.8 to 504.0 ns; they ran with the step control of e6e1641.
 
 Whole-converter runs cost, in accepted time points and Newton iterations, with six to eight runs at once (the CI run of c278336 where marked, else the `signoff sim` runs above):
 
