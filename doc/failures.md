@@ -100,7 +100,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - The feedback comparator's second stage creeps from 0.17 to 0.98 V while the output climbs the last 20 mV to the upper trip (threshold bench at tt, slow ramp), and fb_low flips only at 3.006 V. With a 10 to 90% term on that node every pulse inside the hysteresis band cost about 4,350 points against about 700 below it (start-up at 2.2 V: 174,423 points, 663,206 iterations). The term now covers only 30 to 55% of VIN, where fb_low's inverter flips. The creep itself is the hysteresis fault found in review and stays open.
 - A clean-clone CI run of ee78eaf stopped the ff_hot calibration at 25.2 us, inside the search. At ff_hot the timer's second stage starts to fall only when C1 has reached about 0.63 V, above the narrow window, and then falls within 3 ns, so the step had grown to 2.8 ns when it crossed the flip (the same deck rerun to 25.21 us with the timer's nets saved). A term on the comparator's first stage (first_out between 0.2 and 0.8 V), which rises for about 25 ns before the flip, now holds the step there.
 - The start-up at tt and 1.8 V (netlist of ba22501, signoff sim with the cut raised to 60 minutes and doubled by the patience) had not finished after 120 minutes, with six to eight runs sharing the machine. At 1.8 V the climb takes about 80 pulses and each later pulse inside the feedback hysteresis costs 4,300 to 8,000 points, so this run is the longest of all. Not cured; the hysteresis fix should shorten it.
-- `make stress`, converter line at the step control of c278336 (trim mode, code 13, tt, 200 uA, 1.3 ms, scratch copy, 2026-12-24): the run at 2.2 V went through (69,989 points, 254,745 iterations, 997 CPU s), and the run at 2.6 V stopped with 'timestep too small' at 784.4 us (33,166 points, 245,454 iterations, the last point 1111 of them). Its nets were not saved, so the event at the stop is not known yet.
+- `make stress`, converter line at the step control of c278336 (trim mode, code 13, tt, 200 uA, 1.3 ms, scratch copy, 2026-12-24): the runs at 1.8 and 2.2 V went through (110,483 and 69,989 points, 398,340 and 254,745 iterations, 1451 and 997 CPU s), and the run at 2.6 V stopped with 'timestep too small' at 784.4 us (33,166 points, 245,454 iterations, the last point 1111 of them). Its nets were not saved, so the event at the stop is not known yet.
 
 ## Benches
 
