@@ -86,11 +86,15 @@ rclk clk_src clk 50
 * detector timeout. At ff_hot the timer's second stage falls within 3 ns once it starts, so its
 * own term comes too late and the first stage carries the warning. C1 gets a narrow window at the
 * decision, and once CAL_DONE is high a wide one that also covers the turn-off after it; the
-* narrow window alone stopped pulsing runs. The feedback comparator's second stage creeps across
-* most of its range while the output is inside the hysteresis, so its term covers only the
-* region where fb_low's inverter flips.
+* narrow window alone stopped pulsing runs. The feedback comparator's second stage holds its rail
+* until the first stage flips, then crosses the region where fb_low's inverter flips (30 to 55% of
+* VIN) in 0.4 to 2 us, at most about 10 V/us once the switched divider segment pushes it on. A term
+* of its own holds the step near 4 ns there (a few tens of mV of the stage a step, against the
+* 130 to 250 mV a step that failed at the timer's flip); the 0.4 ns term cost about 5,000 points
+* at each lower trip at 200 uA, where the output falls slowly.
 .param step_period=120n
 .param step_period_edge=4n
+.param step_period_mid=40n
 .param window_low=0.595 window_high=0.625
 .param pulse_window_low=0.57 pulse_window_high=0.70
 bstep step_drive 0 v={sin(2 * pi * time / step_period)
@@ -108,7 +112,6 @@ bstep_edge step_edge_drive 0 v={sin(2 * pi * time / step_period_edge) * min(1, 6
 + + max(0, (v(xessfot.xtimer.first_out) - 0.2) * (0.8 - v(xessfot.xtimer.first_out)) * 1.78)
 + + max(0, (v(xessfot.xzcd.stage) / vdd - 0.1) * (0.9 - v(xessfot.xzcd.stage) / vdd))
 + + max(0, (v(xessfot.xzcd.d2) - 0.05) * (0.6 - v(xessfot.xzcd.d2)) * 2.1 * v(xessfot.zcd_en) / vdd)
-+ + max(0, (v(xessfot.xfeedback.stage) / vdd - 0.3) * (0.55 - v(xessfot.xfeedback.stage) / vdd) * 10.24)
 + + max(0, (v(xessfot.xbias.stage1) / vdd - 0.1) * (0.9 - v(xessfot.xbias.stage1) / vdd))
 + + max(0, (v(xessfot.xzcd.timeout_b) / vdd - 0.1) * (0.9 - v(xessfot.xzcd.timeout_b) / vdd))
 + + max(0, (v(xessfot.xtimer.ramp) - window_low) * (window_high - v(xessfot.xtimer.ramp))
@@ -118,6 +121,10 @@ bstep_edge step_edge_drive 0 v={sin(2 * pi * time / step_period_edge) * min(1, 6
 + * 0.64 / ((pulse_window_high - pulse_window_low) * (pulse_window_high - pulse_window_low)))))}
 rstep_edge step_edge_drive step_edge_hold 1k
 cstep_edge step_edge_hold 0 1p
+bstep_mid step_mid_drive 0 v={sin(2 * pi * time / step_period_mid) * min(1, 64 *
++ max(0, (v(xessfot.xfeedback.stage) / vdd - 0.3) * (0.55 - v(xessfot.xfeedback.stage) / vdd)))}
+rstep_mid step_mid_drive step_mid_hold 1k
+cstep_mid step_mid_hold 0 1p
 
 * MACRO
 xessfot vin 0 pgnd lx vout vref vddl en clk trim_en trim4 trim3 trim2 trim1 trim0

@@ -269,10 +269,17 @@ run that covers the finding exists in this tree now.
      - The feedback hysteresis spans 1.8 to 39.9 mV over the 16 threshold
        samples, under 2 mV in three.
      - regulation, efficiency window
-     - Not fixed yet. The second stage also creeps across most of its range
-       inside the hysteresis band at tt (threshold bench).
-     - none yet
-     - no
+     - A 2.4 um rhigh segment at the foot of the divider, shorted by an NMOS
+       on fb_low while pulses run, sets 13.5 mV of it by a ratio of kit
+       resistors; the cross-coupled pair equals the diodes. The second stage
+       also crept across its range inside the band, because it tripped at
+       the balance where the latch flips; it is now three diode units, so
+       it holds its rail until the first stage has flipped.
+     - rows ``hysteresis`` (three corners) and ``hysteresis_mismatch`` (16
+       samples), at least 11 mV, one pulse's step at 2.6 V and 200 uA;
+       signoff sim: 22.1 to 23.1 mV at the corners, 17.2 to 39.6 mV over the
+       samples.
+     - yes
    * - M5
      - The uncalibrated on-time is read on calibration ramps that the
        calibrator cuts at 500 ns.

@@ -80,6 +80,26 @@ def cycle_window(time, request, level, cycles, after=0.0, idle=5e-6):
     return starts[-cycles - 1], starts[-1]
 
 
+def cycle_end_window(time, request, level, cycles, after=0.0, idle=5e-6):
+    """Start and end of the last given number of whole cycles, each taken from the end of a burst.
+
+    A burst ends where the request falls and then stays low for at least idle seconds, so a
+    glitch of the comparator inside a burst ends none. A run can stop soon after the end of its
+    last burst, instead of running on to the start of the next.
+    """
+    rises = crossings(time, request, level, "rise")
+    falls = crossings(time, request, level, "fall")
+    ends = []
+    for fall in falls[falls > after]:
+        later = rises[rises > fall]
+        low_until = later[0] if len(later) else time[-1]
+        if low_until - fall >= idle:
+            ends.append(fall)
+    if len(ends) < cycles + 1:
+        raise MeasurementError(f"found {len(ends)} burst ends, need {cycles + 1}")
+    return ends[-cycles - 1], ends[-1]
+
+
 def efficiency_with_storage_pct(time, input_power, output_power, vcap, capacitance, start, stop):
     """Output energy, with the energy the output capacitor gained, over input energy, both over [start, stop]."""
     energy_in = integral(time, input_power, start, stop)

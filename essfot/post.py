@@ -10,7 +10,7 @@ from essfot.waveform import MeasurementError, read_wrdata
 
 BAND = (2.91, 3.09)
 STARTUP_CYCLES = 1
-REGULATION_CYCLES = 2
+REGULATION_CYCLES = 1
 EFFICIENCY_CYCLES = 4
 OUTPUT_CAPACITANCE = 4.7e-6  # cout in benches/board.spice
 ON_TIME_PULSES = 3
@@ -44,10 +44,10 @@ def turn_on_currents(wave):
     return measure.sample_at_edges(wave["time"], wave["i(vil)"], edges)
 
 
-def regulation_figures(wave, after, cycles):
+def regulation_figures(wave, after, cycles, window=measure.cycle_window):
     time = wave["time"]
     vin = np.mean(wave["v(vinb)"])
-    start, stop = measure.cycle_window(time, wave["v(xessfot.fb_low)"], 0.5 * vin, cycles, after)
+    start, stop = window(time, wave["v(xessfot.fb_low)"], 0.5 * vin, cycles, after)
     figure("vout_mean", measure.time_average(time, wave["v(voutb)"], start, stop))
     figure("lx_peak_v", np.max(wave["v(lx)"][time > after]))
     currents = turn_on_currents(wave)
@@ -67,7 +67,8 @@ def post_startup(folder):
     figure("vout_max", np.max(wave["v(voutb)"][time >= t_en]))
     figure("vcap_max", np.max(wave["v(cout_top)"][time >= t_en]))
 
-    regulation_figures(wave, entry, STARTUP_CYCLES)
+    # The climb's own burst ends the first cycle, so the run need not reach a third burst.
+    regulation_figures(wave, entry, STARTUP_CYCLES, measure.cycle_end_window)
     cal_done = measure.first_rise(time, wave["v(cal_done)"], 0.5 * np.max(wave["v(cal_done)"]), t_en)
     figure("t_cal_us", 1e6 * (cal_done - t_en))
     edge_figures(folder / "edges.dat", np.mean(wave["v(vinb)"]))

@@ -307,7 +307,9 @@ def on_time_ns(folder, bench):
     wave = read_wrdata(folder / f"{bench}.dat", names)
     time = wave["time"]
     vin = np.mean(wave["v(vinb)"])
-    pulses = max(len(post.turn_on_currents(wave)), post.ON_TIME_PULSES)
+    # The run ends at the start of a burst (benches/run_end.spice), as its first switch turn-on
+    # begins, so the last turn-on has no complete on-time.
+    pulses = max(len(post.turn_on_currents(wave)) - 1, post.ON_TIME_PULSES)
     widths = measure.low_pulse_widths(time, wave["v(lx)"], 0.5 * vin, post.enable_time(wave), pulses)
     return measure.farthest_from(1e9 * widths, TARGET_NS)
 

@@ -1,12 +1,17 @@
 .subckt feedback VIN VSS VOUT VREF en ibias fb_low
 * DIVIDER
 * Five identical segments keep the ratio free of the rhigh temperature coefficient.
+* HYSTERESIS: xrh at the foot adds about 13.5 mV at VOUT to the lower trip while the output is
+* above it. It is set by a ratio of rhigh resistors, so it survives mismatch; it lies above one
+* pulse's step of the output capacitor (about 10 mV at 2.6 V and 200 uA), so bursts stay bursts.
 xr1 VOUT div3 VSS rhigh w=0.5u l=440u b=0 ; 1.2 MOhm segment
 xr2 div3 div2 VSS rhigh w=0.5u l=440u b=0 ; 1.2 MOhm segment
 xr3 div2 div1 VSS rhigh w=0.5u l=440u b=0 ; 1.2 MOhm segment
 xr4 div1 fb VSS rhigh w=0.5u l=440u b=0 ; 1.2 MOhm segment
 xr5 fb div0 VSS rhigh w=0.5u l=440u b=0 ; 1.2 MOhm segment
-xn1 div0 en VSS VSS sg13_hv_nmos w=10u l=0.45u ; under 1 kOhm, ratio error below 0.1%
+xrh div0 divh VSS rhigh w=0.5u l=2.4u b=0 ; about 7.5 kOhm, 13.5 mV of hysteresis at VOUT
+xnh div0 fb_low divh VSS sg13_hv_nmos w=10u l=0.45u ; shorts xrh while pulses run, under 1 kOhm
+xn1 divh en VSS VSS sg13_hv_nmos w=10u l=0.45u ; under 1 kOhm, ratio error below 0.1%
 
 * BIAS
 xp1 ibias ibias VIN VIN sg13_hv_pmos w=2u l=4u ; 100 nA diode, L 4u for mirror matching
@@ -18,15 +23,19 @@ xp4 d1 fb tail VIN sg13_hv_pmos w=20u l=2u ng=4 ; gm/ID 22 at 0.2 uA, 40 um2 for
 xp5 d2 VREF tail VIN sg13_hv_pmos w=20u l=2u ng=4 ; matched to xp4
 
 * LOAD
-* The cross-coupled pair is 4% wider than the diodes, which sets the hysteresis near 3 mV at the input.
+* The cross-coupled pair equals the diodes: the first stage then has a very high gain at balance and
+* flips there, with a few mV of hysteresis or none under mismatch; the divider segment sets the rest.
 xn2 d1 d1 VSS VSS sg13_hv_nmos w=8u l=4u ng=2 ; diode, 32 um2 for matching
 xn3 d2 d2 VSS VSS sg13_hv_nmos w=8u l=4u ng=2 ; diode, matched to xn2
-xn4 d1 d2 VSS VSS sg13_hv_nmos w=8.3u l=4u ng=2 ; cross-coupled, positive feedback
-xn5 d2 d1 VSS VSS sg13_hv_nmos w=8.3u l=4u ng=2 ; cross-coupled, matched to xn4
+xn4 d1 d2 VSS VSS sg13_hv_nmos w=8u l=4u ng=2 ; cross-coupled, equal to xn2
+xn5 d2 d1 VSS VSS sg13_hv_nmos w=8u l=4u ng=2 ; cross-coupled, matched to xn4
 
 * SECOND STAGE
-xn6 stage d1 VSS VSS sg13_hv_nmos w=16u l=4u ng=4 ; twice the xn2 current, for slew
-xp6 stage ibias VIN VIN sg13_hv_pmos w=8u l=4u ng=4 ; 4x, 0.4 uA, trips at balanced halves
+* xn6 is three diode units against a source of four bias units, so the stage trips at 0.13 uA in
+* xn2, which xn2 reaches only once the first stage has flipped (0.2 uA a side at balance): the stage
+* holds its rail until then instead of following the output across the hysteresis.
+xn6 stage d1 VSS VSS sg13_hv_nmos w=24u l=4u ng=6 ; 3x xn2, trips at 0.13 uA, below the 0.2 uA of balance
+xp6 stage ibias VIN VIN sg13_hv_pmos w=8u l=4u ng=4 ; 4x, 0.4 uA
 xp7 stage en VIN VIN sg13_hv_pmos w=1u l=0.4u ; holds fb_low low in shutdown
 
 * OUTPUT
@@ -39,7 +48,8 @@ cw_div3 div3 VSS 2f ; 10 um between segments
 cw_div2 div2 VSS 2f ; 10 um between segments
 cw_div1 div1 VSS 2f ; 10 um between segments
 cw_fb fb VSS 7f ; 40 um from the tap to the input pair
-cw_div0 div0 VSS 2f ; 10 um to the switch
+cw_div0 div0 VSS 2f ; 10 um to the hysteresis segment
+cw_divh divh VSS 2f ; 10 um to the switch
 cw_tail tail VSS 3f ; 20 um
 cw_d1 d1 VSS 5f ; 30 um with the cross-coupled pair
 cw_d2 d2 VSS 5f ; matched to d1

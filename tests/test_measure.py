@@ -144,6 +144,32 @@ def test_cycle_window_needs_enough_cycles():
         measure.cycle_window(time, request, 1.1, 1)
 
 
+def test_cycle_end_window_skips_a_glitch_and_a_short_gap():
+    # bursts end at 18, 48, 63 and 78 us; a 0.2 us dip at 42 us and a 2 us gap at 60 us end none
+    time = np.linspace(0, 100e-6, 100001)
+    request = np.zeros_like(time)
+    for start in (10e-6, 40e-6, 70e-6):
+        request[(time >= start) & (time < start + 8e-6)] = 2.2
+    request[(time >= 42e-6) & (time < 42.2e-6)] = 0.0
+    request[(time >= 58e-6) & (time < 60e-6)] = 2.2
+    request[(time >= 60e-6) & (time < 62e-6)] = 0.0
+    request[(time >= 62e-6) & (time < 63e-6)] = 2.2
+    assert measure.cycle_end_window(time, request, 1.1, 3) == pytest.approx((18e-6, 78e-6), abs=2e-9)
+    assert measure.cycle_end_window(time, request, 1.1, 2) == pytest.approx((48e-6, 78e-6), abs=2e-9)
+    assert measure.cycle_end_window(time, request, 1.1, 1, after=20e-6) == pytest.approx((63e-6, 78e-6), abs=2e-9)
+
+
+def test_cycle_end_window_needs_the_last_gap():
+    # the run stops 3 us after the second burst ends, too soon to tell that burst from a glitch
+    time = np.linspace(0, 51e-6, 51001)
+    request = np.where(((time > 10e-6) & (time < 20e-6)) | ((time > 40e-6) & (time < 48e-6)), 2.2, 0.0)
+    with pytest.raises(MeasurementError):
+        measure.cycle_end_window(time, request, 1.1, 1)
+    longer = np.linspace(0, 60e-6, 60001)
+    request = np.where(((longer > 10e-6) & (longer < 20e-6)) | ((longer > 40e-6) & (longer < 48e-6)), 2.2, 0.0)
+    assert measure.cycle_end_window(longer, request, 1.1, 1) == pytest.approx((20e-6, 48e-6), abs=2e-9)
+
+
 # EFFICIENCY
 
 def storage_case():

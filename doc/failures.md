@@ -32,6 +32,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - Hysteresis of 22 mV with spreads up to 45 mV under mismatch (threshold, tt) with the cross-coupled pair 6% wider than the diode loads. At 4% wider the hysteresis is 18 mV.
 - The comparator delay moves the falling trip by about 5 mV at the threshold bench's ramp rate. Doubling the second-stage ratio did not help, since the delay is in the latch. Still open.
 - fb_off_na read 18.9 mA at ss_cold because the store source's current included the recharge of the input capacitor. Currents are now read through 0 V probes at the pins.
+- The hysteresis collapsed under mismatch: 1.8 to 39.9 mV at VOUT over the 16 samples of `threshold` in the clean-clone CI run of c907cf7, against 18.2 mV nominal, and under 2 mV in samples 3, 9 and 12. It rested only on the cross-coupled pair being 4% wider than the diode loads at about 0.1 uA each in weak inversion, about one sigma of their mismatch. The fix sets most of it by a ratio of kit resistors: a 2.4 um rhigh segment (about 7.5 kOhm, 13.5 mV at VOUT) at the foot of the divider, shorted by an NMOS on fb_low while pulses run, so the lower trip drops by that step whatever the pairs do. The cross-coupled pair now equals the diode loads, so the first stage adds a few mV or nothing (threshold, signoff sim of a scratch copy, schematic, 2026-12-24: 22.7, 22.1 and 23.1 mV at tt, ss_cold and ff_hot; 17.2 to 39.6 mV over the 16 samples at tt). With a 2% excess it was 29.2 mV at tt and 17.6 to 47.3 mV over the samples, which lengthened every regulation cycle for nothing.
+- The second stage crept across its range inside the hysteresis: from 0.17 to 0.98 V over the last 20 mV below the upper trip (threshold bench, tt), and fb_low flipped there, at 3.006 V, before the latch of the first stage flipped at 3.010 V. The second stage was twice the diode load against a source of twice the half-tail current, so it tripped at balanced halves, where the latch flips too, and any residual slope of the diode current moved it. In the converter that made fb_low follow the output's slow slope, the cycles shrink to single pulses after the first burst (the open note under Whole converter) and each pulse in the band cost 4,300 to 8,000 time points. The second stage is now three times the diode load, so it trips at 0.13 uA a side, which the diode current reaches only after the latch has flipped; the stage then stays at its rail until the latch flips. In the threshold bench at 0.3 mV/us the stage spends 1.6 to 2.2 us a run (both trips) between 30 and 55% of VIN at the three corners, against 27 to 33 us before (study decks made from the threshold bench, outside the repository, 2026-12-24).
 
 ## zcd
 
