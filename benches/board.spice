@@ -66,11 +66,37 @@ vtrim0 trim0_src 0 {trim0 * vlogic}
 rtrim0 trim0_src trim0 50
 
 * CALIBRATION CLOCK
-* 8 MHz with 1 ns edges for clk_cycles cycles from time zero, then stopped. The source's
-* breakpoints give the logic exact edges, and a stopped source leaves the step free to grow.
+* 8 MHz, rising edges at clk_phase + k * clk_period, for at most clk_cycles cycles, and stopped
+* for good about 70 ns after CAL_DONE first rises, so that the step is free to grow while pulsing.
+* The logic reads CLK through a bridge that samples at accepted time points, so every edge must
+* land on a time point. A PULSE source does that with a permanent breakpoint on each of its four
+* corners a cycle, but after each one ngspice restarts the step at a tenth of the last one and
+* lets it only double from there: about 13 time points an edge. Inside its 1 ns edge the steps
+* also fell where they might, so the logic saw the edges 0.5 to 3.4 ns after their corners.
+* Here the clock is a step in time from a behavioural source, and an XSPICE triangle at twice
+* the clock frequency puts a time point on every edge through a temporary breakpoint, which
+* forces the point without the restart. The triangle sets its trough as a breakpoint from every
+* time point, so no step crosses a trough, but it sets its peak only from a point already on
+* the rising side: a peak 0.125 ns after each trough is rarely hit and costs nothing when it is
+* not. Each clock step leads its trough by clk_lead, so the point on the trough sees the new
+* level whatever rounding the triangle's phase carries, and the logic sees each edge exactly
+* there. clk_phase must be a multiple of half a period. Once clk_off passes 0.6 the triangle
+* runs at 1 Hz and sets no more breakpoints.
 * clk_cycles covers calibration at every corner with a margin, and the posts check that
 * CAL_DONE came first.
-vclk clk_src 0 pulse(0 {vlogic} {clk_phase} 1n 1n 61.5n 125n {clk_cycles})
+.param clk_period=125n clk_lead=1p
+.model clk_corners triangle(cntl_array=[0 0.6 0.7 2] freq_array=[{2 / clk_period} {2 / clk_period} 1 1]
++ out_low=0 out_high=1 duty_cycle=0.002)
+aclk_corners clk_off clk_corner clk_corners
+rclk_corner clk_corner 0 1k
+bclk_off clk_off_drive 0 v={max(v(cal_done) / vlogic, time > clk_phase + clk_cycles * clk_period - clk_lead ? 1 : 0)}
+rclk_off clk_off_drive clk_off 100k
+cclk_off clk_off 0 1p
+bclk clk_src 0 v={vlogic
++ * ((time - clk_phase + clk_lead) / clk_period - floor((time - clk_phase + clk_lead) / clk_period) < 0.5 ? 1 : 0)
++ * (time > clk_phase - clk_lead ? 1 : 0)
++ * (time < clk_phase + clk_cycles * clk_period - clk_lead ? 1 : 0)
++ * (v(clk_off) < 0.5 ? 1 : 0)}
 rclk clk_src clk 50
 
 * STEP CONTROL

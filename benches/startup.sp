@@ -13,9 +13,27 @@ ESSFOT start-up from enable, output precharged to 2.8 V, 1 mA load
 .ic v(voutb)=2.8 v(cout_esl)=2.8 v(cout_top)=2.8
 .tran 2n 520u 0 200n
 
+* RUN END
+* The post takes one whole cycle from the end of the climb's burst to the end of the next burst,
+* so the run stops 10 us after the second fall of fb_low that follows CAL_DONE; the 520 us above
+* is only the cap. At 1.8 V a third burst would start near 490 us. Two toggle flip-flops count
+* the falls through their own bridge and draw no current from the macro's nets.
+bcount_req count_req 0 v={vdd - v(xessfot.fb_low)}
+bcount_arm count_arm 0 v={v(cal_done) * vdd / vlogic}
+.model count_in adc_bridge in_low={0.5 * vdd} in_high={0.5 * vdd} rise_delay=1n fall_delay=1n
+.model count_tff d_tff clk_delay=1n set_delay=1n reset_delay=1n rise_delay=1n fall_delay=1n ic=0
+.model count_wait d_buffer rise_delay=10u fall_delay=1n
+.model count_out dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=1n t_fall=1n
+acount_bridge [count_req count_arm] [count_clk count_en] count_in
+acount_b0 count_en count_clk null ~count_en count_b0 count_nb0 count_tff
+acount_b1 count_en count_nb0 null ~count_en count_b1 count_nb1 count_tff
+acount_wait count_b1 count_late count_wait
+acount_out [count_late] [run_done] count_out
+
 .control
 set wr_singlescale
 set wr_vecnames
+stop when v(run_done) > 0.5
 run
 wrdata startup.dat v(voutb) v(cout_top) v(lx) v(xessfot.gate) v(xessfot.fb_low) i(vil) v(cal_done) v(en) v(vinb)
 wrdata edges.dat v(xessfot.ramp_run) v(xessfot.ramp_done) v(xessfot.zcd_en) v(xessfot.zcd_out)

@@ -8,7 +8,7 @@ added S1. The first landing was then read block by block and its converter decks
 rerun with one change at a time, which gave L1 to L7, and a reading of the next
 steps gave N1 to N4. The first whole quiescent run gave N5. A reading of the
 third landing's netlists, benches and CI run folders, with the calibration deck
-rerun at sixteen seeds, gave M1 to M5. The last column says whether the test or
+rerun at sixteen seeds, gave M1 to M5; a study of the calibration run's cost gave M6. The last column says whether the test or
 run that covers the finding exists in this tree now.
 
 .. list-table::
@@ -244,8 +244,10 @@ run that covers the finding exists in this tree now.
        window stays, narrow in the search and wide while pulsing.
      - ``calibration`` at every corner and 16 samples in CI, none stopped
        (c278336). Start-ups at tt (signoff sim) print ``ramp_done_rises_max``
-       and ``zcd_out_rises_max``, one rise an event at 2.2 and 2.6 V. CI still
-       cuts the start-up bench, and ss_cold and ff_hot were not run whole.
+       and ``zcd_out_rises_max``, one rise an event at 1.8, 2.2 and 2.6 V.
+       Regulation and efficiency run whole in CI at every corner and
+       combination; CI still cuts the start-up bench for time, and the
+       start-up was run whole only at tt.
      - partly
    * - M2
      - Start-up band entry read on the output pin catches the ESL and ESR
@@ -287,3 +289,12 @@ run that covers the finding exists in this tree now.
      - Not fixed yet.
      - none yet
      - no
+   * - M6
+     - The calibration post paired LX pulses 1 to 3 with the logic's
+       commands 2 to 4: the first command falls at the very time that
+       CAL_DONE rises, and a window opened at CAL_DONE dropped it.
+     - weakens path_difference_ns
+     - Commands are read from 1 ns before CAL_DONE.
+     - pytest: a command that falls in the CAL_DONE event pairs with its
+       own pulse (11.67 ns, against 12.00 ns paired with the next).
+     - yes

@@ -49,6 +49,9 @@ def regulation_figures(wave, after, cycles, window=measure.cycle_window):
     vin = np.mean(wave["v(vinb)"])
     start, stop = window(time, wave["v(xessfot.fb_low)"], 0.5 * vin, cycles, after)
     figure("vout_mean", measure.time_average(time, wave["v(voutb)"], start, stop))
+    # the hysteresis plus one pulse's step and the comparator's delay, on the capacitor itself
+    window = (time >= start) & (time <= stop)
+    figure("vcap_swing_mv", 1e3 * np.ptp(wave["v(cout_top)"][window]))
     figure("lx_peak_v", np.max(wave["v(lx)"][time > after]))
     currents = turn_on_currents(wave)
     figure("il_turn_on_max_ma", 1e3 * abs(measure.worst_magnitude(currents)))
@@ -109,6 +112,7 @@ def post_efficiency(folder):
 CALIBRATION = ["v(lx)", "v(vinb)", "v(cal_done)", "v(en)", "v(clk)", "v(xessfot.ramp_run)",
                "v(xessfot.ramp_run_n)", "v(xessfot.sw_on_n)", "v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)"]
 TARGET_NS = 500.0
+COMMAND_TIE = 1e-9  # the first pulse's command falls in the logic event that raises CAL_DONE
 
 
 def post_calibration(folder):
@@ -141,8 +145,10 @@ def post_calibration(folder):
 
     # on-time at the switch node, every pulse after CAL_DONE
     widths = 1e9 * measure.low_pulse_widths(time, wave["v(lx)"], 0.5 * vin, cal_done, ON_TIME_PULSES)
-    commands = 1e9 * measure.low_pulse_widths(time, wave["v(xessfot.sw_on_n)"], 0.5 * logic_high, cal_done,
-                                              ON_TIME_PULSES)
+    # The first command falls through the level at the very time that CAL_DONE rises through it, so
+    # count commands from a little earlier: each command then pairs with its own pulse at LX.
+    commands = 1e9 * measure.low_pulse_widths(time, wave["v(xessfot.sw_on_n)"], 0.5 * logic_high,
+                                              cal_done - COMMAND_TIE, ON_TIME_PULSES)
     figure("ton_ns", measure.farthest_from(widths, TARGET_NS))
     figure("ton_min_ns", np.min(widths))
     figure("ton_max_ns", np.max(widths))

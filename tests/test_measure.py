@@ -277,6 +277,8 @@ def test_startup_figures(tmp_path, capsys):
     assert float(printed["vcap_max"]) == pytest.approx(3.005, abs=1e-4)
     # five spikes of 0.12 V * 1 ns in the last 10 us cycle add 60 uV to the mean
     assert float(printed["vout_mean"]) == pytest.approx(3.00006, abs=1e-5)
+    # the capacitor's +-5 mV sine over that cycle
+    assert float(printed["vcap_swing_mv"]) == pytest.approx(10.0, abs=1e-3)
     assert float(printed["il_turn_on_max_ma"]) == pytest.approx(0.7, abs=1e-3)
     assert float(printed["lx_peak_v"]) == pytest.approx(3.45, abs=1e-6)
     assert float(printed["t_cal_us"]) == pytest.approx(29.0, abs=0.2)
@@ -362,6 +364,27 @@ def test_calibration_figures(tmp_path, capsys):
     assert float(printed["ton_uncal_ns"]) == pytest.approx(480.0, abs=0.5)
     assert float(printed["t_cal_us"]) == pytest.approx(11.0, abs=0.01)
     assert int(float(printed["code"])) == 13
+
+
+def test_calibration_command_in_the_cal_done_event_pairs_with_its_pulse(tmp_path, capsys):
+    # the first pulse starts in the logic event that raises CAL_DONE, so its command falls through
+    # the level at the same time as CAL_DONE rises through it
+    columns = ["v(lx)", "v(vinb)", "v(cal_done)", "v(en)", "v(clk)", "v(xessfot.ramp_run)", "v(xessfot.ramp_run_n)",
+               "v(xessfot.sw_on_n)", "v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)"]
+    wave = read_wrdata(CASES / "calibration.dat", columns)
+    time = wave["time"]
+    wave["v(cal_done)"] = np.interp(time, [0.0, 12.5e-6, 12.5e-6 + 1e-9, time[-1]], [0.0, 0.0, 1.2, 1.2])
+    assert crossings(time, wave["v(cal_done)"], 0.6, "rise")[0] == crossings(time, wave["v(xessfot.sw_on_n)"], 0.6,
+                                                                              "fall")[0]
+    rows = [" ".join(["time"] + columns)]
+    rows += [" ".join(f"{wave[name][index]:.12e}" for name in ["time"] + columns) for index in range(len(time))]
+    (tmp_path / "calibration.dat").write_text("\n".join(rows) + "\n")
+    assert post.main(["calibration", "--folder", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    # each command is 12 ns shorter than its own pulse, and LX, read at a third of its swing, reads a
+    # third of its 1 ns edge shorter still: 11.67 ns; a command paired with the next pulse gives 12.00 ns
+    assert float(printed["path_difference_ns"]) == pytest.approx(11.667, abs=0.01)
+    assert float(printed["ton_ns"]) == pytest.approx(378.0, abs=0.5)
 
 
 def test_calibration_without_its_pulses_fails(tmp_path):

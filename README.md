@@ -22,7 +22,7 @@ All analog blocks use sg13_hv devices and run from VIN. The control logic is Sys
 | bias | ip/bias.spice | subthreshold beta multiplier on rppd, start-up, bias_ok, 100 nA and 1 uA sinks |
 | iref | ip/iref.spice | V_REF across about 1.2 MOhm of rppd through an NMOS follower, the DAC reference current |
 | timer | ip/timer.spice | DAC I_u·(44 + code), C1 = 1 pF cap_cmim with reset, dump between ramps, ramp comparator reset with C1; ramp_done rises on a true crossing and falls once the timer is reset |
-| feedback | ip/feedback.spice | rhigh divider 5:1 opened in shutdown, hysteretic comparator |
+| feedback | ip/feedback.spice | rhigh divider 5:1 opened in shutdown, hysteretic comparator; a switched divider segment sets most of the hysteresis |
 | zcd | ip/zcd.spice | matched rppd dividers of LX and VOUT, comparator, powered only while zcd_en is high; a timeout of about 30 us from a trickle into 0.5 pF ends a wait in which LX never falls below VOUT |
 | driver | ip/driver.spice | tapered chain, turn-off slowed by a fast path that stops near the Miller plateau |
 | power_nmos | ip/power_nmos.spice | 2400 um sg13_hv_nmos at L = 0.45 um, about 1 Ohm |
@@ -40,7 +40,9 @@ Every figure below comes from the schematic with estimated wire loads. Nothing i
 | bias_loop_gain | bias_loop.peak_gain | at most 0.8 | 0.361 | 0.364 | 0.360 |
 | bias_startup | bias_startup.t_settle_us | at most 20 us | 5.83 | 6.81 | 5.07 |
 | iref_phase_margin | iref_loop.phase_margin_deg | at least 60 deg | 88.3 | 88.6 | 88.1 |
-| threshold_mismatch_rise / _fall | threshold, 16 fixed-seed samples at tt | 2.91 to 3.09 V | 2.947 to 3.034 / 2.945 to 3.020 | | |
+| threshold_mismatch_rise / _fall | threshold, 16 fixed-seed samples at tt | 2.91 to 3.09 V | 2.9915 to 3.0294 / 2.9621 to 3.0093 (signoff sim) | | |
+| hysteresis (project) | threshold.hysteresis_mv, at VOUT | at least 11 mV | 22.7 | 22.1 | 23.1 |
+| hysteresis_mismatch (project) | the same, 16 fixed-seed samples at tt | at least 11 mV | 17.2 to 39.6 | | |
 | shutdown | shutdown.ishdn_na, whole converter with EN low | at most 150 nA at ff_hot | | | 37.3 |
 | switch_leakage (project) | power_leak.ileak_na | at most 90 nA at ff_hot | | | 33.5 |
 | vddl_loss_lx_peak (project) | vddl_loss.lx_peak_v, VDDL lost mid-pulse at 2.6 V, -20 C | at most 3.6 V | 3.457 | 3.466 | 3.446 |
@@ -51,30 +53,29 @@ Every figure below comes from the schematic with estimated wire loads. Nothing i
 | code_margin (project) | calibration.code | 2 to 29 | 14; 12 to 15 over the samples | 27 | 4 |
 | quiescent | quiescent.iq_ua, VIN pin and divider | at most 8 uA at tt | 3.90 | | |
 | logic_bench, logic_reset | logic.failures, logic.unknown_outputs | 0 | 0, 0 (4448 cases) | | |
-| regulates_typical | startup.vout_mean, 1 mA | 2.91 to 3.09 V | 3.0014 (2.2 V) | | |
-| startup_time | startup.t_band_us, on the capacitor | at most 400 us | 102.9 (2.2 V), 90.6 (2.6 V) | | |
-| startup_overshoot | startup.vout_max, on the pin | at most 3.15 V | 3.079 (2.2 V), 3.122 (2.6 V) | | |
-| lx_peak (project) | startup.lx_peak_v | at most 3.6 V | 3.398 (2.2 V), 3.415 (2.6 V) | | |
-| turn_on_current (project) | startup.il_turn_on_max_ma | at most 1 mA | 0.48 (2.2 V), 0.24 (2.6 V) | | |
-| vout_regulated | regulation.vout_mean, trim search | 2.91 to 3.09 V | 2.9981 (2.6 V, 5 mA) | | |
-| efficiency_1ma | efficiency.efficiency_pct, trim search, four cycles with the capacitor's energy | at least 70% | 85.37 | | |
+| regulates_typical | startup.vout_mean, 1 mA, one whole cycle after band entry | 2.91 to 3.09 V | 2.9998 (2.2 V) | | |
+| startup_time | startup.t_band_us, on the capacitor | at most 400 us | 127.2 (1.8 V), 102.9 (2.2 V), 90.6 (2.6 V) | | |
+| startup_overshoot | startup.vout_max, on the pin | at most 3.15 V | 3.050 (1.8 V), 3.084 (2.2 V), 3.122 (2.6 V) | | |
+| lx_peak (project) | startup.lx_peak_v | at most 3.6 V | 3.384 (1.8 V), 3.402 (2.2 V), 3.415 (2.6 V) | | |
+| turn_on_current (project) | startup.il_turn_on_max_ma | at most 1 mA | 0.70 (1.8 V), 0.48 (2.2 V), 0.24 (2.6 V) | | |
+| vout_regulated | regulation.vout_mean, trim search, one whole cycle; 1.8 V 200 uA / 2.6 V 200 uA / 1.8 V 5 mA / 2.6 V 5 mA | 2.91 to 3.09 V | 2.9990 / 3.0042 / 2.9900 / 2.9955 | 2.9994 / 3.0030 / 2.9901 / 2.9958 | 2.9983 / 3.0001 / 2.9902 / 2.9947 |
+| efficiency_1ma | efficiency.efficiency_pct, trim search, four cycles with the capacitor's energy | at least 70% | 85.39 | 83.68 | 87.43 |
 
-The start-up run at tt and 1.8 V had not finished after its cap of 120 minutes (about 115 CPU minutes with six to eight runs sharing the machine), so `make startup`, which runs the bench at tt at 1.8, 2.2 and 2.6 V, gives no 1.8 V figure yet. The start-up peak on the pin is a spike across the capacitor's ESL and ESR as the diode turns on; the capacitor itself peaked at 3.014 V (2.2 V) and 3.022 V (2.6 V). Band entry is read on the capacitor and is the last entry, after which it stays in the band. In both start-up runs that finished, ramp_done rose once a ramp and zcd_out once a detector phase (startup.ramp_done_rises_max and zcd_out_rises_max, both 1). The entry times agree with a count of charge: at 2.6 V a pulse delivers about 51 nC, so the 520 nC from 2.8 to 2.91 V plus the load take about 11 pulses, about 28 us after CAL_DONE at 63.1 us. The regulation and efficiency figures come from the trim searches at tt, which found code 14 as calibration did, with LX on-times of 503.8 to 504.0 ns; they ran with the step control of e6e1641.
+The converter figures other than calibration and quiescent come from `signoff sim` runs of scratch copies of the tree on 2026-12-24 (schematic, netlist of the feedback fix, with runs sharing the machine): the regulation and efficiency runs at every corner, and the start-up at tt at 1.8, 2.2 and 2.6 V, which `make startup` runs. CI runs the regulation and efficiency benches whole; it cuts the start-up bench (see below), so the start-up rows stay on the pending list with these figures. The start-up peak on the pin is a spike across the capacitor's ESL and ESR as the diode turns on; the capacitor itself peaked at 3.013, 3.018 and 3.022 V. Band entry is read on the capacitor and is the last entry, after which it stays in the band. In those runs ramp_done rose once a ramp and zcd_out once a detector phase (startup.ramp_done_rises_max and zcd_out_rises_max, both 1). The entry time agrees with a count of charge: at 1.8 V a pulse delivers about 12 nC, so the 517 nC from 2.8 to 2.91 V plus 1 mA of load take about 55 pulses of about 1.1 us each, about 62 us after CAL_DONE at 64.1 us. The regulation and efficiency runs are trim searches that found codes 14 (tt), 26 (ss_cold) and 3 or 4 (ff_hot), with LX on-times of 495.1 to 506.4 ns.
 
-Whole-converter runs cost, in accepted time points and Newton iterations, with six to eight runs at once (the CI run of c278336 where marked, else the `signoff sim` runs above):
+Whole-converter runs cost, in accepted time points and Newton iterations (the CI run of c278336 where marked, else the `signoff sim` runs above, whose CPU seconds are not comparable since up to thirty runs shared eight cores):
 
-| run | time points | iterations | CPU s |
-|---|---|---|---|
-| calibration, tt (CI) | 45,219 | 184,872 | 1033 |
-| calibration, ss_cold (CI) | 45,892 | 207,164 | 2002 |
-| calibration, ff_hot (CI) | 50,680 | 208,343 | 1167 |
-| calibration, 16 samples at tt (CI) | 41,807 to 47,095 | 167,715 to 195,873 | 720 to 1056 |
-| start-up, tt, 2.2 V | 118,931 | 480,897 | 1727 |
-| start-up, tt, 2.6 V | 93,671 | 362,767 | 1326 |
-| regulation, tt, 2.6 V, 5 mA (trim) | 99,843 | 335,198 | 1141 |
-| efficiency, tt (trim) | 253,190 | 860,059 | 3066 |
+| run | time points | iterations |
+|---|---|---|
+| calibration, tt (CI) | 45,219 | 184,872 |
+| calibration, ss_cold (CI) | 45,892 | 207,164 |
+| calibration, ff_hot (CI) | 50,680 | 208,343 |
+| calibration, 16 samples at tt (CI) | 41,807 to 47,095 | 167,715 to 195,873 |
+| start-up, tt, 1.8 / 2.2 / 2.6 V | 124,014 / 84,132 / 64,986 | 548,126 / 361,356 / 273,412 |
+| regulation, one cycle, 12 runs at three corners (trim, without the timer search's 5,300 to 5,600) | 15,389 to 39,622 | 68,683 to 184,793 |
+| efficiency, four cycles, tt / ss_cold / ff_hot (trim) | 42,620 / 46,794 / 39,183 | 183,985 / 213,021 / 169,078 |
 
-A calibration run spends about 36,000 points in the search: about 16 after each of the clock's four corners a cycle, and the rest at ramp starts, decisions and resets. A pulse costs about 770 points, but a pulse inside the feedback hysteresis costs 4,300 to 8,000, because the feedback comparator's second stage creeps across its range there and its step-control term holds the step small.
+A calibration run spends about 36,000 points in the search: about 16 after each of the clock's four corners a cycle, and the rest at ramp starts, decisions and resets. A pulse costs about 725 points at 1.8 V: about 40 at the gate's rise, 100 along the ramp, 225 at the ramp decision, 200 at the turn-off and the timer's reset, 70 along the diode conduction and 60 at the detector's decision.
 
 Block figures that no row judges, from `signoff sim` runs of 2026-12-23 unless dated:
 
@@ -83,7 +84,6 @@ Block figures that no row judges, from `signoff sim` runs of 2026-12-23 unless d
 | timer reset time, ramp_run fall to ramp_done fall, back to back (ns) | 16.0 to 16.3 | 14.8 to 15.1 | 15.8 to 18.4 |
 | timer false ends in 25 to 30 back-to-back ramps | 0 | 0 | 0 |
 | timer settling, bias_ok to a ramp within 0.2% (us) | 4.16 | 8.74 | 4.73 |
-| feedback hysteresis at VOUT (mV) | 18.2 | 13.1 | 20.8 |
 | zcd delay, LX below VOUT to zcd_out low (ns) | 26.1 | 18.3 | 38.9 |
 | zcd timeout, zcd_en rise to zcd_timeout rise, LX held above VOUT (us), 2026-12-24 | 29.96 | 28.88 | 29.87 |
 | power switch on-resistance at 45 mA (Ohm) | 0.995 | 1.091 | 0.997 |
@@ -104,9 +104,11 @@ Every whole-converter deck includes benches/board.spice and ip/essfot.spice and 
 - `set xtrtol=7` comes from the configuration's [spice] init list and undoes ngspice's cut of trtol for XSPICE decks.
 - Every block has estimated wire loads on its inner nets, net by net (cw_ capacitors with their estimate).
 - The d_cosim model carries the logic's own path delay, 0.5 ns, from the kit's typical standard cells.
-- The calibration clock is a PULSE source with 1 ns edges and a fixed number of cycles (576, 72 us), which covers calibration at every corner. Its breakpoints give the logic exact edges, and once it stops the step can grow.
+- The calibration clock is a behavioural source whose edges are steps in time, with a time point forced on each edge by the temporary breakpoints of an XSPICE triangle at twice its frequency, so the logic sees every edge exactly and the step does not restart small after it, as it did after each of a PULSE source's four breakpoints a cycle. It runs for at most a fixed number of cycles (576, 72 us), which covers calibration at every corner, and stops about 70 ns after CAL_DONE rises, after which the step can grow.
+- The calibration bench ends once LX and the logic's command have both ended their third pulse after CAL_DONE (`set autostop` with one .meas on each, and `quit` so that batch mode does not start the run again); its .tran length is only a cap.
+- The start-up, regulation and efficiency decks end themselves once the post has its cycles: a bench counter of fb_low edges stops the run with `stop when`, and the .tran length is only a cap.
 - ngspice has one max step for a whole run, so the board model has a step control: branches that read the macro's nets and hold the step near 10 ns while the timer or the detector runs, near 0.4 ns while a logic input or the switch gate swings, and leave it free to grow to 200 ns between bursts.
-- A gate flip crossed in one step of 1 ns or more fails Newton now and then, and the kit's OSDI devices never recover from it. So every slow net ahead of a flip has a 0.4 ns term too: the second stages of the timer and detector comparators, the detector's first-stage tap while it runs, the feedback comparator's second stage where fb_low's inverter flips, the bias_ok buffer and the detector timeout. C1 has a window of 0.595 to 0.625 V during calibration and 0.57 to 0.70 V once CAL_DONE is high, which also covers the turn-off.
+- A gate flip crossed in one step of 1 ns or more fails Newton now and then, and the kit's OSDI devices never recover from it. So every slow net ahead of a flip has a 0.4 ns term too: the first and second stages of the timer comparator, the detector's second stage and its first-stage tap while it runs, the bias_ok buffer and the detector timeout. The feedback comparator's second stage has a 4 ns term where fb_low's inverter flips, since it crosses that region over up to 2 us at a lower trip at light load. C1 has a window of 0.595 to 0.625 V during calibration and 0.57 to 0.70 V once CAL_DONE is high, which also covers the turn-off.
 
 `make stress` counts the runs that stop: the timer stretched to at least 150 ramps at codes 0, 15 and 31 at 1.8 and 2.6 V, at the first landing's settings and at max steps of 3 to 20 ns, and the converter in trim mode at 200 uA with idle gaps ended by feedback trips. Its results go to build/stress/*/stress.txt.
 

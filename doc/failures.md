@@ -103,6 +103,16 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - A clean-clone CI run of ee78eaf stopped the ff_hot calibration at 25.2 us, inside the search. At ff_hot the timer's second stage starts to fall only when C1 has reached about 0.63 V, above the narrow window, and then falls within 3 ns, so the step had grown to 2.8 ns when it crossed the flip (the same deck rerun to 25.21 us with the timer's nets saved). A term on the comparator's first stage (first_out between 0.2 and 0.8 V), which rises for about 25 ns before the flip, now holds the step there.
 - The start-up at tt and 1.8 V (netlist of ba22501, signoff sim with the cut raised to 60 minutes and doubled by the patience) had not finished after 120 minutes, with six to eight runs sharing the machine. At 1.8 V the climb takes about 80 pulses and each later pulse inside the feedback hysteresis costs 4,300 to 8,000 points, so this run is the longest of all. Not cured; the hysteresis fix should shorten it.
 - `make stress`, converter line at the step control of c278336 (trim mode, code 13, tt, 200 uA, 1.3 ms, scratch copy, 2026-12-24): the runs at 1.8 and 2.2 V went through (110,483 and 69,989 points, 398,340 and 254,745 iterations, 1451 and 997 CPU s), and the run at 2.6 V stopped with 'timestep too small' at 784.4 us (33,166 points, 245,454 iterations, the last point 1111 of them). Its nets were not saved, so the event at the stop is not known yet.
+- Regulation, efficiency and start-up runs with the feedback fix (signoff sim of scratch copies, schematic, tt, 2026-12-24; the trim search's converter run at code 14): the regulation run at 1.8 V and 200 uA took 99,849 points over its two cycles and the margin of 1.5 cycles, and 27,623 of them fell where the feedback comparator's second stage crossed 30 to 55% of VIN under the 0.4 ns term: about 5,300 points at each lower trip, where the output falls at 42 uV/us and the stage crosses that band in about 2 us, and 1,170 at each upper trip. That term now has a period of 40 ns (steps near 4 ns); the stage then moved at most 9.1 mV in a step and fb_low was crossed in steps of 0.47 ns or less. With a counter of fb_low rises that stops the run at the start of the burst after its last cycle (benches/run_end.spice) and one cycle measured, the same run took 39,622 points and 582 CPU s, with the same mean output (2.999 V). The efficiency run took 42,620 points against 253,190 before the feedback fix (85.39% both times, four cycles).
+- The on-time check of the trim search counted the switch turn-on at which such a run stops as a pulse, found one complete LX pulse fewer than it wanted and failed both benches. It now leaves the last turn-on out.
+- A narrower C1 window while pulsing (0.595 to 0.625 V, or 0.585 to 0.64 V, against 0.57 to 0.70 V) saved only 4.5% and 2.6% of the points of that regulation run (95,327 and 97,255 against 99,849), since the terms on the timer comparator's stages then set the step at the decision. Not kept.
+- The start-up post took its cycle from one burst start to the next, so with 29 mV of hysteresis the start-up at tt and 2.2 V found no whole cycle in its 520 us (climb burst ended at 140.8 us, the next burst started at 348.5 us). A cycle now runs from the end of the climb's burst to the end of the next burst, which needs no third burst.
+- `make stress`, converter line, after the feedback fix (scratch copy, 2026-12-24): 0 stops in 3 runs at 1.8, 2.2 and 2.6 V (37,041, 31,542 and 29,030 points). The 2.6 V run that stopped at 784.4 us before now runs its 1.3 ms; its waveform changed with the hysteresis, so the event at the old stop was never found.
+- Regulation and efficiency at every corner ran through in `signoff sim` (scratch copies, 2026-12-24, 15 runs, 15,389 to 46,794 points each), so CI now runs them whole. The start-up bench stays cut in CI. Its nine runs (signoff runs the ss_cold start-up twice, once for startup_time at 1.8 V and once for regulates_corners at the corner's own supply) come after the 19 calibration and 12 regulation runs in signoff's order, which follows the specification's rows. A start-up at 1.8 V takes about 136,000 points at tt, and at ss_cold a point cost about 44 ms of CPU in the CI run of c278336 against 23 ms at tt, so one such run would take about 95 minutes. A list schedule of the measured and estimated costs on eight cores gave 110 to 131 minutes for the whole of CI with them, against the 90 allowed.
+- Where a calibration run's points went (tt, f765f44, 45,219 points): 3,121 in the wait, 421 a search slot (74 at the slot start, 107 along the ramp, about 8 clock edges of 13 points each among them, 223 at the decision and reset, 16 idle) and 8,211 in ten pulses after CAL_DONE, of which the post reads three. The clock is now a behavioural step with a time point forced on each edge by an XSPICE triangle's temporary breakpoints (35,490 points at tt and 36,276 at ss_cold, codes 14 and 27 as before, every half period exactly 62.5 ns against 59.1 to 65.9 ns), and the run ends after its third pulse (39,512 alone at tt). Scratch copies, 2026-12-24.
+- A first triangle clock at 8 MHz let the logic see no clock once the step grew past 62.5 ns, and the run never calibrated: the triangle sets its peak as a breakpoint only from a point on its rising side. The clock now runs the triangle at 16 MHz with the edges on its troughs, which it always sets.
+- Ending the calibration run with `set autostop` alone made ngspice's batch mode start the analysis again, and the d_cosim logic cannot be reused; `quit` now ends the control block. Stopping on the third LX rise alone left the post two whole command pulses, because the first command falls at the very time that CAL_DONE rises, and the post dropped it; it had paired LX pulses 1 to 3 with commands 2 to 4 all along (path difference 4.668 ns against 4.619 ns paired right; ton_ns unaffected). Commands are now read from 1 ns before CAL_DONE, and a test covers the tie.
+- A calibration window from 0.61 V in place of 0.595 V saved about 2,300 points but moved ramp ends by up to 0.47 ns, and at ss_cold one ramp tripped 1.5 ns early and the code went from 27 to 26 (506.33 ns). Not kept. A ramp term of 240 ns and a 25 to 75% band on the timer's second stage saved about another 7,000 points a calibration run with the same codes, but were not run in pulsing benches and are not kept yet.
 
 ## Benches
 
