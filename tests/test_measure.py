@@ -115,13 +115,19 @@ def test_band_entry_outside_at_the_end_fails():
 
 # CYCLES
 
-def test_cycle_window_skips_a_glitch_inside_a_burst():
-    # bursts start at 10, 40 and 70 us; a 0.2 us dip at 42 us is a glitch, not a cycle
+def bursts_with_a_glitch():
+    """fb_low high for 8 us from 10, 40 and 70 us, with a 0.2 us dip at 42 us."""
     time = np.linspace(0, 100e-6, 100001)
     request = np.zeros_like(time)
     for start in (10e-6, 40e-6, 70e-6):
         request[(time >= start) & (time < start + 8e-6)] = 2.2
     request[(time >= 42e-6) & (time < 42.2e-6)] = 0.0
+    return time, request
+
+
+def test_cycle_window_skips_a_glitch_inside_a_burst():
+    # bursts start at 10, 40 and 70 us; the dip at 42 us is a glitch, not a cycle
+    time, request = bursts_with_a_glitch()
     start, stop = measure.cycle_window(time, request, 1.1, 2)
     assert start == pytest.approx(10e-6, abs=2e-9)
     assert stop == pytest.approx(70e-6, abs=2e-9)
@@ -145,12 +151,8 @@ def test_cycle_window_needs_enough_cycles():
 
 
 def test_cycle_end_window_skips_a_glitch_and_a_short_gap():
-    # bursts end at 18, 48, 63 and 78 us; a 0.2 us dip at 42 us and a 2 us gap at 60 us end none
-    time = np.linspace(0, 100e-6, 100001)
-    request = np.zeros_like(time)
-    for start in (10e-6, 40e-6, 70e-6):
-        request[(time >= start) & (time < start + 8e-6)] = 2.2
-    request[(time >= 42e-6) & (time < 42.2e-6)] = 0.0
+    # bursts end at 18, 48, 63 and 78 us; the dip at 42 us and a 2 us gap at 60 us end none
+    time, request = bursts_with_a_glitch()
     request[(time >= 58e-6) & (time < 60e-6)] = 2.2
     request[(time >= 60e-6) & (time < 62e-6)] = 0.0
     request[(time >= 62e-6) & (time < 63e-6)] = 2.2

@@ -33,23 +33,23 @@ All analog blocks use sg13_hv devices and run from VIN. The control logic is Sys
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads. Nothing is drawn or extracted yet, and the real-number model is not built. The block, calibration and quiescent figures come from the clean-clone CI run of c278336 (2026-12-24, run folders build/signoff/essfot/spec/*). The converter figures come from whole `signoff sim` runs of 2026-12-24 on the netlist of ba22501, whose step control lacked only the first-stage timer term that c278336 added.
+Every figure below comes from the schematic with estimated wire loads. Nothing is drawn or extracted yet, and the real-number model is not built. The block, threshold, calibration, quiescent, regulation and efficiency figures come from the clean-clone CI run of e0bc2d4 (2026-12-24, run folders build/signoff/essfot/spec/*). The start-up figures come from whole `signoff sim` runs at tt of the same netlist, since CI cuts that bench.
 
 | row | bench figure | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | bias_loop_gain | bias_loop.peak_gain | at most 0.8 | 0.361 | 0.364 | 0.360 |
 | bias_startup | bias_startup.t_settle_us | at most 20 us | 5.83 | 6.81 | 5.07 |
 | iref_phase_margin | iref_loop.phase_margin_deg | at least 60 deg | 88.3 | 88.6 | 88.1 |
-| threshold_mismatch_rise / _fall | threshold, 16 fixed-seed samples at tt | 2.91 to 3.09 V | 2.9915 to 3.0294 / 2.9621 to 3.0093 (signoff sim) | | |
+| threshold_mismatch_rise / _fall | threshold, 16 fixed-seed samples at tt | 2.91 to 3.09 V | 2.9915 to 3.0294 / 2.9621 to 3.0093 | | |
 | hysteresis (project) | threshold.hysteresis_mv, at VOUT | at least 11 mV | 22.7 | 22.1 | 23.1 |
 | hysteresis_mismatch (project) | the same, 16 fixed-seed samples at tt | at least 11 mV | 17.2 to 39.6 | | |
 | shutdown | shutdown.ishdn_na, whole converter with EN low | at most 150 nA at ff_hot | | | 37.3 |
 | switch_leakage (project) | power_leak.ileak_na | at most 90 nA at ff_hot | | | 33.5 |
 | vddl_loss_lx_peak (project) | vddl_loss.lx_peak_v, VDDL lost mid-pulse at 2.6 V, -20 C | at most 3.6 V | 3.457 | 3.466 | 3.446 |
 | vddl_loss_il_peak (project) | vddl_loss.il_peak_ma, same run | at most 75 mA | 50.5 | 59.4 | 42.6 |
-| ton_calibrated | calibration.ton_ns, farthest of 3 LX widths from 500 ns | 480 to 520 ns | 503.97 (code 14) | 499.85 (code 27) | 495.17 (code 4) |
-| ton_calibrated_mismatch | the same, 16 fixed-seed samples at tt | 480 to 520 ns | 496.61 to 506.31, every sample | | |
-| ton_uncalibrated (stretch) | calibration.ton_uncal_ns, mean of the first 16 calibration ramps, code 15 | printed | 492.5; 473.2 to 500.9 over the samples | 501.0 | 405.7 |
+| ton_calibrated | calibration.ton_ns, farthest of 3 LX widths from 500 ns | 480 to 520 ns | 504.00 (code 14) | 499.87 (code 27) | 495.16 (code 4) |
+| ton_calibrated_mismatch | the same, 16 fixed-seed samples at tt | 480 to 520 ns | 497.60 to 506.37, every sample | | |
+| ton_uncalibrated (stretch) | calibration.ton_uncal_ns, mean of the first 16 calibration ramps, code 15 | printed | 492.5; 473.2 to 501.1 over the samples | 501.6 | 405.7 |
 | code_margin (project) | calibration.code | 2 to 29 | 14; 12 to 15 over the samples | 27 | 4 |
 | quiescent | quiescent.iq_ua, VIN pin and divider | at most 8 uA at tt | 3.90 | | |
 | logic_bench, logic_reset | logic.failures, logic.unknown_outputs | 0 | 0, 0 (4448 cases) | | |
@@ -63,19 +63,16 @@ Every figure below comes from the schematic with estimated wire loads. Nothing i
 
 The converter figures other than calibration and quiescent come from `signoff sim` runs of scratch copies of the tree on 2026-12-24 (schematic, netlist of the feedback fix, with runs sharing the machine): the regulation and efficiency runs at every corner, and the start-up at tt at 1.8, 2.2 and 2.6 V, which `make startup` runs. CI runs the regulation and efficiency benches whole; it cuts the start-up bench (see below), so the start-up rows stay on the pending list with these figures. The start-up peak on the pin is a spike across the capacitor's ESL and ESR as the diode turns on; the capacitor itself peaked at 3.013, 3.018 and 3.022 V. Band entry is read on the capacitor and is the last entry, after which it stays in the band. In those runs ramp_done rose once a ramp and zcd_out once a detector phase (startup.ramp_done_rises_max and zcd_out_rises_max, both 1). The entry time agrees with a count of charge: at 1.8 V a pulse delivers about 12 nC, so the 517 nC from 2.8 to 2.91 V plus 1 mA of load take about 55 pulses of about 1.1 us each, about 62 us after CAL_DONE at 64.1 us. The regulation and efficiency runs are trim searches that found codes 14 (tt), 26 (ss_cold) and 3 or 4 (ff_hot), with LX on-times of 495.1 to 506.4 ns.
 
-Whole-converter runs cost, in accepted time points and Newton iterations (the CI run of c278336 where marked, else the `signoff sim` runs above, whose CPU seconds are not comparable since up to thirty runs shared eight cores):
+Whole-converter runs cost, in accepted time points and Newton iterations (the CI run of e0bc2d4 where marked, else the `signoff sim` runs above):
 
 | run | time points | iterations |
 |---|---|---|
-| calibration, tt (CI) | 45,219 | 184,872 |
-| calibration, ss_cold (CI) | 45,892 | 207,164 |
-| calibration, ff_hot (CI) | 50,680 | 208,343 |
-| calibration, 16 samples at tt (CI) | 41,807 to 47,095 | 167,715 to 195,873 |
+| calibration, 3 corners and 16 samples (CI) | 27,205 to 37,720 | see the CI log |
 | start-up, tt, 1.8 / 2.2 / 2.6 V | 124,014 / 84,132 / 64,986 | 548,126 / 361,356 / 273,412 |
 | regulation, one cycle, 12 runs at three corners (trim, without the timer search's 5,300 to 5,600) | 15,389 to 39,622 | 68,683 to 184,793 |
 | efficiency, four cycles, tt / ss_cold / ff_hot (trim) | 42,620 / 46,794 / 39,183 | 183,985 / 213,021 / 169,078 |
 
-A calibration run spends about 36,000 points in the search: about 16 after each of the clock's four corners a cycle, and the rest at ramp starts, decisions and resets. A pulse costs about 725 points at 1.8 V: about 40 at the gate's rise, 100 along the ramp, 225 at the ramp decision, 200 at the turn-off and the timer's reset, 70 along the diode conduction and 60 at the detector's decision.
+A calibration run spent about 34,000 points in the search with the old PULSE clock, about 13 after each clock edge; the clock now forces a time point on each edge without restarting the step, and the run ends after the three pulses that its post reads. A pulse costs about 725 points at 1.8 V: about 40 at the gate's rise, 100 along the ramp, 225 at the ramp decision, 200 at the turn-off and the timer's reset, 70 along the diode conduction and 60 at the detector's decision.
 
 Block figures that no row judges, from `signoff sim` runs of 2026-12-23 unless dated:
 
@@ -94,7 +91,7 @@ Block figures that no row judges, from `signoff sim` runs of 2026-12-23 unless d
 
 The timer's ramp at the DAC codes was last measured with 21 reference units; with the 22 units now in the netlist only the calibration runs above measure it. The lsup figures at ss_cold and ff_hot were measured with a 4 um clear device (clear 0.19 and 0.07 ns), before it became 1 um.
 
-CI runs the calibration and quiescent benches whole, with every time-out doubled, and cuts the start-up, regulation and efficiency benches at 15 s, since the whole-converter runs do not fit its time; their rows stay in signoff/pending with the figures above. The clean-clone CI run of c278336 took about 54 minutes on 8 cores and 342 CPU minutes in the runs whose time it read, 309 of them in the 19 calibration runs, against a budget of 200. None of its whole-converter runs stopped. doc/failures.md keeps what was tried.
+CI runs the calibration, quiescent, regulation and efficiency benches whole, with every time-out doubled, and cuts the start-up bench at 15 s; its rows stay in signoff/pending with the figures above. The clean-clone CI run of e0bc2d4 took about 75 minutes on 8 cores and 440 CPU minutes in the runs whose time it read (1,199,114 accepted time points, 5,504,467 Newton iterations), 218 of them in the 19 calibration runs, against a budget of 200; its longest run was the efficiency run at ss_cold, 1,396 CPU s. None of its whole-converter runs stopped. doc/failures.md keeps what was tried.
 
 ## Simulation settings
 
