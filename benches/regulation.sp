@@ -14,7 +14,8 @@ ESSFOT regulation at a fixed load over one hysteretic cycle
 * lower trip (2.980 V at tt) by then, so the first burst comes soon after. The run ends at the
 * start of the burst after the last cycle (benches/run_end.spice). The .tran length is only a cap:
 * 1.5 cycles more than asked, a cycle taken as 50 mV of the output capacitor (the converter swung
-* 49 mV at 2.6 V and 200 uA with 29 mV of hysteresis), drawn by the load and put back at the most
+* 49 mV at 2.6 V and 200 uA with 29 mV of hysteresis in a scratch signoff sim of an earlier
+* sizing, schematic, tt, 2026-12-24), drawn by the load and put back at the most
 * that pulses with no wait deliver.
 .param t_first=70u
 .param vstart={2.982 + iload * t_first / 4.7u}
