@@ -31,12 +31,9 @@ test:
 signoff: rtl
 	signoff run signoff/essfot.toml
 
-# CI cuts the start-up bench, so this runs it at tt (1.8, 2.2 and 2.6 V) from a copy of the
-# configuration with the cut raised
+# The start-up bench at tt, at 1.8, 2.2 and 2.6 V
 startup: rtl
-	mkdir -p $(BUILD)/whole
-	sed 's/^minutes = 0.125$$/minutes = 60/' signoff/essfot.toml > $(BUILD)/whole/essfot.toml
-	signoff sim $(BUILD)/whole/essfot.toml startup --corner tt --samples 0
+	signoff sim signoff/essfot.toml startup --corner tt --samples 0
 
 # STRESS (outside CI)
 # Each line counts the runs that stop into build/stress/*/stress.txt. a98d7e7 is the first

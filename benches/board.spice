@@ -99,6 +99,27 @@ bclk clk_src 0 v={vlogic
 + * (v(clk_off) < 0.5 ? 1 : 0)}
 rclk clk_src clk 50
 
+* CHARGE TOLERANCE
+* ngspice's charge tolerance (chgtol, 1e-14 C by default) bounds the truncation error of small
+* capacitances in current terms, reltol * chgtol / step: 0.1 uA at a 0.1 ns step. At the edges of
+* the switch, the logic and the up-shifters it held the step near 0.05 ns. In a trim-mode deck
+* (tt, 1.8 V, code 14, 1 mA, from 2.8 V) a pulse took about 680 points at 1e-14 C and 570 at
+* 5e-14 C, with every on-time at LX within 0.3 ns of a run at a 1 ns max step, the output within
+* 0.02 mV after seven pulses and every flip crossed in steps of 0.6 ns or less. At 1e-13 C a pulse
+* took 520 points, but the calibration deck at tt stopped 0.9 us after enable; at 1e-12 C the
+* deck stopped at its first pulse. At 5e-14 C that calibration deck took 24,630 points against
+* 30,253, with the same code and CAL_DONE within 0.1 ns.
+.option chgtol=5e-14
+
+* PIVOT TOLERANCE
+* At ss_cold (-20 C) a matrix entry falls below ngspice's absolute pivot tolerance (pivtol, 1e-13
+* by default) when the matrix is first ordered, the sparse solver orders round it, and the LU
+* factors hold about 14,200 fill-ins against about 2,100 at tt and ff_hot: in the CI run of
+* e0bc2d4 the factorisation took 559 of the 1,261 CPU s of the ss_cold calibration run, against 60
+* of 688 at tt. At 1e-15 the ss_cold order has 2,133 fill-ins; tt and ff_hot order and iterate
+* exactly as before (first 3 us of the start-up deck at each corner).
+.option pivtol=1e-15
+
 * STEP CONTROL
 * ngspice has one max step for a whole run. These branches hold the step near 10 ns while the
 * timer or the detector runs, and near 0.4 ns while the switch gate or an input of the logic is
@@ -111,8 +132,9 @@ rclk clk_src clk 50
 * and feedback comparators, the detector's first stage while it runs, the bias_ok buffer and the
 * detector timeout. At ff_hot the timer's second stage falls within 3 ns once it starts, so its
 * own term comes too late and the first stage carries the warning. C1 gets a narrow window at the
-* decision, and once CAL_DONE is high a wide one that also covers the turn-off after it; the
-* narrow window alone stopped pulsing runs. The feedback comparator's second stage holds its rail
+* decision, which holds the on-time within 0.3 ns of a run at a 1 ns max step; without it the
+* on-time fell 0.4 to 0.7 ns short. A wider window once CAL_DONE is high, which the terms on every
+* flip have made unneeded, cost about 50 points a pulse. The feedback comparator's second stage holds its rail
 * until the first stage flips, then crosses the region where fb_low's inverter flips (30 to 55% of
 * VIN) in 0.4 to 2 us, at most about 10 V/us once the switched divider segment pushes it on. A term
 * of its own holds the step near 4 ns there (a few tens of mV of the stage a step, against the
@@ -122,7 +144,6 @@ rclk clk_src clk 50
 .param step_period_edge=4n
 .param step_period_mid=40n
 .param window_low=0.595 window_high=0.625
-.param pulse_window_low=0.57 pulse_window_high=0.70
 bstep step_drive 0 v={sin(2 * pi * time / step_period)
 + * min(1, (v(xessfot.ramp_run) + v(xessfot.zcd_en)) / vdd)}
 rstep step_drive step_hold 1k
@@ -142,9 +163,7 @@ bstep_edge step_edge_drive 0 v={sin(2 * pi * time / step_period_edge) * min(1, 6
 + + max(0, (v(xessfot.xzcd.timeout_b) / vdd - 0.1) * (0.9 - v(xessfot.xzcd.timeout_b) / vdd))
 + + max(0, (v(xessfot.xtimer.ramp) - window_low) * (window_high - v(xessfot.xtimer.ramp))
 + * 0.64 / ((window_high - window_low) * (window_high - window_low)))
-+ + v(cal_done) / vlogic * max(0, (v(xessfot.xtimer.ramp) - pulse_window_low)
-+ * (pulse_window_high - v(xessfot.xtimer.ramp))
-+ * 0.64 / ((pulse_window_high - pulse_window_low) * (pulse_window_high - pulse_window_low)))))}
++ ))}
 rstep_edge step_edge_drive step_edge_hold 1k
 cstep_edge step_edge_hold 0 1p
 bstep_mid step_mid_drive 0 v={sin(2 * pi * time / step_period_mid) * min(1, 64 *

@@ -104,8 +104,9 @@ Every whole-converter deck includes benches/board.spice and ip/essfot.spice and 
 - The calibration clock is a behavioural source whose edges are steps in time, with a time point forced on each edge by the temporary breakpoints of an XSPICE triangle at twice its frequency, so the logic sees every edge exactly and the step does not restart small after it, as it did after each of a PULSE source's four breakpoints a cycle. It runs for at most a fixed number of cycles (576, 72 us), which covers calibration at every corner, and stops about 70 ns after CAL_DONE rises, after which the step can grow.
 - The calibration bench ends once LX and the logic's command have both ended their third pulse after CAL_DONE (`set autostop` with one .meas on each, and `quit` so that batch mode does not start the run again); its .tran length is only a cap.
 - The start-up, regulation and efficiency decks end themselves once the post has its cycles: a bench counter of fb_low edges stops the run with `stop when`, and the .tran length is only a cap.
+- The board model sets ngspice's charge tolerance to 5e-14 C (1e-14 by default), which cut a pulse from about 680 to about 570 time points with on-times within 0.3 ns of a run at a 1 ns max step, and the pivot tolerance to 1e-15 (1e-13 by default), without which the matrix at ss_cold was ordered with about seven times the fill-ins of tt and every ss_cold run cost about twice the CPU. Block benches keep the defaults.
 - ngspice has one max step for a whole run, so the board model has a step control: branches that read the macro's nets and hold the step near 10 ns while the timer or the detector runs, near 0.4 ns while a logic input or the switch gate swings, and leave it free to grow to 200 ns between bursts.
-- A gate flip crossed in one step of 1 ns or more fails Newton now and then, and the kit's OSDI devices never recover from it. So every slow net ahead of a flip has a 0.4 ns term too: the first and second stages of the timer comparator, the detector's second stage and its first-stage tap while it runs, the bias_ok buffer and the detector timeout. The feedback comparator's second stage has a 4 ns term where fb_low's inverter flips, since it crosses that region over up to 2 us at a lower trip at light load. C1 has a window of 0.595 to 0.625 V during calibration and 0.57 to 0.70 V once CAL_DONE is high, which also covers the turn-off.
+- A gate flip crossed in one step of 1 ns or more fails Newton now and then, and the kit's OSDI devices never recover from it. So every slow net ahead of a flip has a 0.4 ns term too: the first and second stages of the timer comparator, the detector's second stage and its first-stage tap while it runs, the bias_ok buffer and the detector timeout. The feedback comparator's second stage has a 4 ns term where fb_low's inverter flips, since it crosses that region over up to 2 us at a lower trip at light load. C1 has a window of 0.595 to 0.625 V at every decision, which holds the on-time within 0.3 ns of a run at a 1 ns max step.
 
 `make stress` counts the runs that stop: the timer stretched to at least 150 ramps at codes 0, 15 and 31 at 1.8 and 2.6 V, at the first landing's settings and at max steps of 3 to 20 ns, and the converter in trim mode at 200 uA with idle gaps ended by feedback trips. Its results go to build/stress/*/stress.txt.
 
