@@ -125,9 +125,10 @@ run that covers the finding exists in this tree now.
      - ``make stress`` (timer at codes 0, 15 and 31, 1.8 and 2.6 V, 150
        ramps or more; converter with idle gaps ended by feedback trips, 0
        stops in 2, before M1). With the M1 terms the 19 calibration runs and
-       the quiescent run of CI ran through (c278336), and so did the start-ups
-       at tt, 2.2 and 2.6 V (signoff sim); CI cuts the start-up bench.
-     - partly
+       the quiescent run of CI ran through (c278336). The clean-clone CI run
+       of 9b69844 ran every whole-converter bench whole at every corner and
+       sample that a row names, with no stop.
+     - yes
    * - L2
      - With in_low 0.45 and in_high 0.55 of VDDL a bridge input inside the
        band reads UNKNOWN, and the calibrator counted one clock edge twice.
@@ -245,10 +246,10 @@ run that covers the finding exists in this tree now.
      - ``calibration`` at every corner and 16 samples in CI, none stopped
        (c278336). Start-ups at tt (signoff sim) print ``ramp_done_rises_max``
        and ``zcd_out_rises_max``, one rise an event at 1.8, 2.2 and 2.6 V.
-       Regulation and efficiency run whole in CI at every corner and
-       combination; CI still cuts the start-up bench for time, and the
-       start-up was run whole only at tt.
-     - partly
+       Regulation, efficiency and start-up run whole in CI at every corner
+       and combination, with one ramp_done and one zcd_out rise an event in
+       all nine start-up runs (clean-clone CI run of 9b69844).
+     - yes
    * - M2
      - Start-up band entry read on the output pin catches the ESL and ESR
        spike of a diode turn-on, about 110 mV, so a slow climb reads early.

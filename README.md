@@ -33,7 +33,7 @@ All analog blocks use sg13_hv devices and run from VIN. The control logic is Sys
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads. Nothing is drawn or extracted yet, and the real-number model is not built. The block, threshold, calibration, quiescent, regulation and efficiency figures come from the clean-clone CI run of e0bc2d4 (2026-12-24, run folders build/signoff/essfot/spec/*). The start-up figures come from whole `signoff sim` runs at tt of the same netlist, since CI cuts that bench.
+Every figure below comes from the schematic with estimated wire loads. Nothing is drawn or extracted yet, and the real-number model is not built. The figures come from the clean-clone CI run of 9b69844 (2026-12-24, run folders build/signoff/essfot/spec/*), which ran every bench whole.
 
 | row | bench figure | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -47,32 +47,35 @@ Every figure below comes from the schematic with estimated wire loads. Nothing i
 | switch_leakage (project) | power_leak.ileak_na | at most 90 nA at ff_hot | | | 33.5 |
 | vddl_loss_lx_peak (project) | vddl_loss.lx_peak_v, VDDL lost mid-pulse at 2.6 V, -20 C | at most 3.6 V | 3.457 | 3.466 | 3.446 |
 | vddl_loss_il_peak (project) | vddl_loss.il_peak_ma, same run | at most 75 mA | 50.5 | 59.4 | 42.6 |
-| ton_calibrated | calibration.ton_ns, farthest of 3 LX widths from 500 ns | 480 to 520 ns | 504.00 (code 14) | 499.87 (code 27) | 495.16 (code 4) |
-| ton_calibrated_mismatch | the same, 16 fixed-seed samples at tt | 480 to 520 ns | 497.60 to 506.37, every sample | | |
+| ton_calibrated | calibration.ton_ns, farthest of 3 LX widths from 500 ns | 480 to 520 ns | 503.94 (code 14) | 499.61 (code 27) | 495.14 (code 4) |
+| ton_calibrated_mismatch | the same, 16 fixed-seed samples at tt | 480 to 520 ns | 496.56 to 506.32, every sample | | |
 | ton_uncalibrated (stretch) | calibration.ton_uncal_ns, mean of the first 16 calibration ramps, code 15 | printed | 492.5; 473.2 to 501.1 over the samples | 501.6 | 405.7 |
 | code_margin (project) | calibration.code | 2 to 29 | 14; 12 to 15 over the samples | 27 | 4 |
 | quiescent | quiescent.iq_ua, VIN pin and divider | at most 8 uA at tt | 3.90 | | |
 | logic_bench, logic_reset | logic.failures, logic.unknown_outputs | 0 | 0, 0 (4448 cases) | | |
-| regulates_typical | startup.vout_mean, 1 mA, one whole cycle after band entry | 2.91 to 3.09 V | 2.9998 (2.2 V) | | |
-| startup_time | startup.t_band_us, on the capacitor | at most 400 us | 127.2 (1.8 V), 102.9 (2.2 V), 90.6 (2.6 V) | | |
-| startup_overshoot | startup.vout_max, on the pin | at most 3.15 V | 3.050 (1.8 V), 3.084 (2.2 V), 3.122 (2.6 V) | | |
-| lx_peak (project) | startup.lx_peak_v | at most 3.6 V | 3.384 (1.8 V), 3.402 (2.2 V), 3.415 (2.6 V) | | |
-| turn_on_current (project) | startup.il_turn_on_max_ma | at most 1 mA | 0.70 (1.8 V), 0.48 (2.2 V), 0.24 (2.6 V) | | |
-| vout_regulated | regulation.vout_mean, trim search, one whole cycle; 1.8 V 200 uA / 2.6 V 200 uA / 1.8 V 5 mA / 2.6 V 5 mA | 2.91 to 3.09 V | 2.9990 / 3.0042 / 2.9900 / 2.9955 | 2.9994 / 3.0030 / 2.9901 / 2.9958 | 2.9983 / 3.0001 / 2.9902 / 2.9947 |
+| regulates_typical | startup.vout_mean, 1 mA, one whole cycle after band entry | 2.91 to 3.09 V | 2.9999 (2.2 V) | | |
+| regulates_corners | the same, each corner at its own supply | 2.91 to 3.09 V | 2.9999 (2.2 V) | 2.9973 (1.8 V) | 3.0012 (2.6 V) |
+| startup_time | startup.t_band_us, on the capacitor; 1.8 V / 2.6 V | at most 400 us | 127.2 / 90.6 (102.9 at 2.2 V) | 129.8 / 91.2 | 126.7 / 90.5 |
+| startup_overshoot | startup.vout_max, on the pin; 1.8 V / 2.6 V | at most 3.15 V | 3.050 / 3.124 (3.084 at 2.2 V) | 3.045 / 3.115 | 3.048 / 3.119 |
+| lx_peak (project) | startup.lx_peak_v; 1.8 V / 2.6 V | at most 3.6 V | 3.384 / 3.414 | 3.446 / 3.482 | 3.302 / 3.333 |
+| turn_on_current (project) | startup.il_turn_on_max_ma; 1.8 V / 2.6 V | at most 1 mA | 0.69 / 0.23 | 0.72 / 0.24 | 0.60 / 0.20 |
+| vout_regulated | regulation.vout_mean, trim search, one whole cycle; 1.8 V 200 uA / 2.6 V 200 uA / 1.8 V 5 mA / 2.6 V 5 mA | 2.91 to 3.09 V | 2.9990 / 3.0042 / 2.9900 / 2.9955 | 2.9994 / 3.0030 / 2.9901 / 2.9958 | 2.9983 / 3.0001 / 2.9903 / 2.9947 |
 | efficiency_1ma | efficiency.efficiency_pct, trim search, four cycles with the capacitor's energy | at least 70% | 85.39 | 83.68 | 87.43 |
 
-The converter figures other than calibration and quiescent come from `signoff sim` runs of scratch copies of the tree on 2026-12-24 (schematic, netlist of the feedback fix, with runs sharing the machine): the regulation and efficiency runs at every corner, and the start-up at tt at 1.8, 2.2 and 2.6 V, which `make startup` runs. CI runs the regulation and efficiency benches whole; it cuts the start-up bench (see below), so the start-up rows stay on the pending list with these figures. The start-up peak on the pin is a spike across the capacitor's ESL and ESR as the diode turns on; the capacitor itself peaked at 3.013, 3.018 and 3.022 V. Band entry is read on the capacitor and is the last entry, after which it stays in the band. In those runs ramp_done rose once a ramp and zcd_out once a detector phase (startup.ramp_done_rises_max and zcd_out_rises_max, both 1). The entry time agrees with a count of charge: at 1.8 V a pulse delivers about 12 nC, so the 517 nC from 2.8 to 2.91 V plus 1 mA of load take about 55 pulses of about 1.1 us each, about 62 us after CAL_DONE at 64.1 us. The regulation and efficiency runs are trim searches that found codes 14 (tt), 26 (ss_cold) and 3 or 4 (ff_hot), with LX on-times of 495.1 to 506.4 ns.
+CI runs every converter bench whole. The start-up peak on the pin is a spike across the capacitor's ESL and ESR as the diode turns on; the capacitor itself peaked at 3.014 V at most at 1.8 V and 3.027 V at 2.6 V. Band entry is read on the capacitor and is the last entry, after which it stays in the band. In every start-up run ramp_done rose once a ramp and zcd_out once a detector phase (startup.ramp_done_rises_max and zcd_out_rises_max, both 1). The entry time agrees with a count of charge: at 1.8 V a pulse delivers about 12 nC, so the 517 nC from 2.8 to 2.91 V plus 1 mA of load take about 55 pulses of about 1.1 us each, about 62 us after CAL_DONE at 64.1 us. signoff runs the ss_cold start-up at 1.8 V twice and the ff_hot one at 2.6 V twice, once for the rows at both supplies and once for regulates_corners at the corner's own supply, with the same figures. The regulation and efficiency runs are trim searches that found codes 14 (tt), 26 (ss_cold) and 3 or 4 (ff_hot), with LX on-times of 495.1 to 506.4 ns.
 
-Whole-converter runs cost, in accepted time points and Newton iterations (the CI run of e0bc2d4 where marked, else the `signoff sim` runs above):
+Whole-converter runs cost, in accepted time points and Newton iterations (the same CI run):
 
 | run | time points | iterations |
 |---|---|---|
-| calibration, 3 corners and 16 samples (CI) | 27,205 to 37,720 | see the CI log |
-| start-up, tt, 1.8 / 2.2 / 2.6 V | 124,014 / 84,132 / 64,986 | 548,126 / 361,356 / 273,412 |
-| regulation, one cycle, 12 runs at three corners (trim, without the timer search's 5,300 to 5,600) | 15,389 to 39,622 | 68,683 to 184,793 |
-| efficiency, four cycles, tt / ss_cold / ff_hot (trim) | 42,620 / 46,794 / 39,183 | 183,985 / 213,021 / 169,078 |
+| calibration, 3 corners and 16 samples | 21,653 to 30,532 | 103,470 to 149,309 |
+| start-up, tt, 1.8 / 2.2 / 2.6 V | 91,133 / 60,758 / 45,620 | 449,193 / 293,246 / 216,273 |
+| start-up, ss_cold, 1.8 / 2.6 V | 100,587 / 49,813 | 513,568 / 254,147 |
+| start-up, ff_hot, 1.8 / 2.6 V | 89,285 / 48,170 | 447,105 / 228,266 |
+| regulation, one cycle, 12 runs at three corners (trim, without the timer search's 5,000 to 5,600) | 11,724 to 32,714 | 55,334 to 155,755 |
+| efficiency, four cycles, tt / ss_cold / ff_hot (trim) | 34,907 / 38,356 / 31,557 | 158,151 / 180,569 / 140,947 |
 
-A calibration run spent about 34,000 points in the search with the old PULSE clock, about 13 after each clock edge; the clock now forces a time point on each edge without restarting the step, and the run ends after the three pulses that its post reads. A pulse costs about 725 points at 1.8 V: about 40 at the gate's rise, 100 along the ramp, 225 at the ramp decision, 200 at the turn-off and the timer's reset, 70 along the diode conduction and 60 at the detector's decision.
+A pulse costs about 570 points at 1.8 V. About 130 of them are steps under 0.1 ns at the edges of the logic, the up-shifters, the driver and LX, which come from the truncation error of the circuit's own charges and not from the step control. A start-up run holds the calibration at enable, about 20,000 points, and at 1.8 V about 120 pulses.
 
 Block figures that no row judges, from `signoff sim` runs of 2026-12-23 unless dated:
 
@@ -91,7 +94,7 @@ Block figures that no row judges, from `signoff sim` runs of 2026-12-23 unless d
 
 The timer's ramp at the DAC codes was last measured with 21 reference units; with the 22 units now in the netlist only the calibration runs above measure it. The lsup figures at ss_cold and ff_hot were measured with a 4 um clear device (clear 0.19 and 0.07 ns), before it became 1 um.
 
-CI runs the calibration, quiescent, regulation and efficiency benches whole, with every time-out doubled, and cuts the start-up bench at 15 s; its rows stay in signoff/pending with the figures above. The clean-clone CI run of e0bc2d4 took about 75 minutes on 8 cores and 440 CPU minutes in the runs whose time it read (1,199,114 accepted time points, 5,504,467 Newton iterations), 218 of them in the 19 calibration runs, against a budget of 200; its longest run was the efficiency run at ss_cold, 1,396 CPU s. None of its whole-converter runs stopped. doc/failures.md keeps what was tried.
+The clean-clone CI run of 9b69844 took about 81 minutes on 8 cores (74 in the spec check, 6 in the faults check) and 557 CPU minutes in the runs whose time it read (1,621,557 accepted time points, 7,712,633 Newton iterations), against a budget of 200. The 19 calibration runs took 183 of them and the nine start-up runs 224. Its longest run was the start-up at ss_cold and 1.8 V, 2,186 CPU s. Every time-out is doubled. None of its whole-converter runs stopped. doc/failures.md keeps what was tried.
 
 ## Simulation settings
 
