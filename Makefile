@@ -2,7 +2,7 @@ RTL := rtl/essfot_logic.sv rtl/calibrator.sv rtl/sequencer.sv rtl/ramp_toggle.sv
 BUILD := build
 PYTHON ?= python3
 
-.PHONY: all rtl logic-bench gmid test signoff startup stress clean
+.PHONY: all rtl logic-bench gmid flow test signoff startup stress clean
 
 all: rtl
 
@@ -23,6 +23,10 @@ logic-bench: $(BUILD)/rtl/logic_tb.vvp
 # GM/ID TABLES (generated, committed)
 gmid:
 	$(PYTHON) gmid/gmid_tables.py
+
+# LOGIC THROUGH THE ORFS FLOW, INTO build/flow
+flow:
+	flow/run.sh
 
 # TESTS AND SIGN-OFF
 test:

@@ -96,6 +96,22 @@ The timer's ramp at the DAC codes was last measured with 21 reference units; wit
 
 The clean-clone CI run of 9b69844 took about 81 minutes on 8 cores (74 in the spec check, 6 in the faults check) and 557 CPU minutes in the runs whose time it read (1,621,557 accepted time points, 7,712,633 Newton iterations), against a budget of 200. The 19 calibration runs took 183 of them and the nine start-up runs 224. Its longest run was the start-up at ss_cold and 1.8 V, 2,186 CPU s. Every time-out is doubled. None of its whole-converter runs stopped. doc/failures.md keeps what was tried.
 
+## Logic flow
+
+`make flow` runs flow/run.sh, which takes the logic through the stock OpenROAD-flow-scripts flow for ihp-sg13g2, from synthesis with read_slang to a routed block with filler cells. It reads rtl/essfot_logic.sv, rtl/calibrator.sv, rtl/sequencer.sv and rtl/ramp_toggle.sv, leaves out the d_cosim wrapper, and works on one core in build/flow/orfs. The flow repairs and times the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners together, with 5% early and late derates on cell and net delays in flow/constraint.sdc. A hook after the final report (flow/corner_slack.tcl) adds the worst setup and hold slack of each corner to the flow's metrics. The script prints those four slacks and the detailed router's violation count, and fails if any of them is missing. The `flow` bench of signoff/essfot.toml runs the same script.
+
+We time every net that clocks a register as a clock of 125 ns. These are CLK, the ports ramp_done and zcd_out, and the clock pins of the four registers clocked by gates of the logic (pulse_phase on the fall of sw_on, and the set_phase and done_phase toggles on start, settle_start and release_wait). Paths between two of these clocks, from the asynchronous inputs and to the outputs are bounded at 10 ns and have no hold check. Inside the sequencer each crossing is a handshake through the converter whose next edge comes at least one timer reset, about 15 ns, later. The calibrator samples the end of a ramp against CLK without a synchroniser, so the 10 ns bound does not make that crossing safe.
+
+The figures below come from `signoff sim signoff/essfot.toml flow` of 2026-12-24 (run folder build/signoff/flow/spec/flow/tt). That run took 414 CPU s on one core, with the machine shared. The block has 321 cells, 49 of them registers, on a die of 150 by 150 um.
+
+| figure | slow | fast |
+|---|---|---|
+| worst setup slack (ns) | 7.752 | 9.107 |
+| worst hold slack (ns) | 0.378 | 0.127 |
+| detailed-route violations | 0 | |
+
+The worst setup slack at both corners is on a 10 ns bound. The CLK paths have more than 120 ns of slack.
+
 ## Simulation settings
 
 Every whole-converter deck includes benches/board.spice and ip/essfot.spice and runs with the following settings, each chosen from a run recorded in doc/failures.md.
@@ -123,6 +139,10 @@ The tests (pytest on the measurement code):
 
     make test
 
+The logic through the ORFS flow, with its slack at slow and fast and its route violations:
+
+    make flow
+
 The stress runs, outside CI:
 
     make stress
@@ -138,6 +158,7 @@ CI (`.ci/run`) installs the Python packages, builds the logic, runs the tests an
 | IHP SG13G2 kit under $PDK_ROOT | models, cells |
 | signoff | sign-off of every row; only SIGNOFF PASS on its last line is signed off |
 | Python 3 with numpy and pytest | measurements and their tests |
+| OpenROAD-flow-scripts in $FLOW_HOME, with Yosys and OpenROAD | the logic from RTL to a routed block |
 | GNU make | the build |
 
 `signoff` is a tool that the project needs but does not contain. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
