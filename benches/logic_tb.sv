@@ -8,6 +8,7 @@ module logic_tb;
   localparam int  SLOT_CYCLES = 5;
   localparam int  RAMPS = 16;
   localparam int  LONG_COUNT = 64;
+  localparam int  SEARCH_RAMPS = 5 * RAMPS;
 
   logic       en;  // unknown until the reset test drives it
   logic       clk = 1'b0;
@@ -52,6 +53,8 @@ module logic_tb;
   real recover_ns = 10.0;
   real spread [RAMPS];     // offset of each calibration ramp of a step
   int  cal_ramps = 0;
+  real driven_lengths [SEARCH_RAMPS];  // crossing times of the search ramps as driven
+  int  driven_codes [SEARCH_RAMPS];
   real rise_time = 0.0;
   real fall_time = -1.0e9;
   real start_charge = 0.0;
@@ -71,17 +74,24 @@ module logic_tb;
   // Returns the time to the crossing of the ramp that starts now.
   function automatic real ramp_start();
     real idle;
+    real crossing;
     idle = $realtime - fall_time;
     start_charge = (idle >= reset_ns) ? 0.0 : fall_charge * (1.0 - idle / reset_ns);
     fresh = (idle >= settle_ns());
     if (!fresh) stale_starts++;
     ramp_length = ramp_ns(code);
+    if (!cal_done) ramp_length += spread[cal_ramps % RAMPS];
+    rise_time = $realtime;
+    crossing = (idle < recover_ns) ? 1.0 : ramp_length * (1.0 - start_charge);
+
     if (!cal_done) begin
-      ramp_length += spread[cal_ramps % RAMPS];
+      if (cal_ramps < SEARCH_RAMPS) begin
+        driven_lengths[cal_ramps] = crossing;
+        driven_codes[cal_ramps] = code;
+      end
       cal_ramps++;
     end
-    rise_time = $realtime;
-    return (idle < recover_ns) ? 1.0 : ramp_length * (1.0 - start_charge);
+    return crossing;
   endfunction
 
   function automatic void ramp_stop();
@@ -258,6 +268,45 @@ module logic_tb;
     end
   endtask
 
+  // Each step of the search judged on the crossing times the timer drove, 16 ramps to a
+  // step. All ramps of a step run one trial code, and the sum of their counts must decide
+  // the result that the next trial code, or the final code, shows. partial_sums counts the
+  // steps whose sum no common ramp length gives.
+  task automatic judge_steps(output int wrong_steps, output int wrong_sum, output int code_misses,
+                             output bit near_edge, output int partial_sums);
+    int weight;
+    int trial;
+    int sum;
+    int result;
+    int shown;
+    wrong_steps = 0;
+    wrong_sum = -1;
+    code_misses = 0;
+    near_edge = 1'b0;
+    partial_sums = 0;
+    if (driven_codes[0] != 15) code_misses++;
+    for (int step = 0; step < 5; step++) begin
+      weight = 16 >> step;
+      trial = driven_codes[RAMPS * step];
+      sum = 0;
+      for (int ramp = RAMPS * step; ramp < RAMPS * (step + 1); ramp++) begin
+        if (driven_codes[ramp] != trial) code_misses++;
+        sum += edge_count(driven_lengths[ramp]);
+        for (int slot_edge = 1; slot_edge < SLOT_CYCLES; slot_edge++)
+          if (driven_lengths[ramp] > slot_edge * CLK_PERIOD - 0.002 && driven_lengths[ramp] < slot_edge * CLK_PERIOD + 0.002)
+            near_edge = 1'b1;
+      end
+      if (sum % RAMPS != 0) partial_sums++;
+
+      result = trial - weight + 1 + ((sum >= LONG_COUNT) ? weight : 0);
+      shown = (step < 4) ? driven_codes[RAMPS * (step + 1)] - (weight >> 1) + 1 : code;
+      if (shown != result) begin
+        wrong_steps++;
+        if (wrong_sum < 0) wrong_sum = sum;
+      end
+    end
+  endtask
+
   // STIMULUS
   task automatic power_down();
     clk_run = 1'b0;
@@ -286,6 +335,18 @@ module logic_tb;
 
   task automatic clear_spread();
     for (int index = 0; index < RAMPS; index++) spread[index] = 0.0;
+  endtask
+
+  // Ramps 0.5 ns short of or past 500 ns at the boundary code, where the first 0 to 16 are
+  // short, the last 1 to 16, or one alone at each place.
+  task automatic boundary_spread(input int pattern);
+    bit short_ramp;
+    for (int index = 0; index < RAMPS; index++) begin
+      if (pattern <= RAMPS) short_ramp = (index < pattern);
+      else if (pattern <= 2 * RAMPS) short_ramp = (index >= 2 * RAMPS - pattern);
+      else short_ramp = (index == pattern - 2 * RAMPS - 1);
+      spread[index] = short_ramp ? -0.5 : 0.5;
+    end
   endtask
 
   // Offsets (index - 7.5) times a step of 0.8 to 1.2 ns, in a seeded random order.
@@ -321,6 +382,12 @@ module logic_tb;
     int  pulses_before;
     int  rule_misses;
     int  long_slot;
+    int  wrong_steps;
+    int  wrong_sum;
+    int  code_misses;
+    int  partial_sums;
+    int  sum_steps;
+    int  boundary_codes [5];
 
     clear_spread();
 
@@ -376,12 +443,38 @@ module logic_tb;
                 $sformatf("unequal ramps t13 %.2f ns draw %0d: code %0d, want %0d by the sum of counts", t_code13, draw, code, want));
           if (mean_differs) mean_cases++;
         end
+        judge_steps(wrong_steps, wrong_sum, code_misses, near_edge, partial_sums);
+        if (!near_edge)
+          check(cal_ramps == SEARCH_RAMPS && wrong_steps == 0 && code_misses == 0,
+                $sformatf("unequal ramps t13 %.2f ns draw %0d: %0d ramps, %0d steps decided against the sum of the driven counts (first sum %0d), %0d ramps off their trial code",
+                          t_code13, draw, cal_ramps, wrong_steps, wrong_sum, code_misses));
         power_down();
       end
     end
     clear_spread();
     check(mean_cases >= 20, $sformatf("unequal ramps: only %0d trials where the mean length would decide otherwise", mean_cases));
     $display("unequal-ramp trials where the mean length would decide otherwise: %0d", mean_cases);
+
+    // SUM OF COUNTS
+    // The step at each boundary code sums anything from 48 to 64, and the last ramp of a
+    // step needs its own cases, since its final edge is read at the end of the slot.
+    boundary_codes = '{15, 7, 11, 13, 14};
+    sum_steps = 0;
+    for (int boundary = 0; boundary < 5; boundary++) begin
+      for (int pattern = 0; pattern <= 3 * RAMPS; pattern++) begin
+        boundary_spread(pattern);
+        calibrate_once(TARGET_NS * (44.0 + boundary_codes[boundary]) / 57.0, pattern * 13.0);
+        judge_steps(wrong_steps, wrong_sum, code_misses, near_edge, partial_sums);
+        sum_steps += partial_sums;
+        check(!near_edge && cal_ramps == SEARCH_RAMPS && wrong_steps == 0 && code_misses == 0,
+              $sformatf("sum of counts, boundary code %0d pattern %0d: code %0d, %0d ramps, %0d steps decided against the sum of the driven counts (first sum %0d), %0d ramps off their trial code",
+                        boundary_codes[boundary], pattern, code, cal_ramps, wrong_steps, wrong_sum, code_misses));
+        power_down();
+      end
+    end
+    clear_spread();
+    check(sum_steps >= 200, $sformatf("sum of counts: only %0d steps with a sum that is not a multiple of 16", sum_steps));
+    $display("sum-of-counts steps with a sum that is not a multiple of 16: %0d", sum_steps);
 
     // TIMER CORNERS OF THE NEW CASES
     settle_times = '{20.0, 5.0, 30.0};
@@ -623,7 +716,7 @@ module logic_tb;
 
   // WATCHDOG
   // A case stuck on a wait, such as a switch that never turns off, ends the run as a miss,
-  // so the figures are still printed. The whole run takes about 270 ms of simulated time.
+  // so the figures are still printed. The whole run takes about 285 ms of simulated time.
   initial begin
     #(400.0e6);
     check(1'b0, $sformatf("the run stalled, %0d cases done", cases));

@@ -129,6 +129,23 @@ Every whole-converter deck includes benches/board.spice and ip/essfot.spice and 
 
 `make stress` counts the runs that stop: the timer stretched to at least 150 ramps at codes 0, 15 and 31 at 1.8 and 2.6 V, at the first landing's settings and at max steps of 3 to 20 ns, and the converter in trim mode at 200 uA with idle gaps ended by feedback trips. Its results go to build/stress/*/stress.txt.
 
+## Logic bench and planted faults
+
+`make logic-bench` runs benches/logic_tb.sv in Icarus around a behavioural timer and detector, and the logic_bench and logic_reset rows judge the failures and unknown outputs that it prints. It now runs 4936 cases and none fails on the RTL.
+
+A step of the search decides on the sum of the edge counts of its 16 ramps, and with equal ramps that sum is always a multiple of 16. Two groups of trials give the ramps of a step different lengths:
+
+- In the unequal-ramp trials the ramps are spread in steps of 0.8 to 1.2 ns in a seeded random order, with t13 from 490 to 510 ns.
+- In the sum-of-counts trials the ramps at the boundary code lie 0.5 ns short of or past 500 ns. The first 0 to 16 are short, or the last 1 to 16, or a lone short ramp sits at each of the 16 places. Five boundary codes put this step at each stage of the search, so the sums cover 48 to 64.
+
+Both groups judge every step on the crossing times that the bench's timer drove. All 16 ramps must run one trial code, and the next trial code, or the final code, must show what their sum decides.
+
+Each planted fault is a patch that a [[fault]] entry in signoff/essfot.toml applies to a copy with `patch -p1`:
+
+- bias_no_kick leaves out the start-up kick of the bias core and fails bias_startup.
+- code_net_pins gives the VIN-level code nets the names of the CODE pins and fails quiescent.
+- calibrator_last_edge leaves the final edge of a step's last ramp out of the sum and compares the rest against 63, so a step whose last ramp alone ends short reads as long. It fails logic_bench with 14 misses, 10 of them in the sum-of-counts trials. The bench with equal ramps only passes it.
+
 ## Commands
 
 The main job sets up the logic and runs the typical start-up bench, from enable to regulation at 1 mA:
