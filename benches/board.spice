@@ -105,10 +105,11 @@ rclk clk_src clk 50
 * the switch, the logic and the up-shifters it held the step near 0.05 ns. In a trim-mode deck
 * (tt, 1.8 V, code 14, 1 mA, from 2.8 V) a pulse took about 680 points at 1e-14 C and 570 at
 * 5e-14 C, with every on-time at LX within 0.3 ns of a run at a 1 ns max step, the output within
-* 0.02 mV after seven pulses and every flip crossed in steps of 0.6 ns or less. At 1e-13 C a pulse
-* took 520 points, but the calibration deck at tt stopped 0.9 us after enable; at 1e-12 C the
-* deck stopped at its first pulse. At 5e-14 C that calibration deck took 24,630 points against
-* 30,253, with the same code and CAL_DONE within 0.1 ns.
+* 0.02 mV after seven pulses, and the timer's second stage, ramp_done, zcd_out and the gate
+* crossed in steps of 0.6 ns or less. At 1e-13 C a pulse took 520 points, but the calibration
+* deck at tt stopped 0.9 us after enable; at 1e-12 C the deck stopped at its first pulse. At
+* 5e-14 C that calibration deck took 24,630 points against 30,253, with the same code and
+* CAL_DONE within 0.1 ns.
 .option chgtol=5e-14
 
 * PIVOT TOLERANCE
@@ -133,13 +134,13 @@ rclk clk_src clk 50
 * detector timeout. At ff_hot the timer's second stage falls within 3 ns once it starts, so its
 * own term comes too late and the first stage carries the warning. C1 gets a narrow window at the
 * decision, which holds the on-time within 0.3 ns of a run at a 1 ns max step; without it the
-* on-time fell 0.4 to 0.7 ns short. A wider window once CAL_DONE is high, which the terms on every
-* flip have made unneeded, cost about 50 points a pulse. The feedback comparator's second stage holds its rail
-* until the first stage flips, then crosses the region where fb_low's inverter flips (30 to 55% of
-* VIN) in 0.4 to 2 us, at most about 10 V/us once the switched divider segment pushes it on. A term
-* of its own holds the step near 4 ns there (a few tens of mV of the stage a step, against the
-* 130 to 250 mV a step that failed at the timer's flip); the 0.4 ns term cost about 5,000 points
-* at each lower trip at 200 uA, where the output falls slowly.
+* on-time fell 0.2 to 0.8 ns short. A wider window once CAL_DONE is high, which the terms on every
+* flip have made unneeded, cost about 50 points a pulse. The feedback comparator's second stage
+* holds its rail until the first stage flips, then crosses the region where fb_low's inverter
+* flips (30 to 55% of VIN) in 0.4 to 2 us, at most about 10 V/us once the switched divider
+* segment pushes it on. A term of its own holds the step near 4 ns there (a few tens of mV of the
+* stage a step, against the 130 to 250 mV a step that failed at the timer's flip); the 0.4 ns
+* term cost about 5,000 points at each lower trip at 200 uA, where the output falls slowly.
 .param step_period=120n
 .param step_period_edge=4n
 .param step_period_mid=40n

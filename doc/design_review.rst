@@ -8,8 +8,9 @@ added S1. The first landing was then read block by block and its converter decks
 rerun with one change at a time, which gave L1 to L7, and a reading of the next
 steps gave N1 to N4. The first whole quiescent run gave N5. A reading of the
 third landing's netlists, benches and CI run folders, with the calibration deck
-rerun at sixteen seeds, gave M1 to M5; a study of the calibration run's cost gave M6. The last column says whether the test or
-run that covers the finding exists in this tree now.
+rerun at sixteen seeds, gave M1 to M5; a study of the calibration run's cost gave M6. Writing
+the logic's timing constraints for the OpenROAD flow gave T1. The last column says whether the
+test or run that covers the finding exists in this tree now.
 
 .. list-table::
    :header-rows: 1
@@ -182,9 +183,10 @@ run that covers the finding exists in this tree now.
      - efficiency margin
      - 2400 um, resized driver.
      - ``power_leak`` (33.5 nA at ff_hot), ``driver_edges`` (on-resistance
-       and gate edges at every corner), and ``efficiency`` run whole with
-       signoff sim (83.7 to 87.4%). CI cuts the efficiency bench.
-     - partly
+       and gate edges at every corner), and ``efficiency`` run whole at
+       every corner in CI (83.68 to 87.43%, clean-clone CI run of
+       9b69844).
+     - yes
    * - N1
      - A mean of eight LX widths hides one short pulse (seven of 499 ns and
        one of 378 ns average 483.9 ns).
@@ -210,10 +212,12 @@ run that covers the finding exists in this tree now.
        own cycle count. Regulation and efficiency are trim searches: the
        calibrator's search on the timer alone (about 30 CPU s), then the
        converter in trim mode.
-     - CI's table of CPU seconds, time points and iterations. A calibration
-       run still costs 12 to 33 CPU minutes when eight run at once (CI of
-       c278336), and a trim-mode converter run 19 to 51 at tt, so CI cuts
-       the start-up, regulation and efficiency benches.
+     - CI's table of CPU seconds, time points and iterations. With the
+       charge and pivot tolerances of the board model a calibration run
+       costs 8 to 12 CPU minutes when eight run at once and a start-up run
+       16 to 36, and CI runs every bench whole in about 81 minutes on
+       8 cores, but in 557 CPU minutes against 200 (clean-clone CI run of
+       9b69844).
      - partly
    * - N4
      - Turning the switch off within a few microseconds of a VDDL loss still
@@ -299,3 +303,17 @@ run that covers the finding exists in this tree now.
      - pytest: a command that falls in the CAL_DONE event pairs with its
        own pulse (11.67 ns, against 12.00 ns paired with the next).
      - yes
+   * - T1
+     - The calibrator counts clock edges with ``cal_ramp`` as the enable of
+       all seven bits of ``edge_sum``, and ramp_done clears ``cal_ramp``
+       with no synchroniser. A ramp that ends within the flops' aperture
+       of a CLK edge can leave some bits counted and others not, and once
+       the search converges the boundary trial's ramps end near an edge by
+       design. Found by reading the RTL; not simulated.
+     - can break ton_calibrated in silicon
+     - Not fixed yet. Sampling ``cal_ramp`` into one flop on each edge and
+       counting from that flop keeps every bit consistent, at one period
+       of latency.
+     - none yet; the flow's constraints bound this crossing but cannot
+       make it safe
+     - no

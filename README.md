@@ -33,7 +33,7 @@ All analog blocks use sg13_hv devices and run from VIN. The control logic is Sys
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads. Nothing is drawn or extracted yet, and the real-number model is not built. The figures come from the clean-clone CI run of 9b69844 (2026-12-24, run folders build/signoff/essfot/spec/*), which ran every bench whole.
+Every figure below comes from the schematic with estimated wire loads. Nothing is drawn or extracted yet, and the real-number model is not built. The figures come from the clean-clone CI runs of 9b69844 and e8df453 (2026-12-24, run folders build/signoff/essfot/spec/*), which ran every bench whole and gave the same converter figures, time points and iterations. The logic bench and flow figures come from the run of e8df453.
 
 | row | bench figure | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -52,7 +52,7 @@ Every figure below comes from the schematic with estimated wire loads. Nothing i
 | ton_uncalibrated (stretch) | calibration.ton_uncal_ns, mean of the first 16 calibration ramps, code 15 | printed | 492.5; 473.2 to 501.1 over the samples | 501.6 | 405.7 |
 | code_margin (project) | calibration.code | 2 to 29 | 14; 12 to 15 over the samples | 27 | 4 |
 | quiescent | quiescent.iq_ua, VIN pin and divider | at most 8 uA at tt | 3.90 | | |
-| logic_bench, logic_reset | logic.failures, logic.unknown_outputs | 0 | 0, 0 (4448 cases) | | |
+| logic_bench, logic_reset | logic.failures, logic.unknown_outputs | 0 | 0, 0 (4936 cases) | | |
 | regulates_typical | startup.vout_mean, 1 mA, one whole cycle after band entry | 2.91 to 3.09 V | 2.9999 (2.2 V) | | |
 | regulates_corners | the same, each corner at its own supply | 2.91 to 3.09 V | 2.9999 (2.2 V) | 2.9973 (1.8 V) | 3.0012 (2.6 V) |
 | startup_time | startup.t_band_us, on the capacitor; 1.8 V / 2.6 V | at most 400 us | 127.2 / 90.6 (102.9 at 2.2 V) | 129.8 / 91.2 | 126.7 / 90.5 |
@@ -94,7 +94,7 @@ Block figures that no row judges, from `signoff sim` runs of 2026-12-23 unless d
 
 The timer's ramp at the DAC codes was last measured with 21 reference units; with the 22 units now in the netlist only the calibration runs above measure it. The lsup figures at ss_cold and ff_hot were measured with a 4 um clear device (clear 0.19 and 0.07 ns), before it became 1 um.
 
-The clean-clone CI run of 9b69844 took about 81 minutes on 8 cores (74 in the spec check, 6 in the faults check) and 557 CPU minutes in the runs whose time it read (1,621,557 accepted time points, 7,712,633 Newton iterations), against a budget of 200. The 19 calibration runs took 183 of them and the nine start-up runs 224. Its longest run was the start-up at ss_cold and 1.8 V, 2,186 CPU s. Every time-out is doubled. None of its whole-converter runs stopped. doc/failures.md keeps what was tried.
+The clean-clone CI run of 9b69844 took about 81 minutes on 8 cores (74 in the spec check, 6 in the faults check) and 557 CPU minutes in the runs whose time it read (1,621,557 accepted time points, 7,712,633 Newton iterations), against a budget of 200. The 19 calibration runs took 183 of them and the nine start-up runs 224. Its longest run was the start-up at ss_cold and 1.8 V, 2,186 CPU s. Every time-out is doubled. None of its whole-converter runs stopped. The run of e8df453, with the flow bench and the logic fault added, took about 80 minutes, 32,998 CPU s in the runs whose time it read and 380 s in the flow. doc/failures.md keeps what was tried.
 
 ## Logic flow
 
@@ -102,7 +102,7 @@ The clean-clone CI run of 9b69844 took about 81 minutes on 8 cores (74 in the sp
 
 We time every net that clocks a register as a clock of 125 ns. These are CLK, the ports ramp_done and zcd_out, and the clock pins of the four registers clocked by gates of the logic (pulse_phase on the fall of sw_on, and the set_phase and done_phase toggles on start, settle_start and release_wait). Paths between two of these clocks, from the asynchronous inputs and to the outputs are bounded at 10 ns and have no hold check. Inside the sequencer each crossing is a handshake through the converter whose next edge comes at least one timer reset, about 15 ns, later. The calibrator samples the end of a ramp against CLK without a synchroniser, so the 10 ns bound does not make that crossing safe.
 
-The figures below come from `signoff sim signoff/essfot.toml flow` of 2026-12-24 (run folder build/signoff/flow/spec/flow/tt). That run took 414 CPU s on one core, with the machine shared. The block has 321 cells, 49 of them registers, on a die of 150 by 150 um.
+The figures below come from the clean-clone CI run of e8df453 (run folder build/signoff/essfot/spec/flow/tt), whose flow took 379 CPU s on one core beside the converter runs. The block has 321 cells, 49 of them registers, on a die of 150 by 150 um.
 
 | figure | slow | fast |
 |---|---|---|
@@ -131,7 +131,7 @@ Every whole-converter deck includes benches/board.spice and ip/essfot.spice and 
 
 ## Logic bench and planted faults
 
-`make logic-bench` runs benches/logic_tb.sv in Icarus around a behavioural timer and detector, and the logic_bench and logic_reset rows judge the failures and unknown outputs that it prints. It now runs 4936 cases and none fails on the RTL.
+`make logic-bench` runs benches/logic_tb.sv in Icarus around a behavioural timer and detector, and the logic_bench and logic_reset rows judge the failures and unknown outputs that it prints. It runs 4936 cases and none fails on the RTL (CI run of e8df453).
 
 A step of the search decides on the sum of the edge counts of its 16 ramps, and with equal ramps that sum is always a multiple of 16. Two groups of trials give the ramps of a step different lengths:
 

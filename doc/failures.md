@@ -114,12 +114,12 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - Ending the calibration run with `set autostop` alone made ngspice's batch mode start the analysis again, and the d_cosim logic cannot be reused; `quit` now ends the control block. Stopping on the third LX rise alone left the post two whole command pulses, because the first command falls at the very time that CAL_DONE rises, and the post dropped it; it had paired LX pulses 1 to 3 with commands 2 to 4 all along (path difference 4.668 ns against 4.619 ns paired right; ton_ns unaffected). Commands are now read from 1 ns before CAL_DONE, and a test covers the tie.
 - A calibration window from 0.61 V in place of 0.595 V saved about 2,300 points but moved ramp ends by up to 0.47 ns, and at ss_cold one ramp tripped 1.5 ns early and the code went from 27 to 26 (506.33 ns). Not kept. A ramp term of 240 ns and a 25 to 75% band on the timer's second stage saved about another 7,000 points a calibration run with the same codes, but were not run in pulsing benches and are not kept yet.
 - Where a pulse's points go, and what moves them (trim-mode deck: tt, 1.8 V, code 14, 1 mA, output from 2.8 V, 25 us, seven pulses; scratch runs of 2026-12-24, four to eight runs sharing the machine). At the settings of e0bc2d4 a pulse took 725 points: 92 in the 20 ns of the gate's rise, 36 along the ramp, 250 from C1 at 0.57 V to the gate's fall, 152 in the 30 ns after it, 107 along the diode conduction and about 170 at the detector's decision and the next turn-on. 217 of them are steps under 0.1 ns, finer than any term of the step control holds (0.2 to 0.4 ns at an edge), and come from the truncation error of small charges at the edges of the logic, the up-shifters, the driver and LX. A run at a 1 ns max step took 1,680 points a pulse and is the reference below.
-  - A step-control edge period of 8 or 12 ns in place of 4 ns saved 15 to 20% of a pulse's points, but the timer's second stage and zcd_out were then crossed in steps of up to 1.3 and 1.1 ns, above the 1 ns at which a flip now and then fails Newton. Not kept.
+  - A step-control edge period of 8 or 12 ns in place of 4 ns saved 12 to 20% of a pulse's points, but the timer's second stage and zcd_out were then crossed in steps of up to 1.3 and 1.1 ns, above the 1 ns at which a flip now and then fails Newton. Not kept.
   - A ramp term of 240 ns in place of 120 ns moved one on-time to 499.94 ns against 504.2 ns at a 1 ns max step; with the 25 to 75% band on the second stage as well, on-times fell up to 0.6 ns short. Not kept in pulsing runs.
-  - Without any C1 window the on-times fell 0.4 to 0.7 ns short. Without the wide window once CAL_DONE is high (0.57 to 0.70 V), with the narrow one kept, a pulse took about 50 points fewer and every on-time stayed within 0.25 ns of the reference, with flips crossed in steps of 0.6 ns or less as before. Kept.
-  - ngspice's charge tolerance: a pulse took about 680 points at 1e-14 C (the default), 605 at 3e-14, 570 at 5e-14 and 520 at 1e-13, with on-times within 0.27 ns of the reference at 5e-14. At 1e-13 the calibration deck at tt and 2.2 V stopped 0.9 us after enable ('timestep too small'); at 1e-12 the trim deck stopped at its first pulse. At 5e-14 the calibration deck at tt took 24,630 points and 118,583 iterations against 30,253 and 147,596 at the default, with code 14 and CAL_DONE within 0.1 ns. Kept at 5e-14 in the board model, so only whole-converter decks carry it.
+  - Without any C1 window the on-times fell 0.2 to 0.8 ns short. Without the wide window once CAL_DONE is high (0.57 to 0.70 V), with the narrow one kept, a pulse took about 50 points fewer and every on-time stayed within 0.1 ns of the reference. Kept.
+  - ngspice's charge tolerance: a pulse took about 680 points at 1e-14 C (the default), 605 at 3e-14, 570 at 5e-14 and 520 at 1e-13, with on-times within 0.27 ns of the reference at 5e-14 and the timer's second stage, zcd_out and the gate crossed in steps of 0.58 ns or less (0.57 to 0.63 ns at the settings of e0bc2d4). At 1e-13 the calibration deck at tt and 2.2 V stopped 0.9 us after enable ('timestep too small'); at 1e-12 the trim deck stopped at its first pulse. At 5e-14 the calibration deck at tt took 24,630 points and 118,583 iterations against 30,253 and 147,596 at the default, with code 14 and CAL_DONE within 0.1 ns. Kept at 5e-14 in the board model, so only whole-converter decks carry it.
   - trtol 14 stopped the trim deck after three pulses, and trtol 25, or 14 with reltol 2e-3, moved on-times by up to 24 ns. Not kept.
-- At ss_cold a point cost about twice the CPU of one at tt in every CI run: in the CI run of e0bc2d4 the ss_cold calibration run spent 559 of its 1,261 CPU s factoring the matrix against 60 of 688 at tt, with 14,219 fill-ins in the LU factors against 2,027. The first 3 us of the start-up deck at ss_cold showed the same, and changed with the pivot tolerance alone: at pivtol 1e-15 (1e-13 by default) the ss_cold order had 2,133 fill-ins, while pivrel 1e-5, 1e-2 or 0.1 and gmin 1e-15 left it at 14,214 to 15,664. `.option klu` ordered it with 3,842 fill-ins but stopped whole runs before and is not used. At tt and ff_hot pivtol 1e-15 gave the same iterations and fill-ins as before. Kept in the board model. With both options the ss_cold calibration run took 24,894 points and 509 CPU s (code 27, 499.61 ns) and the ff_hot one 30,532 points and 586 CPU s (code 4, 495.14 ns), against 30,259 and 1,261 s and 37,720 and 781 s in the CI run of e0bc2d4.
+- At ss_cold a point cost about twice the CPU of one at tt in the CI runs of c278336 and e0bc2d4: in the CI run of e0bc2d4 the ss_cold calibration run spent 559 of its 1,261 CPU s factoring the matrix against 60 of 688 at tt, with 14,219 fill-ins in the LU factors against 2,027. The first 3 us of the start-up deck at ss_cold showed the same, and changed with the pivot tolerance alone: at pivtol 1e-15 (1e-13 by default) the ss_cold order had 2,133 fill-ins, while pivrel 1e-5, 1e-2 or 0.1 and gmin 1e-15 left it at 14,214 to 15,664. `.option klu` ordered it with 3,842 fill-ins but stopped whole runs before and is not used. At tt and ff_hot pivtol 1e-15 gave the same iterations and fill-ins as before. Kept in the board model. With both options the ss_cold calibration run took 24,894 points and 509 CPU s (code 27, 499.61 ns) and the ff_hot one 30,532 points and 586 CPU s (code 4, 495.14 ns), against 30,259 and 1,261 s and 37,720 and 781 s in the CI run of e0bc2d4.
 - Start-up runs with both options (signoff sim of a scratch copy, schematic, 2026-12-24, six to eight runs sharing the machine): at 1.8 V 91,133 points and 1,815 CPU s at tt and 89,285 and 1,768 s at ff_hot, against 124,014 at tt before; at 2.6 V 45,620 and 873 s at tt, 49,813 and 982 s at ss_cold and 48,170 and 923 s at ff_hot, against 64,986 at tt before. The figures moved by little: band entry at tt 127.2 us at 1.8 V and 90.6 us at 2.6 V as before. A list schedule of these costs, in signoff's order, gave about 66 to 76 minutes for the spec check on eight cores, so CI now runs the start-up bench whole. In the clean-clone CI run of 9b69844 the spec check took 74 minutes and the whole run about 81; the two ss_cold start-up runs at 1.8 V took 2,068 and 2,186 CPU s and ended last.
 - Attempts at the CPU budget of 200 minutes, each recorded above: the detector wait timed inside the detector, the narrow C1 window in the search and regulation and efficiency as trim searches (the CI run of c278336: 342 CPU minutes with the start-up, regulation and efficiency benches cut); the clock with forced edges and the run ends (e0bc2d4: 440 CPU minutes with regulation and efficiency whole and the start-up cut); and the charge and pivot tolerances with the wide C1 window dropped (557 CPU minutes in the clean-clone CI run of 9b69844, with every bench whole). A whole start-up run at 1.8 V holds the calibration and about 120 pulses at 500 to 600 points each, so the nine start-up runs alone come to about 200 CPU minutes; the budget stays on the pending list with the measured total.
 
