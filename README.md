@@ -75,7 +75,7 @@ Whole-converter runs cost, in accepted time points and Newton iterations (the sa
 | regulation, one cycle, 12 runs at three corners (trim, without the timer search's 5,000 to 5,600) | 11,724 to 32,714 | 55,334 to 155,755 |
 | efficiency, four cycles, tt / ss_cold / ff_hot (trim) | 34,907 / 38,356 / 31,557 | 158,151 / 180,569 / 140,947 |
 
-A pulse costs about 570 points at 1.8 V. About 130 of them are steps under 0.1 ns at the edges of the logic, the up-shifters, the driver and LX, which come from the truncation error of the circuit's own charges and not from the step control. A start-up run holds the calibration at enable, about 20,000 points, and at 1.8 V about 120 pulses.
+A pulse costs about 570 points at 1.8 V (trim-mode deck at tt, code 14, 1 mA, schematic, scratch `ngspice` runs of 2026-12-24). About 130 of them are steps under 0.1 ns at the edges of the logic, the up-shifters, the driver and LX, which come from the truncation error of the circuit's own charges and not from the step control. A start-up run holds the calibration at enable, about 20,000 points, and at 1.8 V about 120 pulses.
 
 Block figures that no row judges, from `signoff sim` runs of 2026-12-23 unless dated:
 
