@@ -162,7 +162,7 @@ def post_calibration(folder):
 
 
 QUIESCENT = ["v(cal_done)", "v(en)", "v(clk)", "v(lx)", "i(vsense_vin)", "i(vsense_vout)"]
-CLOCK_STOP = 2e-6  # the bench stops the clock this long after CAL_DONE
+CLOCK_STOP = 100e-9  # the board stops the clock about 70 ns after CAL_DONE
 SETTLE = 10e-6
 IDLE_WINDOW = 20e-6
 
@@ -182,6 +182,10 @@ def post_quiescent(folder):
     # the pin currents flow into the macro, so they read positive
     supply = measure.time_average(time, wave["i(vsense_vin)"], start, stop)
     divider = measure.time_average(time, wave["i(vsense_vout)"], start, stop)
+    # A reversed probe would lower the sum by twice its current instead of failing.
+    for name, current in (("VIN", supply), ("VOUT", divider)):
+        if current <= 0:
+            raise MeasurementError(f"the {name} pin current reads {current:.3g} A, out of the macro")
     figure("iq_ua", 1e6 * (supply + divider))
     figure("iq_vin_ua", 1e6 * supply)
     figure("iq_vout_ua", 1e6 * divider)
