@@ -49,6 +49,11 @@ let ok_before = vecmax(high*(time lt 5u))
 let ok_drops = vecmax((1 - high)*(time gt t_ok))
 print ok_before ok_drops
 
+* core current at the rise of bias_ok, as a share of its final value
+meas tran ib_at_ok find i(vsense_timer) at=t_ok
+let ok_current_pct = ib_at_ok/final*100
+print ok_current_pct
+
 let ib_timer_na = final/1n
 let ib_iref_na = i(vsense_iref)[last]/1n
 let ib_fb_na = i(vsense_fb)[last]/1n

@@ -52,7 +52,9 @@ cddl vddl 0 100n
 * ENABLE AND TRIM
 ven en_src 0 pwl(0 0 {ten} 0 {ten + 1n} {vlogic})
 ren en_src en 50
-vtrim_en trim_en_src 0 {trim_en * vlogic}
+* A deck can raise TRIM_EN late by driving trim_late.
+btrim_en trim_en_src 0 v={vlogic * max(trim_en, v(trim_late))}
+rtrim_late trim_late 0 1meg
 rtrim_en trim_en_src trim_en 50
 vtrim4 trim4_src 0 {trim4 * vlogic}
 rtrim4 trim4_src trim4 50

@@ -110,8 +110,10 @@ def post_efficiency(folder):
 
 
 CALIBRATION = ["v(lx)", "v(vinb)", "v(cal_done)", "v(en)", "v(clk)", "v(xessfot.ramp_run)",
-               "v(xessfot.ramp_run_n)", "v(xessfot.sw_on_n)", "v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)"]
+               "v(xessfot.ramp_run_n)", "v(xessfot.sw_on_n)", "v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)",
+               "v(trim_en)"]
 TARGET_NS = 500.0
+UNCALIBRATED_PULSES = 2
 COMMAND_TIE = 1e-9  # the first pulse's command falls in the logic event that raises CAL_DONE
 
 
@@ -154,8 +156,14 @@ def post_calibration(folder):
     figure("ton_max_ns", np.max(widths))
     figure("path_difference_ns", np.mean(widths - commands))
 
-    first_trial = measure.high_pulse_widths(time, wave["v(xessfot.ramp_run)"], 0.5 * vin, t_en, 16)
-    figure("ton_uncal_ns", 1e9 * np.mean(first_trial))
+    # uncut pulses at the first trial's code, after TRIM_EN rose behind the third calibrated pulse
+    trim = measure.first_rise(time, wave["v(trim_en)"], 0.5 * logic_high, cal_done)
+    ends = measure.crossings(time, wave["v(lx)"], 0.5 * vin, "rise")
+    if np.count_nonzero((ends > cal_done) & (ends < trim)) < ON_TIME_PULSES:
+        raise MeasurementError("TRIM_EN rose before the calibrated pulses ended")
+    uncalibrated = 1e9 * measure.low_pulse_widths(time, wave["v(lx)"], 0.5 * vin, trim, UNCALIBRATED_PULSES)
+    figure("ton_uncal_ns", np.mean(uncalibrated))
+    figure("ton_uncal_spread_ns", np.ptp(uncalibrated))
     bits = ["v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)"]
     code = sum(2 ** (4 - index) * int(wave[bit][-1] > 0.5 * logic_high) for index, bit in enumerate(bits))
     figure("code", code)

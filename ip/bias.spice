@@ -25,12 +25,17 @@ xsoft soft VSS cap_cmim w=13u l=13u ; 0.25 pF
 xsoftrst soft en_b VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; switch
 
 * CURRENT DETECTOR
-* The sink is 1.5 units, so the source wins below about 54% of the final core current,
-* and the kick replica holds detect high while the kick still injects.
-xdetp detect gate_p VIN VIN sg13_hv_pmos w=2u l=4u ; one core unit
+* The source is four core units with about 930 kOhm of rppd in their source. The sink mirrors
+* one unit, so the sink wins once the core current passes about half of its final value: the
+* source resistor drops I*R against the core's own n*VT*ln(8), and both follow rppd and
+* temperature. DC sweeps of the pair gave 50 to 53% at tt, ss_cold and ff_hot, 1.8 and 2.6 V.
+* The kick copy is sixty times xkick, so it holds detect high until the kick has all but ended;
+* until then the core current is the kick's and not the loop's.
+xdetp detect gate_p detect_source VIN sg13_hv_pmos w=8u l=4u ng=4 ; four core units, weaker inversion than xm3
+xdetr VIN detect_source VIN rppd w=0.5u l=1800u b=0 ; about 930 kOhm, trip at half of the final current
 xdetkicken kick_replica en_b VIN VIN sg13_hv_pmos w=1u l=0.4u ; switch, own so that detect has no path to lb_a in shutdown
-xdetkick detect soft kick_replica VIN sg13_hv_pmos w=0.5u l=30u ; replica of xkick
-xdetn detect lb_a VSS VSS sg13_hv_nmos w=12u l=4u ng=3 ; 1.5 units
+xdetkick detect soft kick_replica VIN sg13_hv_pmos w=1u l=1u ; sixty times xkick, beats the sink until the kick is off
+xdetn detect lb_a VSS VSS sg13_hv_nmos w=8u l=4u ng=2 ; one core unit
 xdetset detect en VIN VIN sg13_hv_pmos w=0.5u l=0.4u ; switch
 
 * BIAS_OK BUFFER
@@ -66,6 +71,7 @@ cw_soft soft VSS 5f ; 30 um
 cw_kick kick VSS 2f ; 10 um
 cw_kick_replica kick_replica VSS 2f ; 10 um
 cw_detect detect VSS 7f ; 40 um
+cw_detect_source detect_source VSS 3f ; 20 um to the rppd end
 cw_stage1 stage1 VSS 2f ; 10 um
 cw_stage2 stage2 VSS 2f ; 10 um
 cw_zcd_gate zcd_gate VSS 3f ; 20 um from the diode to the detector sink

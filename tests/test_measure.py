@@ -363,7 +363,9 @@ def test_calibration_figures(tmp_path, capsys):
     assert float(printed["clk_half_max_ns"]) == pytest.approx(62.5, abs=0.01)
     assert float(printed["slot_min_ns"]) == pytest.approx(625.0, abs=0.01)
     assert float(printed["slot_max_ns"]) == pytest.approx(625.0, abs=0.01)
-    assert float(printed["ton_uncal_ns"]) == pytest.approx(480.0, abs=0.5)
+    # the two uncalibrated pulses are 595 and 597 ns long
+    assert float(printed["ton_uncal_ns"]) == pytest.approx(596.0, abs=0.5)
+    assert float(printed["ton_uncal_spread_ns"]) == pytest.approx(2.0, abs=0.1)
     assert float(printed["t_cal_us"]) == pytest.approx(11.0, abs=0.01)
     assert int(float(printed["code"])) == 13
 
@@ -371,8 +373,7 @@ def test_calibration_figures(tmp_path, capsys):
 def test_calibration_command_in_the_cal_done_event_pairs_with_its_pulse(tmp_path, capsys):
     # the first pulse starts in the logic event that raises CAL_DONE, so its command falls through
     # the level at the same time as CAL_DONE rises through it
-    columns = ["v(lx)", "v(vinb)", "v(cal_done)", "v(en)", "v(clk)", "v(xessfot.ramp_run)", "v(xessfot.ramp_run_n)",
-               "v(xessfot.sw_on_n)", "v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)"]
+    columns = post.CALIBRATION
     wave = read_wrdata(CASES / "calibration.dat", columns)
     time = wave["time"]
     wave["v(cal_done)"] = np.interp(time, [0.0, 12.5e-6, 12.5e-6 + 1e-9, time[-1]], [0.0, 0.0, 1.2, 1.2])
@@ -387,6 +388,33 @@ def test_calibration_command_in_the_cal_done_event_pairs_with_its_pulse(tmp_path
     # third of its 1 ns edge shorter still: 11.67 ns; a command paired with the next pulse gives 12.00 ns
     assert float(printed["path_difference_ns"]) == pytest.approx(11.667, abs=0.01)
     assert float(printed["ton_ns"]) == pytest.approx(378.0, abs=0.5)
+
+
+def test_uncalibrated_on_time_shorter_than_the_target(tmp_path, capsys):
+    (tmp_path / "calibration.dat").write_bytes((CASES / "calibration_short.dat").read_bytes())
+    assert post.main(["calibration", "--folder", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["ton_uncal_ns"]) == pytest.approx(422.0, abs=0.5)
+    assert float(printed["ton_ns"]) == pytest.approx(378.0, abs=0.5)
+
+
+def calibration_with_trim_enable(path, rise):
+    wave = read_wrdata(CASES / "calibration.dat", post.CALIBRATION)
+    time = wave["time"]
+    if rise is None:
+        wave["v(trim_en)"] = np.zeros_like(time)
+    else:
+        wave["v(trim_en)"] = np.interp(time, [0.0, rise, rise + 1e-9, time[-1]], [0.0, 0.0, 1.2, 1.2])
+    rows = [" ".join(["time"] + post.CALIBRATION)]
+    rows += [" ".join(f"{wave[name][index]:.12e}" for name in ["time"] + post.CALIBRATION) for index in range(len(time))]
+    path.write_text("\n".join(rows) + "\n")
+
+
+@pytest.mark.parametrize("rise", [None, 15.0e-6])
+def test_uncalibrated_on_time_needs_trim_enable_after_the_calibrated_pulses(tmp_path, rise):
+    # no TRIM_EN rise at all, or one before the third calibrated pulse
+    calibration_with_trim_enable(tmp_path / "calibration.dat", rise)
+    assert post.main(["calibration", "--folder", str(tmp_path)]) == 1
 
 
 def test_calibration_without_its_pulses_fails(tmp_path):

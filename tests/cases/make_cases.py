@@ -87,18 +87,19 @@ def efficiency():
                            -1.7e-3 * ones, -10e-6 * ones, 1.2 * ones, 1e-3 * ones]))
 
 
-def calibration():
+def calibration(name="calibration.dat", uncalibrated=(595, 597)):
     # enable at 1 us, 8 MHz clock with 1 ns edges until 2 us after CAL_DONE at 12 us, 625 ns slots from 2 us,
-    # then 8 pulses of LX whose widths are out of order, the sw_on command 12 ns shorter each; code 13
+    # then 8 pulses of LX, the sw_on command 12 ns shorter each; the first three are calibrated, with
+    # widths out of order, TRIM_EN rises at 16.3 us and the next two are uncalibrated; code 13
     vin, high = 2.2, 1.2
     clock_edges = np.arange(1e-6, 14e-6, 62.5e-9)
     slot_starts = np.arange(2e-6, 12e-6, 625e-9)
     pulse_starts = 12.5e-6 + 1.5e-6 * np.arange(8)
-    widths = np.array([500, 378, 502, 499, 500, 501, 498, 500]) * 1e-9
+    widths = np.array([500, 378, 502, *uncalibrated, 501, 498, 500]) * 1e-9
 
     grid = [np.arange(0, 25e-6, 50e-9)]
     for edge in np.concatenate([clock_edges, slot_starts, slot_starts + 480e-9, pulse_starts,
-                                pulse_starts + widths, pulse_starts + widths - 12e-9, [1e-6, 12e-6]]):
+                                pulse_starts + widths, pulse_starts + widths - 12e-9, [1e-6, 12e-6, 16.3e-6]]):
         grid.append(edge + np.array([0, 1e-9]))
     time = np.unique(np.concatenate(grid))
 
@@ -111,6 +112,7 @@ def calibration():
 
     enable = trace([1e-6], [0.0, high])
     cal_done = trace([12e-6], [0.0, high])
+    trim_enable = trace([16.3e-6], [0.0, high])
     clock = trace(clock_edges, [0.0, high])
     ramp_vin = trace(np.sort(np.concatenate([slot_starts, slot_starts + 480e-9])), [0.0, vin])
     ramp_logic = trace(np.sort(np.concatenate([slot_starts, slot_starts + 470e-9])), [high, 0.0])
@@ -118,10 +120,11 @@ def calibration():
     command = trace(np.sort(np.concatenate([pulse_starts, pulse_starts + widths - 12e-9])), [high, 0.0])
     bits = [np.full_like(time, high * bit) for bit in (0, 1, 1, 0, 1)]
     columns = ["v(lx)", "v(vinb)", "v(cal_done)", "v(en)", "v(clk)", "v(xessfot.ramp_run)",
-               "v(xessfot.ramp_run_n)", "v(xessfot.sw_on_n)", "v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)"]
-    write("calibration.dat", columns,
+               "v(xessfot.ramp_run_n)", "v(xessfot.sw_on_n)", "v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)",
+               "v(trim_en)"]
+    write(name, columns,
           np.column_stack([time, lx, np.full_like(time, vin), cal_done, enable, clock, ramp_vin, ramp_logic,
-                           command] + bits))
+                           command] + bits + [trim_enable]))
 
 
 def broken():
@@ -137,4 +140,5 @@ if __name__ == "__main__":
     converter()
     efficiency()
     calibration()
+    calibration("calibration_short.dat", (420, 424))
     broken()
