@@ -18,19 +18,22 @@ rhold hold voutb 50m
 .tran 2n {72u + 4 * (0.8u + 0.5u * vdd / (3.15 - vdd)) + 24 * 0.75u + 3 * (0.8u + 0.6u * vdd / (3.15 - vdd))} 0 200n
 
 * UNCALIBRATED PULSES
-* Two toggle flip-flops count the rises of LX after CAL_DONE and raise TRIM_EN at the third,
-* once the last calibrated pulse has ended.
+* Two toggle flip-flops count the rises of LX after CAL_DONE, and a flip-flop clocked by the
+* third raises TRIM_EN and holds it, once the last calibrated pulse has ended. The toggles wrap at
+* the fourth rise, which may be the diode's ring at the end of a pulse.
 btrim_req trim_req 0 v={v(lx) / vdd}
 btrim_arm trim_arm 0 v={v(cal_done) / vlogic}
 .model trim_in adc_bridge in_low=0.75 in_high=0.75 rise_delay=1n fall_delay=1n
 .model trim_tff d_tff clk_delay=1n set_delay=1n reset_delay=1n rise_delay=1n fall_delay=1n ic=0
 .model trim_and d_and rise_delay=1n fall_delay=1n
+.model trim_hold d_dff clk_delay=1n set_delay=1n reset_delay=1n rise_delay=1n fall_delay=1n ic=0
 .model trim_out dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=1n t_fall=1n
 atrim_bridge [trim_req trim_arm] [trim_clk trim_en_count] trim_in
 atrim_b0 trim_en_count trim_clk null ~trim_en_count trim_b0 trim_nb0 trim_tff
 atrim_b1 trim_en_count trim_nb0 null ~trim_en_count trim_b1 trim_nb1 trim_tff
 atrim_third [trim_b0 trim_b1] trim_third trim_and
-atrim_out [trim_third] [trim_late] trim_out
+atrim_hold trim_en_count trim_third null null trim_held trim_nheld trim_hold
+atrim_out [trim_held] [trim_late] trim_out
 
 * RUN END
 * The post reads the first three whole pulses after CAL_DONE at LX and at the logic's command,

@@ -2,14 +2,16 @@ import pathlib
 import re
 import sys
 
+# ngspice's analysis time is wall-clock time, so a run that shares the machine reads long. The
+# CPU of the whole CI run is read from the processes by .ci/run.
 SECONDS = [re.compile(r"^Total analysis time \(seconds\) = (\S+)\s*$", re.MULTILINE),
-           re.compile(r"^Total CPU time \(seconds\) = (\S+)\s*$", re.MULTILINE)]
+           re.compile(r"^Total elapsed time \(seconds\) = (\S+)\s*$", re.MULTILINE)]
 COUNTS = {
     "accepted": re.compile(r"^Accepted timepoints = (\S+)\s*$", re.MULTILINE),
     "rejected": re.compile(r"^Rejected timepoints = (\S+)\s*$", re.MULTILINE),
     "iterations": re.compile(r"^Transient iterations = (\S+)\s*$", re.MULTILINE),
 }
-COLUMNS = ["seconds"] + list(COUNTS)
+COLUMNS = ["elapsed_s"] + list(COUNTS)
 NOT_READ = "not read"
 
 
@@ -24,12 +26,12 @@ def last_number(pattern, text, kind):
 
 
 def run_cost(log):
-    """Seconds, accepted and rejected time points and transient iterations of one run; None where not read."""
+    """Elapsed seconds, accepted and rejected time points and transient iterations of one run; None where not read."""
     text = pathlib.Path(log).read_text(errors="replace")
-    cost = {"seconds": None}
+    cost = {"elapsed_s": None}
     for pattern in SECONDS:
-        cost["seconds"] = last_number(pattern, text, float)
-        if cost["seconds"] is not None:
+        cost["elapsed_s"] = last_number(pattern, text, float)
+        if cost["elapsed_s"] is not None:
             break
     for name, pattern in COUNTS.items():
         cost[name] = last_number(pattern, text, int)
@@ -39,7 +41,7 @@ def run_cost(log):
 def cell(value, name):
     if value is None:
         return f"{NOT_READ:>12s}"
-    return f"{value:12.3f}" if name == "seconds" else f"{value:12d}"
+    return f"{value:12.3f}" if name == "elapsed_s" else f"{value:12d}"
 
 
 def row(name, cost):

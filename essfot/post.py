@@ -164,8 +164,11 @@ def post_calibration(folder):
     uncalibrated = 1e9 * measure.low_pulse_widths(time, wave["v(lx)"], 0.5 * vin, trim, UNCALIBRATED_PULSES)
     figure("ton_uncal_ns", np.mean(uncalibrated))
     figure("ton_uncal_spread_ns", np.ptp(uncalibrated))
+
+    # the calibrated code, read before TRIM_EN hands the pins to TRIM
+    before = np.flatnonzero(time < trim)[-1]
     bits = ["v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)"]
-    code = sum(2 ** (4 - index) * int(wave[bit][-1] > 0.5 * logic_high) for index, bit in enumerate(bits))
+    code = sum(2 ** (4 - index) * int(wave[bit][before] > 0.5 * logic_high) for index, bit in enumerate(bits))
     figure("code", code)
 
 

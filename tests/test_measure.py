@@ -456,13 +456,13 @@ def printed_rows(out):
 def test_run_cost_reads_the_rusage_lines(tmp_path):
     write_log(tmp_path, "fast", RUSAGE)
     cost = cputime.run_cost(tmp_path / "fast" / "run.log")
-    assert cost == {"seconds": pytest.approx(0.008091), "accepted": 1125, "rejected": 0, "iterations": 2248}
+    assert cost == {"elapsed_s": pytest.approx(0.008091), "accepted": 1125, "rejected": 0, "iterations": 2248}
 
 
 def test_run_cost_rows_and_sums(tmp_path, capsys):
     write_log(tmp_path, "spec/calibration/tt", RUSAGE)
     write_log(tmp_path, "spec/calibration/ss_cold", SLOW)
-    write_log(tmp_path, "spec/quiescent/tt", "Total CPU time (seconds) = 1.25\n")
+    write_log(tmp_path, "spec/quiescent/tt", "Total elapsed time (seconds) = 1.25\n")
     write_log(tmp_path, "spec/command/tt", "ran\n")
     assert cputime.main([str(tmp_path)]) == 0
     rows = printed_rows(capsys.readouterr().out)

@@ -90,7 +90,8 @@ def efficiency():
 def calibration(name="calibration.dat", uncalibrated=(595, 597)):
     # enable at 1 us, 8 MHz clock with 1 ns edges until 2 us after CAL_DONE at 12 us, 625 ns slots from 2 us,
     # then 8 pulses of LX, the sw_on command 12 ns shorter each; the first three are calibrated, with
-    # widths out of order, TRIM_EN rises at 16.3 us and the next two are uncalibrated; code 13
+    # widths out of order, TRIM_EN rises at 16.3 us and the next two are uncalibrated; code 13, and
+    # TRIM's 15 on the code pins from TRIM_EN
     vin, high = 2.2, 1.2
     clock_edges = np.arange(1e-6, 14e-6, 62.5e-9)
     slot_starts = np.arange(2e-6, 12e-6, 625e-9)
@@ -118,7 +119,7 @@ def calibration(name="calibration.dat", uncalibrated=(595, 597)):
     ramp_logic = trace(np.sort(np.concatenate([slot_starts, slot_starts + 470e-9])), [high, 0.0])
     lx = trace(np.sort(np.concatenate([pulse_starts, pulse_starts + widths])), [3.3, 0.0])
     command = trace(np.sort(np.concatenate([pulse_starts, pulse_starts + widths - 12e-9])), [high, 0.0])
-    bits = [np.full_like(time, high * bit) for bit in (0, 1, 1, 0, 1)]
+    bits = [np.where(time <= 16.3e-6, high * bit, high * trim) for bit, trim in zip((0, 1, 1, 0, 1), (0, 1, 1, 1, 1))]
     columns = ["v(lx)", "v(vinb)", "v(cal_done)", "v(en)", "v(clk)", "v(xessfot.ramp_run)",
                "v(xessfot.ramp_run_n)", "v(xessfot.sw_on_n)", "v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)",
                "v(trim_en)"]
