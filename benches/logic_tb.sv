@@ -52,6 +52,7 @@ module logic_tb;
   real reset_ns = 20.0;
   real recover_ns = 10.0;
   real spread [RAMPS];     // offset of each calibration ramp of a step
+  int  spread_code = -1;   // the only trial code that takes the offsets, or every code
   int  cal_ramps = 0;
   real driven_lengths [SEARCH_RAMPS];  // crossing times of the search ramps as driven
   int  driven_codes [SEARCH_RAMPS];
@@ -80,7 +81,7 @@ module logic_tb;
     fresh = (idle >= settle_ns());
     if (!fresh) stale_starts++;
     ramp_length = ramp_ns(code);
-    if (!cal_done) ramp_length += spread[cal_ramps % RAMPS];
+    if (!cal_done && (spread_code < 0 || code == spread_code)) ramp_length += spread[cal_ramps % RAMPS];
     rise_time = $realtime;
     crossing = (idle < recover_ns) ? 1.0 : ramp_length * (1.0 - start_charge);
 
@@ -270,14 +271,17 @@ module logic_tb;
 
   // Each step of the search judged on the crossing times the timer drove, 16 ramps to a
   // step. All ramps of a step run one trial code, and the sum of their counts must decide
-  // the result that the next trial code, or the final code, shows. partial_sums counts the
-  // steps whose sum no common ramp length gives.
+  // the result that the next trial code, or the final code, shows. A ramp that ends within
+  // 2 ps of a clock edge may count either way, and near_edge flags it. partial_sums counts
+  // the steps whose sum no common ramp length gives.
   task automatic judge_steps(output int wrong_steps, output int wrong_sum, output int code_misses,
                              output bit near_edge, output int partial_sums);
     int weight;
     int trial;
     int sum;
+    int sum_high;
     int result;
+    int result_high;
     int shown;
     wrong_steps = 0;
     wrong_sum = -1;
@@ -289,9 +293,11 @@ module logic_tb;
       weight = 16 >> step;
       trial = driven_codes[RAMPS * step];
       sum = 0;
+      sum_high = 0;
       for (int ramp = RAMPS * step; ramp < RAMPS * (step + 1); ramp++) begin
         if (driven_codes[ramp] != trial) code_misses++;
-        sum += edge_count(driven_lengths[ramp]);
+        sum += edge_count(driven_lengths[ramp] - 0.002);
+        sum_high += edge_count(driven_lengths[ramp] + 0.002);
         for (int slot_edge = 1; slot_edge < SLOT_CYCLES; slot_edge++)
           if (driven_lengths[ramp] > slot_edge * CLK_PERIOD - 0.002 && driven_lengths[ramp] < slot_edge * CLK_PERIOD + 0.002)
             near_edge = 1'b1;
@@ -299,8 +305,9 @@ module logic_tb;
       if (sum % RAMPS != 0) partial_sums++;
 
       result = trial - weight + 1 + ((sum >= LONG_COUNT) ? weight : 0);
+      result_high = trial - weight + 1 + ((sum_high >= LONG_COUNT) ? weight : 0);
       shown = (step < 4) ? driven_codes[RAMPS * (step + 1)] - (weight >> 1) + 1 : code;
-      if (shown != result) begin
+      if (shown != result && shown != result_high) begin
         wrong_steps++;
         if (wrong_sum < 0) wrong_sum = sum;
       end
@@ -349,6 +356,20 @@ module logic_tb;
     end
   endtask
 
+  // Every ramp, the last alone or the first alone at the offset from 500 ns, the others
+  // 0.5 ns past it; or the last alone at the offset from the third edge, the others past 500 ns.
+  // Only the boundary trial code takes them.
+  task automatic edge_spread(input int pattern, input real offset);
+    for (int index = 0; index < RAMPS; index++) begin
+      case (pattern)
+        0: spread[index] = offset;
+        1: spread[index] = (index == RAMPS - 1) ? offset : 0.5;
+        2: spread[index] = (index == 0) ? offset : 0.5;
+        default: spread[index] = (index == RAMPS - 1) ? offset - CLK_PERIOD : 0.5;
+      endcase
+    end
+  endtask
+
   // Offsets (index - 7.5) times a step of 0.8 to 1.2 ns, in a seeded random order.
   task automatic draw_spread(inout int seed);
     int  order [RAMPS];
@@ -388,6 +409,8 @@ module logic_tb;
     int  partial_sums;
     int  sum_steps;
     int  boundary_codes [5];
+    real edge_offsets [7];
+    int  edge_steps;
 
     clear_spread();
 
@@ -475,6 +498,33 @@ module logic_tb;
     clear_spread();
     check(sum_steps >= 200, $sformatf("sum of counts: only %0d steps with a sum that is not a multiple of 16", sum_steps));
     $display("sum-of-counts steps with a sum that is not a multiple of 16: %0d", sum_steps);
+
+    // RAMP ENDS AT CLOCK EDGES
+    // The boundary step's ramps end on a clock edge to the picosecond, or 1 ps, 10 ps or 1 ns
+    // either side of it. The ramp's state reaches the count through the synchroniser, two
+    // periods late at its start and its end alike, so an end after the edge must still count it.
+    edge_offsets = '{-1.0, -0.01, -0.001, 0.0, 0.001, 0.01, 1.0};
+    edge_steps = 0;
+    for (int boundary = 0; boundary < 5; boundary++) begin
+      for (int pattern = 0; pattern < 4; pattern++) begin
+        for (int point = 0; point < 7; point++) begin
+          spread_code = boundary_codes[boundary];
+          edge_spread(pattern, edge_offsets[point]);
+          calibrate_once(TARGET_NS * (44.0 + boundary_codes[boundary]) / 57.0, (boundary + point) * 13.0);
+          judge_steps(wrong_steps, wrong_sum, code_misses, near_edge, partial_sums);
+          if (near_edge) edge_steps++;
+          check(near_edge == (edge_offsets[point] > -0.002 && edge_offsets[point] < 0.002)
+                && cal_ramps == SEARCH_RAMPS && wrong_steps == 0 && code_misses == 0,
+                $sformatf("ramp ends at clock edges, boundary code %0d pattern %0d offset %.3f ns: code %0d, near an edge %0d, %0d ramps, %0d steps decided against the sum of the driven counts (first sum %0d), %0d ramps off their trial code",
+                          boundary_codes[boundary], pattern, edge_offsets[point], code, near_edge, cal_ramps,
+                          wrong_steps, wrong_sum, code_misses));
+          power_down();
+        end
+      end
+    end
+    clear_spread();
+    spread_code = -1;
+    $display("calibrations with a ramp end within 2 ps of a clock edge: %0d", edge_steps);
 
     // TIMER CORNERS OF THE NEW CASES
     settle_times = '{20.0, 5.0, 30.0};

@@ -311,9 +311,14 @@ test or run that covers the finding exists in this tree now.
        the search converges the boundary trial's ramps end near an edge by
        design. Found by reading the RTL; not simulated.
      - can break ton_calibrated in silicon
-     - Not fixed yet. Sampling ``cal_ramp`` into one flop on each edge and
-       counting from that flop keeps every bit consistent, at one period
-       of latency.
-     - none yet; the flow's constraints bound this crossing but cannot
-       make it safe
-     - no
+     - ``cal_ramp`` is sampled on each CLK edge into a two-flop synchroniser
+       and only its second stage is counted, so every bit of ``edge_sum``
+       sees one value. The count lags the ramp by two edges at its start and
+       its end alike, so it is still floor(t / 125 ns) and the threshold
+       stays 64. Each step waits two cycles for the last ramp's final
+       samples before it decides, which adds 1.25 us to the calibration. The
+       flow declares the path into the synchroniser's first stage false.
+     - ``logic`` bench: ramp ends on a clock edge to the picosecond and 1 ps,
+       10 ps and 1 ns either side of it, at each stage of the search;
+       ``calibration`` at tt (code 14, 503.98 ns)
+     - yes

@@ -26,10 +26,8 @@ set_load 0.04 [all_outputs]  ;# largest estimated wire load of an output in ip/e
 
 # CROSSINGS
 # Crossings among the event clocks are handshakes through the converter. The next edge waits
-# for the timer, the detector or the clock, at least the timer's reset of about 15 ns. The
-# calibrator samples the end of a ramp against CLK with no synchroniser, so that crossing has
-# no safe bound and gets the same one. Every crossing is bounded at 10 ns from register to
-# register and has no hold check.
+# for the timer, the detector or the clock, at least the timer's reset of about 15 ns. Every
+# crossing is bounded at 10 ns from register to register and has no hold check.
 set clocks [all_clocks]
 foreach to $clocks {
   set from [list]
@@ -39,6 +37,15 @@ foreach to $clocks {
   set_max_delay 10 -ignore_clock_latency -from $from -to $to
   set_false_path -hold -from $from -to $to
 }
+
+# The calibrator's ramp flag, set by ramp_done, reaches CLK only at the first stage of a
+# two-stage synchroniser, whose second stage gives it a whole period to settle. That path is
+# false, and the flow fails if the stage is not found.
+set ramp_sample [get_pins -quiet u_calibrator.ramp_sample*/D]
+if {[llength $ramp_sample] != 1} {
+  error "constraint.sdc: [llength $ramp_sample] pins for the ramp synchroniser's first stage, expected 1"
+}
+set_false_path -from [get_clocks RAMP_DONE] -to $ramp_sample
 
 # ASYNCHRONOUS INPUTS AND OUTPUTS
 # en, the trim straps, bias_ok, fb_low and zcd_timeout change at any time against every clock

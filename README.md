@@ -100,13 +100,13 @@ The clean-clone CI run of 9b69844 took about 81 minutes on 8 cores (74 in the sp
 
 `make flow` runs flow/run.sh, which takes the logic through the stock OpenROAD-flow-scripts flow for ihp-sg13g2, from synthesis with read_slang to a routed block with filler cells. It reads rtl/essfot_logic.sv, rtl/calibrator.sv, rtl/sequencer.sv and rtl/ramp_toggle.sv, leaves out the d_cosim wrapper, and works on one core in build/flow/orfs. The flow repairs and times the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners together, with 5% early and late derates on cell and net delays in flow/constraint.sdc. A hook after the final report (flow/corner_slack.tcl) adds the worst setup and hold slack of each corner to the flow's metrics. The script prints those four slacks and the detailed router's violation count, and fails if any of them is missing. The `flow` bench of signoff/essfot.toml runs the same script.
 
-We time every net that clocks a register as a clock of 125 ns. These are CLK, the ports ramp_done and zcd_out, and the clock pins of the four registers clocked by gates of the logic (pulse_phase on the fall of sw_on, and the set_phase and done_phase toggles on start, settle_start and release_wait). Paths between two of these clocks, from the asynchronous inputs and to the outputs are bounded at 10 ns and have no hold check. Inside the sequencer each crossing is a handshake through the converter whose next edge comes at least one timer reset, about 15 ns, later. The calibrator samples the end of a ramp against CLK without a synchroniser, so the 10 ns bound does not make that crossing safe.
+We time every net that clocks a register as a clock of 125 ns. These are CLK, the ports ramp_done and zcd_out, and the clock pins of the four registers clocked by gates of the logic (pulse_phase on the fall of sw_on, and the set_phase and done_phase toggles on start, settle_start and release_wait). Paths between two of these clocks, from the asynchronous inputs and to the outputs are bounded at 10 ns and have no hold check. Inside the sequencer each crossing is a handshake through the converter whose next edge comes at least one timer reset, about 15 ns, later. The calibrator's ramp flag, set by ramp_done, reaches the CLK domain only at the first stage of a two-flop synchroniser, so that path is declared false and carries no bound. The constraint file fails the flow if it cannot find that stage.
 
-The figures below come from the clean-clone CI run of e8df453 (run folder build/signoff/essfot/spec/flow/tt), whose flow took 379 CPU s on one core beside the converter runs. The block has 321 cells, 49 of them registers, on a die of 150 by 150 um.
+The figures below come from `signoff sim signoff/essfot.toml flow` with the synchronised calibrator (2026-12-25, run folder build/signoff/essfot.sim.flow/spec/flow/tt), whose flow took 246 CPU s on one core beside other runs. The block has 341 cells, 54 of them registers, on a die of 150 by 150 um. Before the synchroniser, the clean-clone CI run of e8df453 gave 321 cells and 49 registers, with slacks of 7.752 and 9.107 ns (setup) and 0.378 and 0.127 ns (hold).
 
 | figure | slow | fast |
 |---|---|---|
-| worst setup slack (ns) | 7.752 | 9.107 |
+| worst setup slack (ns) | 7.625 | 9.065 |
 | worst hold slack (ns) | 0.378 | 0.127 |
 | detailed-route violations | 0 | |
 
@@ -131,7 +131,9 @@ Every whole-converter deck includes benches/board.spice and ip/essfot.spice and 
 
 ## Logic bench and planted faults
 
-`make logic-bench` runs benches/logic_tb.sv in Icarus around a behavioural timer and detector, and the logic_bench and logic_reset rows judge the failures and unknown outputs that it prints. It runs 4936 cases and none fails on the RTL (CI run of e8df453).
+`make logic-bench` runs benches/logic_tb.sv in Icarus around a behavioural timer and detector, and the logic_bench and logic_reset rows judge the failures and unknown outputs that it prints. It runs 5076 cases and none fails on the RTL (`signoff sim signoff/essfot.toml logic`, 2026-12-25).
+
+The calibrator samples its ramp flag on every CLK edge into a two-flop synchroniser and counts only the second stage. The count therefore lags the ramp by two edges at its start and at its end alike, which leaves it at floor(t / 125 ns) and the threshold at 64, so the target stays 500 ns. The last ramp's final samples leave the synchroniser two cycles after its slot ends, and each step waits for them before it decides. Calibration takes 10 cycles (1.25 us) longer, and the first slot of each later step starts 875 ns after the one before. A `signoff sim` of the calibration bench at tt with this logic gave code 14 and an on-time of 503.98 ns (503.94 ns and code 14 before), with CAL_DONE 64.6 us after enable.
 
 A step of the search decides on the sum of the edge counts of its 16 ramps, and with equal ramps that sum is always a multiple of 16. Two groups of trials give the ramps of a step different lengths:
 
@@ -140,11 +142,13 @@ A step of the search decides on the sum of the edge counts of its 16 ramps, and 
 
 Both groups judge every step on the crossing times that the bench's timer drove. All 16 ramps must run one trial code, and the next trial code, or the final code, must show what their sum decides.
 
+A third group puts the boundary step's ramp ends on a clock edge to the picosecond, and 1 ps, 10 ps and 1 ns either side of it, at five boundary codes. Every ramp of the step, the last alone or the first alone ends there, or the last ramp ends at the third edge while the others run past 500 ns. A ramp that ends within 2 ps of an edge may count either way, and any other must count by its side of the edge.
+
 Each planted fault is a patch that a [[fault]] entry in signoff/essfot.toml applies to a copy with `patch -p1`:
 
 - bias_no_kick leaves out the start-up kick of the bias core and fails bias_startup.
 - code_net_pins gives the VIN-level code nets the names of the CODE pins and fails quiescent.
-- calibrator_last_edge leaves the final edge of a step's last ramp out of the sum and compares the rest against 63, so a step whose last ramp alone ends short reads as long. It fails logic_bench with 14 misses, 10 of them in the sum-of-counts trials. The bench with equal ramps only passes it.
+- calibrator_last_edge leaves the final edge of a step's last ramp out of the sum and compares the rest against 63, so a step whose last ramp alone ends short reads as long. It fails logic_bench with 44 misses: 30 in the clock-edge trials, 10 in the sum-of-counts trials and 4 in the unequal-ramp trials (a patched copy under `signoff sim signoff/essfot.toml logic`, 2026-12-25). The bench with equal ramps only passes it.
 
 ## Commands
 

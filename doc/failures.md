@@ -62,6 +62,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - Yosys's read_slang refused three flip-flops (sw_on, the wait ramp and the calibration ramp) with two asynchronous loads each. sw_on and the wait ramp were made XORs of two toggles, and the calibration ramp is a clocked slot flag gated by a flip-flop that ramp_done sets. The logic now synthesises with no latch and no combinational loop. The OpenROAD flow has not been run.
 - The logic's 0.5 ns path delay written as a Verilog delay in the d_cosim wrapper voided calibration runs with 'time reversal' errors from the Icarus shim (5 in the first 6 slots), because Icarus ran ahead of ngspice. The delay now sits in the d_cosim model's delay parameter, whose 1 ns default had made the logic 1 ns late in every earlier converter run.
 - In trim mode the first pulse of a start-up ran 2.3 to 4.7 times its on-time, because bias_ok rises at half of the core current and trim mode had no wait after it: 1143 ns at 2.6 V and 2364 ns at 1.8 V, with 130 and 174 mA of inductor current against 58 and 40 mA in the later pulses (trim-mode scratch decks made from the start-up bench outside the repository, schematic, tt, code 14, output from 2.8 V, 1 mA, 2026-12-23). The first timer ramp after bias_ok lasted 1770 and 2945 ns. In trim mode 24 back-to-back clock-free timer ramps now run before the first pulse: at least 12 us, the calibration wait. The same decks then gave a first pulse at 15.4 and 17.8 us, widths 499.2 to 499.4 ns (2.6 V) and 506.3 to 506.6 ns (1.8 V), and 58.5 and 40.4 mA at most. The logic bench counts the 24 ramps and fails without them. Every trim-mode converter run recorded in this file (`make stress`, the code-net check) predates this change.
+- The calibrator counted clock edges with the raw ramp flag as the enable of all seven bits of edge_sum, and ramp_done cleared that flag with no synchroniser (T1 in the design review, found by reading the RTL). A ramp end inside the flops' aperture could count some bits and not others, and the boundary trial's ramps end near an edge by design. The flag now passes through a two-flop synchroniser on CLK and only its second stage is counted, and each step waits two cycles for the last ramp's final samples before it decides. A copy that decides one cycle early, with the last sample still in the synchroniser, fails 4687 of the logic bench's 5076 cases, so the bench sees the latency.
 
 ## Whole converter
 
