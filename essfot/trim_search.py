@@ -1,4 +1,5 @@
 import argparse
+import math
 import os
 import pathlib
 import re
@@ -15,18 +16,30 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 COSIM = ROOT / "build" / "rtl" / "essfot_cosim.vvp"
 
 # CALIBRATOR
-# As rtl/calibrator.sv: a ramp of 500 ns or more raises the code by the trial's weight.
+# As rtl/calibrator.sv: 16 ramps a trial in slots of 5 clock cycles, each counting the edges
+# after its start edge before the logic sees ramp_done, and a sum of 64 or more raises the code
+# by the trial's weight.
 BITS = 5
 TARGET_NS = 500.0
 CLOCK_PERIOD = 125e-9
+PERIOD_NS = 1e9 * CLOCK_PERIOD
 WAIT_CYCLES = 96
 SYNC_CYCLES = 2
+SLOT_CYCLES = 5
+RAMPS = 16
+LONG_COUNT = 64
 
 # TIMER DECK
+# The logic's ramp command leaves its output bridge 0.51 ns after a clock edge: the d_cosim
+# delay of 0.5 ns and the input bridge's 10 ps, which delays ramp_done's edge alike.
 RAMP_START = 25e-6
-RAMP_WINDOW = 1e-6
-SLOT = 1.25e-6
-STOP = RAMP_START + 2 * SLOT
+SLOT = SLOT_CYCLES * CLOCK_PERIOD
+RAMP_WINDOW = (SLOT_CYCLES - 1) * CLOCK_PERIOD
+SLOTS = 3
+STOP = RAMP_START + SLOTS * SLOT
+COMMAND_DELAY = 0.51e-9
+COMMAND_EDGE = 0.2e-9
+START_LIMIT = 20e-9
 TIMER = ["v(vin)", "v(vddl)", "v(bias_ok)", "v(ramp_run)", "v(ramp_done_l)"]
 
 # CONVERTER
@@ -48,15 +61,38 @@ class SimulationError(Exception):
     pass
 
 
-def binary_search(ramp_ns):
-    """Final code and the trials in order, for a function giving the ramp time in ns at a code."""
+def edge_count(ramp_ns):
+    """Clock edges that the calibrator counts for one ramp, from its start edge to ramp_done at the logic.
+
+    The ramp's state is sampled at every edge and counted after the synchroniser, which delays
+    the ramp's start and its end by the same two edges, so the count is the number of slot edges
+    at or before the ramp's end. A ramp still running at the slot's last edge is cut there.
+    """
+    if math.isnan(ramp_ns) or ramp_ns < 0:
+        raise MeasurementError(f"ramp of {ramp_ns} ns")
+    if math.isinf(ramp_ns):
+        return SLOT_CYCLES - 1
+    return min(int(ramp_ns // PERIOD_NS), SLOT_CYCLES - 1)
+
+
+def trial_is_long(ramps_ns):
+    """The calibrator's decision on a trial whose 16 ramps take the given lengths in turn."""
+    lengths = list(ramps_ns) if np.iterable(ramps_ns) else [ramps_ns]
+    if not lengths:
+        raise MeasurementError("no ramp for the trial")
+    total = sum(edge_count(lengths[index % len(lengths)]) for index in range(RAMPS))
+    return total >= LONG_COUNT
+
+
+def binary_search(ramps_ns):
+    """Final code and the trials in order, for a function giving a trial's ramp lengths in ns at a code."""
     result = 0
     trials = []
     for step in range(BITS):
         weight = 16 >> step
         trial = result + weight - 1
         trials.append(trial)
-        if ramp_ns(trial) >= TARGET_NS:
+        if trial_is_long(ramps_ns(trial)):
             result += weight
     return result, trials
 
@@ -135,14 +171,11 @@ vref_src vref_src 0 0.6
 rref vref_src vref 1k
 
 * CONTROLS
-* Enable at 1 us. A slot pair at the trial code from ramp_start: the calibrator runs its ramps
-* back to back, so the second ramp is the one measured.
+* Enable at 1 us. The ramp command as the logic's output bridge drives it, in calibration slots
+* at the trial code from ramp_start, each ramp cut at its slot's last edge. The first slot
+* follows a long rest, so the later ones are measured.
 ven en_src 0 pwl(0 0 1u 0 1.001u {vdd})
 ren en_src bias_en 50
-vrun run_src 0 pwl(0 0 {ramp_start} 0 {ramp_start + 1n} {vdd}
-+ {ramp_start + window} {vdd} {ramp_start + window + 1n} 0 {ramp_start + slot} 0
-+ {ramp_start + slot + 1n} {vdd} {ramp_start + slot + window} {vdd} {ramp_start + slot + window + 1n} 0)
-rrun run_src ramp_run 50
 vcode4 code4_src 0 {code4 * vdd}
 vcode3 code3_src 0 {code3 * vdd}
 vcode2 code2_src 0 {code2 * vdd}
@@ -155,9 +188,15 @@ rcode1 code1_src code1_vin 50
 rcode0 code0_src code0_vin 50
 
 * BLOCKS
+* The calibrator's path as in ip/essfot.spice: kit inverter and up-shifter on the ramp command,
+* the down-shifter on ramp_done, and the switch up-shifter held off with its clear on ramp_done.
 xbias vin 0 bias_en bias_ok ib_iref ib_timer ib_fb ib_zcd bias_loop bias_loop bias
 xiref vin 0 vref bias_en ib_iref iref_loop iref_loop iout iref
 xtimer vin 0 vref bias_en ib_timer iout ramp_run code4_vin code3_vin code2_vin code1_vin code0_vin ramp_done timer
+xinv_ramp_run ramp_run_l ramp_run_n vddl 0 sg13g2_inv_1
+xup_ramp_run vddl vin 0 ramp_run_l 0 ramp_run lsup
+xinv_sw_on sw_on_l vddl vddl 0 sg13g2_inv_1
+xup_sw_on vddl vin 0 sw_on_l ramp_done sw_on lsup
 xdn_bias_ok vin vddl 0 bias_ok bias_ok_l lsdn
 xdn_ramp_done vin vddl 0 ramp_done ramp_done_l lsdn
 
@@ -167,6 +206,7 @@ xload_fb ib_fb ib_fb vin vin sg13_hv_pmos w=2u l=4u
 xload_zcd ib_zcd ib_zcd vin vin sg13_hv_pmos w=20u l=4u ng=5
 cw_bias_en bias_en 0 40f
 cw_ramp_run ramp_run 0 25f
+cw_sw_on sw_on 0 15f
 cw_code4 code4_vin 0 15f
 cw_code3 code3_vin 0 15f
 cw_code2 code2_vin 0 15f
@@ -199,7 +239,7 @@ bstep_edge step_edge_drive 0 v={sin(2 * pi * time / 4n) * min(1, 6.25 * (
 rstep_edge step_edge_drive step_edge_hold 1k
 cstep_edge step_edge_hold 0 1p
 
-.tran 1n {ramp_start + 2 * slot} 0 200n
+.tran 1n {stop} 0 200n
 
 .control
 set wr_singlescale
@@ -212,6 +252,18 @@ rusage all
 """
 
 
+def command_source():
+    """The logic's ramp command, low while a ramp runs, in the calibrator's slots."""
+    points = [(0.0, "{vlogic}")]
+    for slot in range(SLOTS):
+        start = RAMP_START + slot * SLOT + COMMAND_DELAY
+        for time, level in ((start, "{vlogic}"), (start + COMMAND_EDGE, "0"), (start + RAMP_WINDOW, "0"),
+                            (start + RAMP_WINDOW + COMMAND_EDGE, "{vlogic}")):
+            points.append((time, level))
+    text = " ".join(f"{time * 1e9:.4f}n {level}" for time, level in points)
+    return f"vrun_n ramp_run_n 0 pwl({text})"
+
+
 def timer_deck(header, netlist, code):
     bits = " ".join(f"code{bit}={value}" for bit, value in code_bits(code).items())
     return "\n".join([
@@ -219,31 +271,42 @@ def timer_deck(header, netlist, code):
         f".include {header}",
         f".include {netlist}",
         f".param {bits}",
-        f".param ramp_start={RAMP_START:g} window={RAMP_WINDOW:g} slot={SLOT:g}",
+        f".param ramp_start={RAMP_START:g} slot={SLOT:g} stop={STOP:g}",
+        command_source(),
         "",
         TIMER_DECK,
     ])
 
 
-def measured_ramp(wave):
-    """Ramp time in s of the second ramp, ramp_run rise to the rise of ramp_done at the lsdn output."""
+def measured_ramps(wave):
+    """Ramp times in s of the measured slots, each from its start edge to the rise of ramp_done at the logic.
+
+    A ramp that the logic does not see end before its slot's last edge is infinite: the
+    calibrator cuts it there and counts every edge.
+    """
     time = wave["time"]
     if time[-1] < STOP * 0.999:
         raise MeasurementError(f"the record ends at {time[-1]:g} s, before {STOP:g} s")
     vin = np.mean(wave["v(vin)"])
     vddl = np.mean(wave["v(vddl)"])
     bias_ok = measure.first_rise(time, wave["v(bias_ok)"], 0.5 * vin)
-    start = measure.first_rise(time, wave["v(ramp_run)"], 0.5 * vin, RAMP_START + 0.5 * SLOT)
 
     # the calibrator's first ramp waits for the synchronised bias_ok and its wait cycles
     ready = bias_ok + (WAIT_CYCLES + SYNC_CYCLES) * CLOCK_PERIOD
-    if start < ready:
-        raise MeasurementError(f"bias_ok at {bias_ok:g} s leaves the ramp at {start:g} s unsettled")
+    if RAMP_START < ready:
+        raise MeasurementError(f"bias_ok at {bias_ok:g} s leaves the ramps from {RAMP_START:g} s unsettled")
+
+    rises = crossings(time, wave["v(ramp_run)"], 0.5 * vin, "rise")
     done = crossings(time, wave["v(ramp_done_l)"], 0.5 * vddl, "rise")
-    done = done[(done > start) & (done < start + RAMP_WINDOW)]
-    if len(done) == 0:
-        raise MeasurementError(f"no ramp_done within {RAMP_WINDOW * 1e9:g} ns of the ramp start")
-    return done[0] - start
+    ramps = []
+    for slot in range(1, SLOTS):
+        edge = RAMP_START + slot * SLOT
+        started = rises[(rises > edge) & (rises < edge + START_LIMIT)]
+        if len(started) == 0:
+            raise MeasurementError(f"ramp_run did not rise within {START_LIMIT * 1e9:g} ns of the edge at {edge:g} s")
+        ended = done[(done > started[0]) & (done < edge + RAMP_WINDOW)]
+        ramps.append(ended[0] - edge if len(ended) else math.inf)
+    return ramps
 
 
 class TimerSearch:
@@ -255,6 +318,7 @@ class TimerSearch:
         self.logs = []
 
     def ramp_ns(self, code):
+        """The measured ramps at the code, in ns from their start edges."""
         if code not in self.ramps_ns:
             folder = self.folder / "trim" / f"code_{code:02d}"
             folder.mkdir(parents=True, exist_ok=True)
@@ -262,7 +326,7 @@ class TimerSearch:
             deck.write_text(timer_deck(self.header, self.netlist, code))
             self.logs.append(run_ngspice(folder, deck))
             wave = read_wrdata(folder / "timer.dat", TIMER)
-            self.ramps_ns[code] = 1e9 * measured_ramp(wave)
+            self.ramps_ns[code] = [1e9 * ramp for ramp in measured_ramps(wave)]
         return self.ramps_ns[code]
 
 
@@ -323,15 +387,26 @@ def print_cost(prefix, logs):
         post.figure(prefix + name, sum(values))
 
 
-def trim_search(bench):
+def search_code(folder, header, netlist):
+    """The calibration code found on the timer alone, with its figures."""
+    search = TimerSearch(folder, header, netlist)
+    code, _ = binary_search(search.ramp_ns)
+    ramps = search.ramp_ns(code)
+    if not all(math.isfinite(ramp) for ramp in ramps):
+        raise MeasurementError(f"a ramp at the final code {code} outlasts its slot")
+    post.figure("trim_code", code)
+    post.figure("trim_ramp_ns", max(ramps))
+    print_cost("trim_", search.logs)
+    return code
+
+
+def trim_search(bench, search_only=False):
     folder, header, netlist = check_environment()
 
     # calibration code on the timer alone
-    search = TimerSearch(folder, header, netlist)
-    code, _ = binary_search(search.ramp_ns)
-    post.figure("trim_code", code)
-    post.figure("trim_ramp_ns", search.ramp_ns(code))
-    print_cost("trim_", search.logs)
+    code = search_code(folder, header, netlist)
+    if search_only:
+        return
 
     # whole converter at that code
     deck = folder / "run.sp"
@@ -354,9 +429,10 @@ def trim_search(bench):
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("bench", choices=["regulation", "efficiency"])
+    parser.add_argument("--search-only", action="store_true", help="stop after the timer search")
     args = parser.parse_args(argv)
     try:
-        trim_search(args.bench)
+        trim_search(args.bench, args.search_only)
     except (SimulationError, MeasurementError) as error:
         sys.stdout.flush()
         print(f"trim search failed: {error}", file=sys.stderr)

@@ -1,3 +1,4 @@
+import math
 import pathlib
 
 import numpy as np
@@ -54,26 +55,102 @@ def test_garbled_timer_data_raises():
         read_wrdata(CASES / "trim_garbled.dat", trim_search.TIMER)
 
 
-def timer_wave(done_delay):
-    time = np.arange(0.0, trim_search.STOP + 1e-9, 1e-9)
-    second = trim_search.RAMP_START + trim_search.SLOT
+def timer_wave(done_delays, path_delay=5e-9, step=0.1e-9):
+    """Slots of the timer deck, each ramp_run rising path_delay after its start edge and ramp_done
+    at the logic rising at the given delay from the edge, or never for None."""
+    fine = trim_search.RAMP_START - 1e-6
+    time = np.concatenate([np.arange(0.0, fine, 10e-9), np.arange(fine, trim_search.STOP + 1e-9, step)])
     run = np.zeros_like(time)
     done = np.zeros_like(time)
-    for start in (trim_search.RAMP_START, second):
-        run[(time >= start) & (time < start + trim_search.RAMP_WINDOW)] = 2.2
-        if done_delay is not None:
-            done[(time >= start + done_delay) & (time < start + trim_search.RAMP_WINDOW)] = 1.2
+    for slot, delay in enumerate(done_delays):
+        edge = trim_search.RAMP_START + slot * trim_search.SLOT
+        cut = edge + trim_search.RAMP_WINDOW + path_delay
+        run[(time >= edge + path_delay) & (time < cut)] = 2.2
+        if delay is not None:
+            done[(time >= edge + delay) & (time < cut + 20e-9)] = 1.2
     return {"time": time, "v(vin)": np.full_like(time, 2.2), "v(vddl)": np.full_like(time, 1.2),
             "v(bias_ok)": np.where(time > 2e-6, 2.2, 0.0), "v(ramp_run)": run, "v(ramp_done_l)": done}
 
 
-def test_measured_ramp_is_the_second():
-    assert trim_search.measured_ramp(timer_wave(500e-9)) == pytest.approx(500e-9, abs=1e-9)
+def test_measured_ramps_are_the_later_slots_from_their_edges():
+    ramps = trim_search.measured_ramps(timer_wave([300e-9, 497e-9, 499.5e-9]))
+    assert ramps == pytest.approx([497e-9, 499.5e-9], abs=0.1e-9)
 
 
-def test_ramp_without_ramp_done_raises():
+def test_ramp_without_ramp_done_outlasts_its_slot():
+    ramps = trim_search.measured_ramps(timer_wave([490e-9, 495e-9, None]))
+    assert ramps[0] == pytest.approx(495e-9, abs=0.1e-9)
+    assert ramps[1] == math.inf
+    assert trim_search.edge_count(1e9 * ramps[1]) == 4
+
+
+def test_ramp_done_after_the_slot_end_is_not_its_end():
+    ramps = trim_search.measured_ramps(timer_wave([490e-9, 490e-9, 503e-9], path_delay=2e-9))
+    assert ramps[1] == math.inf
+
+
+def test_ramp_run_that_never_rises_raises():
+    wave = timer_wave([490e-9, 495e-9, 495e-9])
+    wave["v(ramp_run)"] = np.zeros_like(wave["time"])
     with pytest.raises(MeasurementError):
-        trim_search.measured_ramp(timer_wave(None))
+        trim_search.measured_ramps(wave)
+
+
+def test_unsettled_bias_raises():
+    wave = timer_wave([490e-9, 495e-9, 495e-9])
+    wave["v(bias_ok)"] = np.where(wave["time"] > trim_search.RAMP_START - 5e-6, 2.2, 0.0)
+    with pytest.raises(MeasurementError):
+        trim_search.measured_ramps(wave)
+
+
+# CALIBRATOR DECISION
+
+@pytest.mark.parametrize("ramp_ns, count", [(124.99, 0), (125.0, 1), (374.9, 2), (375.0, 3), (499.99, 3),
+                                             (500.0, 4), (620.0, 4), (math.inf, 4)])
+def test_edge_count_of_one_ramp(ramp_ns, count):
+    assert trim_search.edge_count(ramp_ns) == count
+
+
+@pytest.mark.parametrize("ramp_ns", [-1.0, math.nan])
+def test_edge_count_refuses_a_garbled_ramp(ramp_ns):
+    with pytest.raises(MeasurementError):
+        trim_search.edge_count(ramp_ns)
+
+
+@pytest.mark.parametrize("ramps, long", [([500.0, 500.0], True), ([499.9, 500.1], False), ([500.1, 499.9], False),
+                                          ([math.inf, 500.0], True), ([math.inf, 499.0], False)])
+def test_one_short_ramp_makes_the_trial_short(ramps, long):
+    assert trim_search.trial_is_long(ramps) is long
+
+
+def test_trial_without_ramps_raises():
+    with pytest.raises(MeasurementError):
+        trim_search.trial_is_long([])
+
+
+def test_search_decides_on_the_logic_path():
+    # The timer alone crosses at 497 ns at code 26; the command and ramp_done paths add 4 ns
+    # as the calibrator sees it, so the trial is long and the code is 27, not 26.
+    timer_only = {26: 497.0, 27: 490.0}
+    path_ns = 4.0
+
+    def ramps(trial):
+        return [timer_only.get(trial, 600.0 if trial < 26 else 480.0) + path_ns] * 2
+
+    assert trim_search.binary_search(ramps) == (27, [15, 23, 27, 25, 26])
+    assert trim_search.binary_search(lambda trial: timer_only.get(trial, 600.0 if trial < 26 else 480.0)) == (26, [15, 23, 27, 25, 26])
+
+
+def test_command_source_follows_the_slots():
+    text = trim_search.command_source()
+    values = text[text.index("(") + 1:text.rindex(")")].split()
+    times = [float(value.rstrip("n")) * 1e-9 for value in values[0::2]]
+    levels = values[1::2]
+    assert times == sorted(times)
+    falls = [times[index] for index in range(1, len(times)) if levels[index] == "0" and levels[index - 1] != "0"]
+    expected = [trim_search.RAMP_START + slot * trim_search.SLOT + trim_search.COMMAND_DELAY + trim_search.COMMAND_EDGE
+                for slot in range(trim_search.SLOTS)]
+    assert falls == pytest.approx(expected, abs=1e-12)
 
 
 def test_search_stops_on_a_failed_run():
