@@ -40,9 +40,8 @@ test or run that covers the finding exists in this tree now.
      - blocks ton_calibrated at ss_cold
      - The DAC unit current is V_REF/R from iref, so the on-time follows R·C1
        only. The DAC is I_u·(44 + code), typical near code 13.
-     - ``calibration`` bench prints ``code`` at every corner (27 at ss_cold
-       and 4 at ff_hot; the last tt run stopped before CAL_DONE, an earlier
-       one gave 14);
+     - ``calibration`` bench prints ``code`` at every corner (14 at tt, 27
+       at ss_cold and 4 at ff_hot);
        ``timer_ramp`` prints the ramp at codes 0, 13 and 31.
      - yes
    * - R3
@@ -141,13 +140,16 @@ test or run that covers the finding exists in this tree now.
      - A d_osc clock set no breakpoint at its edges, so the logic saw it up
        to 3.2 ns late with 2.5 ns of jitter.
      - risks ton_calibrated
-     - A PULSE clock with 1 ns edges and a fixed number of cycles that
-       covers calibration at every corner. It stops by itself, so it costs
-       no time points after calibration.
+     - A behavioural source whose edges are steps, with a time point forced
+       on each edge by the breakpoints of an XSPICE triangle at twice the
+       clock frequency. It runs for a fixed number of cycles that covers
+       calibration at every corner and is stopped about 70 ns after
+       CAL_DONE, so it costs no time points while pulsing.
      - ``calibration`` prints ``clk_half_min_ns`` and ``clk_half_max_ns``
-       and fails if the clock stopped before CAL_DONE. The logic still sees
-       half periods of 59.1 to 65.9 ns with the step control.
-     - partly
+       (each 62.5 ns at tt, ss_cold and ff_hot) and fails if the clock
+       stopped before CAL_DONE. A scratch run at tt with 1 ns edges saw
+       half periods of 0.51 to 115.5 ns and picked code 15 against 14.
+     - yes
    * - L4
      - After every true ramp end the timer gave 4 to 5 false ramp_done
        pulses, so the detector timeout ended after about 1 us.
@@ -210,7 +212,8 @@ test or run that covers the finding exists in this tree now.
      - A wait of 96 cycles set from ``timer_settle``, 5-cycle slots, up-
        shifters of 9 devices in place of 14, and the clock stopped by its
        own cycle count. Regulation and efficiency are trim searches: the
-       calibrator's search on the timer alone (about 30 CPU s), then the
+       calibrator's search and edge count on the timer with the logic's
+       path of the ramp command and ramp_done (30 to 39 CPU s), then the
        converter in trim mode.
      - CI's table of CPU seconds, time points and iterations. With the
        charge and pivot tolerances of the board model a calibration run
@@ -320,5 +323,6 @@ test or run that covers the finding exists in this tree now.
        flow declares the path into the synchroniser's first stage false.
      - ``logic`` bench: ramp ends on a clock edge to the picosecond and 1 ps,
        10 ps and 1 ns either side of it, at each stage of the search;
-       ``calibration`` at tt (code 14, 503.98 ns)
+       ``calibration`` at tt, ss_cold and ff_hot (codes 14, 27 and 4),
+       which the trim search's edge count finds too
      - yes

@@ -16,9 +16,8 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 COSIM = ROOT / "build" / "rtl" / "essfot_cosim.vvp"
 
 # CALIBRATOR
-# As rtl/calibrator.sv: 16 ramps a trial in slots of 5 clock cycles, each counting the edges
-# after its start edge before the logic sees ramp_done, and a sum of 64 or more raises the code
-# by the trial's weight.
+# As in rtl/calibrator.sv. Each trial runs 16 ramps in slots of 5 clock cycles and sums the
+# edges that each ramp outlasts, and a sum of 64 or more raises the code by the trial's weight.
 BITS = 5
 TARGET_NS = 500.0
 CLOCK_PERIOD = 125e-9
@@ -30,8 +29,9 @@ RAMPS = 16
 LONG_COUNT = 64
 
 # TIMER DECK
-# The logic's ramp command leaves its output bridge 0.51 ns after a clock edge: the d_cosim
-# delay of 0.5 ns and the input bridge's 10 ps, which delays ramp_done's edge alike.
+# The command leaves the logic's output bridge 0.51 ns after the clock edge at the pin, 10 ps in
+# the input bridge and 0.5 ns in d_cosim. ramp_done takes the same 10 ps into the logic, so each
+# ramp is timed from the edge at the pin to ramp_done at the down-shifter's output.
 RAMP_START = 25e-6
 SLOT = SLOT_CYCLES * CLOCK_PERIOD
 RAMP_WINDOW = (SLOT_CYCLES - 1) * CLOCK_PERIOD
@@ -62,11 +62,11 @@ class SimulationError(Exception):
 
 
 def edge_count(ramp_ns):
-    """Clock edges that the calibrator counts for one ramp, from its start edge to ramp_done at the logic.
+    """Clock edges that the calibrator counts for a ramp of this length from its start edge.
 
-    The ramp's state is sampled at every edge and counted after the synchroniser, which delays
-    the ramp's start and its end by the same two edges, so the count is the number of slot edges
-    at or before the ramp's end. A ramp still running at the slot's last edge is cut there.
+    The synchroniser delays the ramp's start and end by the same two edges, so the count is the
+    number of the slot's later edges that the ramp outlasts. A ramp still running at the slot's
+    last edge is cut there and counts every edge.
     """
     if math.isnan(ramp_ns) or ramp_ns < 0:
         raise MeasurementError(f"ramp of {ramp_ns} ns")
@@ -76,7 +76,7 @@ def edge_count(ramp_ns):
 
 
 def trial_is_long(ramps_ns):
-    """The calibrator's decision on a trial whose 16 ramps take the given lengths in turn."""
+    """The calibrator's decision on a trial whose 16 ramps take the given lengths in ns in turn."""
     lengths = list(ramps_ns) if np.iterable(ramps_ns) else [ramps_ns]
     if not lengths:
         raise MeasurementError("no ramp for the trial")
@@ -279,10 +279,10 @@ def timer_deck(header, netlist, code):
 
 
 def measured_ramps(wave):
-    """Ramp times in s of the measured slots, each from its start edge to the rise of ramp_done at the logic.
+    """Ramp times in s of the measured slots, from each start edge to the rise of ramp_done at the logic.
 
-    A ramp that the logic does not see end before its slot's last edge is infinite: the
-    calibrator cuts it there and counts every edge.
+    A ramp that the logic does not see end before its slot's last edge reads as infinite, since
+    the calibrator cuts it there and counts every edge.
     """
     time = wave["time"]
     if time[-1] < STOP * 0.999:
@@ -304,6 +304,10 @@ def measured_ramps(wave):
         started = rises[(rises > edge) & (rises < edge + START_LIMIT)]
         if len(started) == 0:
             raise MeasurementError(f"ramp_run did not rise within {START_LIMIT * 1e9:g} ns of the edge at {edge:g} s")
+
+        # A ramp_done still high, or inverted, would read every ramp as cut at the slot's end.
+        if np.interp(started[0], time, wave["v(ramp_done_l)"]) > 0.5 * vddl:
+            raise MeasurementError(f"ramp_done is high as the ramp at {started[0]:g} s starts")
         ended = done[(done > started[0]) & (done < edge + RAMP_WINDOW)]
         ramps.append(ended[0] - edge if len(ended) else math.inf)
     return ramps

@@ -56,7 +56,7 @@ def test_garbled_timer_data_raises():
 
 
 def timer_wave(done_delays, path_delay=5e-9, step=0.1e-9):
-    """Slots of the timer deck, each ramp_run rising path_delay after its start edge and ramp_done
+    """The timer deck's slots, with ramp_run rising path_delay after each start edge and ramp_done
     at the logic rising at the given delay from the edge, or never for None."""
     fine = trim_search.RAMP_START - 1e-6
     time = np.concatenate([np.arange(0.0, fine, 10e-9), np.arange(fine, trim_search.STOP + 1e-9, step)])
@@ -87,6 +87,45 @@ def test_ramp_without_ramp_done_outlasts_its_slot():
 def test_ramp_done_after_the_slot_end_is_not_its_end():
     ramps = trim_search.measured_ramps(timer_wave([490e-9, 490e-9, 503e-9], path_delay=2e-9))
     assert ramps[1] == math.inf
+
+
+def test_measured_ramps_count_by_their_side_of_the_edge():
+    ramps = trim_search.measured_ramps(timer_wave([300e-9, 499.0e-9, 501.0e-9]))
+    assert [trim_search.edge_count(1e9 * ramp) for ramp in ramps] == [3, 4]
+
+
+def test_inverted_ramp_done_raises():
+    wave = timer_wave([490e-9, 495e-9, 495e-9])
+    wave["v(ramp_done_l)"] = 1.2 - wave["v(ramp_done_l)"]
+    with pytest.raises(MeasurementError):
+        trim_search.measured_ramps(wave)
+
+
+def test_inverted_ramp_run_raises():
+    wave = timer_wave([490e-9, 495e-9, 495e-9])
+    wave["v(ramp_run)"] = 2.2 - wave["v(ramp_run)"]
+    with pytest.raises(MeasurementError):
+        trim_search.measured_ramps(wave)
+
+
+def test_ramp_done_before_the_ramp_starts_raises():
+    wave = timer_wave([490e-9, 495e-9, 495e-9])
+    edge = trim_search.RAMP_START + 2 * trim_search.SLOT
+    wave["v(ramp_done_l)"][(wave["time"] > edge - 50e-9) & (wave["time"] < edge + 30e-9)] = 1.2
+    with pytest.raises(MeasurementError):
+        trim_search.measured_ramps(wave)
+
+
+def test_record_that_ends_early_raises():
+    wave = timer_wave([490e-9, 495e-9, 495e-9])
+    keep = wave["time"] < trim_search.STOP - 100e-9
+    with pytest.raises(MeasurementError):
+        trim_search.measured_ramps({name: values[keep] for name, values in wave.items()})
+
+
+def test_missing_timer_data_raises(tmp_path):
+    with pytest.raises(MeasurementError):
+        read_wrdata(tmp_path / "timer.dat", trim_search.TIMER)
 
 
 def test_ramp_run_that_never_rises_raises():
@@ -129,10 +168,10 @@ def test_trial_without_ramps_raises():
 
 
 def test_search_decides_on_the_logic_path():
-    # The timer alone crosses at 497 ns at code 26; the command and ramp_done paths add 4 ns
-    # as the calibrator sees it, so the trial is long and the code is 27, not 26.
-    timer_only = {26: 497.0, 27: 490.0}
-    path_ns = 4.0
+    # A ramp of 499.4 ns from ramp_run at code 26 reads long once the command's 1.5 ns are
+    # added, which moves the code from 26 to 27.
+    timer_only = {26: 499.4, 27: 493.2}
+    path_ns = 1.5
 
     def ramps(trial):
         return [timer_only.get(trial, 600.0 if trial < 26 else 480.0) + path_ns] * 2

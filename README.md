@@ -64,6 +64,16 @@ Every figure below comes from the schematic with estimated wire loads. Nothing i
 
 CI runs every converter bench whole. The start-up peak on the pin is a spike across the capacitor's ESL and ESR as the diode turns on; the capacitor itself peaked at 3.014 V at most at 1.8 V and 3.027 V at 2.6 V. Band entry is read on the capacitor and is the last entry, after which it stays in the band. In every start-up run ramp_done rose once a ramp and zcd_out once a detector phase (startup.ramp_done_rises_max and zcd_out_rises_max, both 1). The entry time agrees with a count of charge: at 1.8 V a pulse delivers about 12 nC, so the 517 nC from 2.8 to 2.91 V plus 1 mA of load take about 55 pulses of about 1.1 us each, about 62 us after CAL_DONE at 64.1 us. signoff runs the ss_cold start-up at 1.8 V twice and the ff_hot one at 2.6 V twice, once for the rows at both supplies and once for regulates_corners at the corner's own supply, with the same figures. The regulation and efficiency runs are trim searches that found codes 14 (tt), 26 (ss_cold) and 3 or 4 (ff_hot), with LX on-times of 495.1 to 506.4 ns.
 
+The trim search now times each timer ramp as the calibrator counts it. A source drives the ramp command 0.51 ns after each clock edge through the kit inverter and up-shifter, the ramp is timed from the edge to ramp_done at the down-shifter's output, and a trial is long when the calibrator's edge count over its ramps reaches 64. The search before it timed the ramp from ramp_run, which left out the command's path of 1.06 ns (ff_hot) to 1.46 ns (ss_cold), and so found 26 at ss_cold. With the search run alone (`python3 -m essfot.trim_search regulation --search-only` on the header and cells of each calibration run) and the calibration bench (`signoff sim signoff/essfot.toml calibration --corner C --samples 0`), schematic, 2026-12-25, the codes agree at every corner:
+
+| corner | calibration code | search code | search ramp at its code (ns) | search ramp at one code lower (ns) | search cost (points, CPU s) |
+|---|---|---|---|---|---|
+| tt, 2.2 V | 14 | 14 | 498.9 | 507.3 | 7,890, 30.1 |
+| ss_cold, 1.8 V | 27 | 27 | 494.6 | 500.9 | 7,814, 39.1 |
+| ff_hot, 2.6 V | 4 | 4 | 491.1 | 501.4 | 8,146, 35.1 |
+
+The ramps one code lower outlast the slot's last edge in the search, so they come from scratch runs of the same deck with the command held 560 ns. At ss_cold the code-26 ramp ends 0.9 ns past 500 ns from the clock edge and 499.4 ns after the rise of ramp_run. The calibration post of these runs failed at the uncalibrated pulses (doc/failures.md), so their codes were read on the CODE pins just before TRIM_EN rose. They gave CAL_DONE 69.125, 70.25 and 68.125 us after enable and on-times of 503.97, 499.81 and 495.13 ns at tt, ss_cold and ff_hot.
+
 Whole-converter runs cost, in accepted time points and Newton iterations (the same CI run):
 
 | run | time points | iterations |
@@ -126,6 +136,8 @@ Every whole-converter deck includes benches/board.spice and ip/essfot.spice and 
 - The board model sets ngspice's charge tolerance to 5e-14 C (1e-14 by default), which cut a pulse from about 680 to about 570 time points with on-times within 0.3 ns of a run at a 1 ns max step, and the pivot tolerance to 1e-15 (1e-13 by default), without which the matrix at ss_cold was ordered with about seven times the fill-ins of tt and every ss_cold run cost about twice the CPU. Block benches keep the defaults.
 - ngspice has one max step for a whole run, so the board model has a step control: branches that read the macro's nets and hold the step near 10 ns while the timer or the detector runs, near 0.4 ns while a logic input or the switch gate swings, and leave it free to grow to 200 ns between bursts.
 - A gate flip crossed in one step of 1 ns or more fails Newton now and then, and the kit's OSDI devices never recover from it. So every slow net ahead of a flip has a 0.4 ns term too: the first and second stages of the timer comparator, the detector's second stage and its first-stage tap while it runs, the bias_ok buffer and the detector timeout. The feedback comparator's second stage has a 4 ns term where fb_low's inverter flips, since it crosses that region over up to 2 us at a lower trip at light load. C1 has a window of 0.595 to 0.625 V at every decision, which holds the on-time within 0.3 ns of a run at a 1 ns max step.
+
+The calibration clock is the one exception to the specification's real edges. The CLK pin feeds only the logic's input bridge, which reads its level at the accepted time points, so the shape of an edge reaches no analog net and a real edge only moves the sampled edge by a fixed part of its rise. A run with 1 ns edges shows what the step avoids (the calibration bench at tt on a scratch copy of benches/board.spice whose bclk ramps over 1 ns from each step's time, schematic, `signoff sim`, 2026-12-25). No time point is forced inside the ramp, so the solver stepped across it and the logic saw rising edges up to 31 ns after mid-edge, half periods of 0.51 to 115.5 ns and slots of 567 to 889 ns. It picked code 15 against 14 with the step clock, with CAL_DONE 69.052 against 69.125 us after enable and calibrated on-times of 496.0 to 496.2 ns against 503.8 to 504.0 ns, in 25,020 time points against 33,541.
 
 `make stress` counts the runs that stop: the timer stretched to at least 150 ramps at codes 0, 15 and 31 at 1.8 and 2.6 V, at the first landing's settings and at max steps of 3 to 20 ns, and the converter in trim mode at 200 uA with idle gaps ended by feedback trips. Its results go to build/stress/*/stress.txt.
 

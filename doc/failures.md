@@ -127,3 +127,5 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 ## Benches
 
 - bias_startup read a core left at zero current as settled in 0.08 us, because it measured settling against the final value whatever that was. The planted fault without the start-up kick showed it. A final current under 30 nA now counts as never started.
+- The trim search found code 26 at ss_cold where the calibration bench found 27. It timed each ramp from the rise of ramp_run to ramp_done at the down-shifter and compared one ramp with 500 ns, which left out the logic's 0.5 ns and the command's inverter and up-shifter, 1.06 ns at ff_hot to 1.46 ns at ss_cold in all. The code-26 ramp at ss_cold lasts 499.4 ns from ramp_run and 500.9 ns from the clock edge. The search now drives the command through the kit inverter and up-shifter from a source timed 0.51 ns after each clock edge, times ramps from the edge and decides with the calibrator's edge count. It finds 14, 27 and 4 at tt, ss_cold and ff_hot, the calibration bench's codes (schematic, 2026-12-25).
+- The calibration post failed at tt, ss_cold and ff_hot on the uncalibrated pulses, with at most one complete LX pulse after TRIM_EN where it wants two (`signoff sim`, schematic, 2026-12-25). The two toggles that count the rises of LX through three quarters of VIN after CAL_DONE wrap at the fourth rise, and TRIM_EN falls again with them. At tt and ff_hot the fourth rise was the end of the first uncalibrated pulse (86.8 and 86.5 us). At ss_cold it came 0.7 us after the third calibrated pulse, where LX rang down to 1.12 V as the diode stopped, before any uncalibrated pulse. The calibrator then started again and no further pulse came before the run's cap. The post also reads the code at the end of the record, where the CODE pins carry TRIM and not the calibrated code. Not fixed yet: the bench must hold TRIM_EN once it has risen, and the post must read the code before TRIM_EN rises.
