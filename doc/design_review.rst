@@ -213,7 +213,7 @@ test or run that covers the finding exists in this tree now.
        shifters of 9 devices in place of 14, and the clock stopped by its
        own cycle count. Regulation and efficiency are trim searches: the
        calibrator's search and edge count on the timer with the logic's
-       path of the ramp command and ramp_done (30 to 39 CPU s), then the
+       path of the ramp command and ramp_done (33 to 42 CPU s), then the
        converter in trim mode.
      - CI's table of CPU seconds, time points and iterations. With the
        charge and pivot tolerances of the board model a calibration run

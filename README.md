@@ -64,16 +64,6 @@ Every figure below comes from the schematic with estimated wire loads. Nothing i
 
 CI runs every converter bench whole. The start-up peak on the pin is a spike across the capacitor's ESL and ESR as the diode turns on; the capacitor itself peaked at 3.014 V at most at 1.8 V and 3.027 V at 2.6 V. Band entry is read on the capacitor and is the last entry, after which it stays in the band. In every start-up run ramp_done rose once a ramp and zcd_out once a detector phase (startup.ramp_done_rises_max and zcd_out_rises_max, both 1). The entry time agrees with a count of charge: at 1.8 V a pulse delivers about 12 nC, so the 517 nC from 2.8 to 2.91 V plus 1 mA of load take about 55 pulses of about 1.1 us each, about 62 us after CAL_DONE at 64.1 us. signoff runs the ss_cold start-up at 1.8 V twice and the ff_hot one at 2.6 V twice, once for the rows at both supplies and once for regulates_corners at the corner's own supply, with the same figures. The regulation and efficiency runs are trim searches that found codes 14 (tt), 26 (ss_cold) and 3 or 4 (ff_hot), with LX on-times of 495.1 to 506.4 ns.
 
-The trim search now times each timer ramp as the calibrator counts it. A source drives the ramp command 0.51 ns after each clock edge through the kit inverter and up-shifter, the ramp is timed from the edge to ramp_done at the down-shifter's output, and a trial is long when the calibrator's edge count over its ramps reaches 64. The search before it timed the ramp from ramp_run, which left out the command's path of 1.06 ns (ff_hot) to 1.46 ns (ss_cold), and so found 26 at ss_cold. With the search run alone (`python3 -m essfot.trim_search regulation --search-only` on the header and cells of each calibration run) and the calibration bench (`signoff sim signoff/essfot.toml calibration --corner C --samples 0`), schematic, 2026-12-25, the codes agree at every corner:
-
-| corner | calibration code | search code | search ramp at its code (ns) | search ramp at one code lower (ns) | search cost (points, CPU s) |
-|---|---|---|---|---|---|
-| tt, 2.2 V | 14 | 14 | 498.9 | 507.3 | 7,890, 30.1 |
-| ss_cold, 1.8 V | 27 | 27 | 494.6 | 500.9 | 7,814, 39.1 |
-| ff_hot, 2.6 V | 4 | 4 | 491.1 | 501.4 | 8,146, 35.1 |
-
-The ramps one code lower outlast the slot's last edge in the search, so they come from scratch runs of the same deck with the command held 560 ns. At ss_cold the code-26 ramp ends 0.9 ns past 500 ns from the clock edge and 499.4 ns after the rise of ramp_run. The calibration post of these runs failed at the uncalibrated pulses (doc/failures.md), so their codes were read on the CODE pins just before TRIM_EN rose. They gave CAL_DONE 69.125, 70.25 and 68.125 us after enable and on-times of 503.97, 499.81 and 495.13 ns at tt, ss_cold and ff_hot.
-
 Whole-converter runs cost, in accepted time points and Newton iterations (the same CI run):
 
 | run | time points | iterations |
@@ -86,6 +76,16 @@ Whole-converter runs cost, in accepted time points and Newton iterations (the sa
 | efficiency, four cycles, tt / ss_cold / ff_hot (trim) | 34,907 / 38,356 / 31,557 | 158,151 / 180,569 / 140,947 |
 
 A pulse costs about 570 points at 1.8 V (trim-mode deck at tt, code 14, 1 mA, schematic, scratch `ngspice` runs of 2026-12-24). About 130 of them are steps under 0.1 ns at the edges of the logic, the up-shifters, the driver and LX, which come from the truncation error of the circuit's own charges and not from the step control. A start-up run holds the calibration at enable, about 20,000 points, and at 1.8 V about 120 pulses.
+
+The trim search now times each timer ramp as the calibrator counts it. A source drives the ramp command 0.51 ns after each clock edge through the kit inverter and up-shifter, the ramp is timed from the edge to ramp_done at the down-shifter's output, and a trial is long when the calibrator's edge count over its ramps reaches 64. The search before it timed the ramp from ramp_run, which left out the command's path of 1.06 ns (ff_hot) to 1.46 ns (ss_cold), and so found 26 at ss_cold. With the search run alone (`python3 -m essfot.trim_search regulation --search-only` on the header and cells of each calibration run) and the calibration bench (`signoff sim signoff/essfot.toml calibration --corner C --samples 0`), schematic, 2026-12-25, the codes agree at every corner:
+
+| corner | calibration code | search code | longer ramp at the search code (ns) | shorter ramp one code lower (ns) | search cost (time points, user CPU s) |
+|---|---|---|---|---|---|
+| tt, 2.2 V | 14 | 14 | 498.9 | 507.1 | 7,890, 33.3 |
+| ss_cold, 1.8 V | 27 | 27 | 494.6 | 500.9 | 7,814, 41.9 |
+| ff_hot, 2.6 V | 4 | 4 | 491.1 | 501.4 | 8,146, 38.2 |
+
+The ramps one code lower outlast the slot's last edge in the search, so they come from scratch runs of the same deck with the command held 560 ns. At ss_cold the code-26 ramp ends 0.9 ns past 500 ns from the clock edge and 499.4 ns after the rise of ramp_run. The calibration post of these runs failed at the uncalibrated pulses (doc/failures.md), so their codes were read on the CODE pins just before TRIM_EN rose. They gave CAL_DONE 69.125, 70.25 and 68.125 us after enable and on-times of 503.97, 499.81 and 495.13 ns at tt, ss_cold and ff_hot.
 
 Block figures that no row judges, from `signoff sim` runs of 2026-12-23 unless dated:
 
