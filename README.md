@@ -77,6 +77,16 @@ Whole-converter runs cost, in accepted time points and Newton iterations (the sa
 
 A pulse costs about 570 points at 1.8 V (trim-mode deck at tt, code 14, 1 mA, schematic, scratch `ngspice` runs of 2026-12-24). About 130 of them are steps under 0.1 ns at the edges of the logic, the up-shifters, the driver and LX, which come from the truncation error of the circuit's own charges and not from the step control. A start-up run holds the calibration at enable, about 20,000 points, and at 1.8 V about 120 pulses.
 
+The trim search now times each timer ramp as the calibrator counts it. A source drives the ramp command 0.51 ns after each clock edge through the kit inverter and up-shifter, the ramp is timed from the edge to ramp_done at the down-shifter's output, and a trial is long when the calibrator's edge count over its ramps reaches 64. The search before it timed the ramp from ramp_run, which left out the command's path of 1.06 ns (ff_hot) to 1.46 ns (ss_cold), and so found 26 at ss_cold. With the search run alone (`python3 -m essfot.trim_search regulation --search-only` on the header and cells of each calibration run) and the calibration bench (`signoff sim signoff/essfot.toml calibration --corner C --samples 0`), schematic, 2026-12-25, the codes agree at every corner:
+
+| corner | calibration code | search code | longer ramp at the search code (ns) | shorter ramp one code lower (ns) | search cost (time points, user CPU s) |
+|---|---|---|---|---|---|
+| tt, 2.2 V | 14 | 14 | 498.9 | 507.1 | 7,890, 33.3 |
+| ss_cold, 1.8 V | 27 | 27 | 494.6 | 500.9 | 7,814, 41.9 |
+| ff_hot, 2.6 V | 4 | 4 | 491.1 | 501.4 | 8,146, 38.2 |
+
+The ramps one code lower outlast the slot's last edge in the search, so they come from scratch runs of the same deck with the command held 560 ns. At ss_cold the code-26 ramp ends 0.9 ns past 500 ns from the clock edge and 499.4 ns after the rise of ramp_run. The calibration post of these runs failed at the uncalibrated pulses (doc/failures.md), so their codes were read on the CODE pins just before TRIM_EN rose. They gave CAL_DONE 69.125, 70.25 and 68.125 us after enable and on-times of 503.97, 499.81 and 495.13 ns at tt, ss_cold and ff_hot.
+
 Block figures that no row judges, from `signoff sim` runs of 2026-12-23 unless dated:
 
 | figure | tt | ss_cold | ff_hot |
@@ -100,13 +110,13 @@ The clean-clone CI run of 9b69844 took about 81 minutes on 8 cores (74 in the sp
 
 `make flow` runs flow/run.sh, which takes the logic through the stock OpenROAD-flow-scripts flow for ihp-sg13g2, from synthesis with read_slang to a routed block with filler cells. It reads rtl/essfot_logic.sv, rtl/calibrator.sv, rtl/sequencer.sv and rtl/ramp_toggle.sv, leaves out the d_cosim wrapper, and works on one core in build/flow/orfs. The flow repairs and times the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners together, with 5% early and late derates on cell and net delays in flow/constraint.sdc. A hook after the final report (flow/corner_slack.tcl) adds the worst setup and hold slack of each corner to the flow's metrics. The script prints those four slacks and the detailed router's violation count, and fails if any of them is missing. The `flow` bench of signoff/essfot.toml runs the same script.
 
-We time every net that clocks a register as a clock of 125 ns. These are CLK, the ports ramp_done and zcd_out, and the clock pins of the four registers clocked by gates of the logic (pulse_phase on the fall of sw_on, and the set_phase and done_phase toggles on start, settle_start and release_wait). Paths between two of these clocks, from the asynchronous inputs and to the outputs are bounded at 10 ns and have no hold check. Inside the sequencer each crossing is a handshake through the converter whose next edge comes at least one timer reset, about 15 ns, later. The calibrator samples the end of a ramp against CLK without a synchroniser, so the 10 ns bound does not make that crossing safe.
+We time every net that clocks a register as a clock of 125 ns. These are CLK, the ports ramp_done and zcd_out, and the clock pins of the four registers clocked by gates of the logic (pulse_phase on the fall of sw_on, and the set_phase and done_phase toggles on start, settle_start and release_wait). Paths between two of these clocks, from the asynchronous inputs and to the outputs are bounded at 10 ns and have no hold check. Inside the sequencer each crossing is a handshake through the converter whose next edge comes at least one timer reset, about 15 ns, later. The calibrator's ramp flag, set by ramp_done, reaches the CLK domain only at the first stage of a two-flop synchroniser, so that path is declared false and carries no bound. The constraint file fails the flow if it cannot find that stage.
 
-The figures below come from the clean-clone CI run of e8df453 (run folder build/signoff/essfot/spec/flow/tt), whose flow took 379 CPU s on one core beside the converter runs. The block has 321 cells, 49 of them registers, on a die of 150 by 150 um.
+The figures below come from `signoff sim signoff/essfot.toml flow` with the synchronised calibrator (2026-12-25, run folder build/signoff/essfot.sim.flow/spec/flow/tt), whose flow took 246 CPU s on one core beside other runs. The block has 341 cells, 54 of them registers, on a die of 150 by 150 um. Before the synchroniser, the clean-clone CI run of e8df453 gave 321 cells and 49 registers, with slacks of 7.752 and 9.107 ns (setup) and 0.378 and 0.127 ns (hold).
 
 | figure | slow | fast |
 |---|---|---|
-| worst setup slack (ns) | 7.752 | 9.107 |
+| worst setup slack (ns) | 7.625 | 9.065 |
 | worst hold slack (ns) | 0.378 | 0.127 |
 | detailed-route violations | 0 | |
 
@@ -127,11 +137,15 @@ Every whole-converter deck includes benches/board.spice and ip/essfot.spice and 
 - ngspice has one max step for a whole run, so the board model has a step control: branches that read the macro's nets and hold the step near 10 ns while the timer or the detector runs, near 0.4 ns while a logic input or the switch gate swings, and leave it free to grow to 200 ns between bursts.
 - A gate flip crossed in one step of 1 ns or more fails Newton now and then, and the kit's OSDI devices never recover from it. So every slow net ahead of a flip has a 0.4 ns term too: the first and second stages of the timer comparator, the detector's second stage and its first-stage tap while it runs, the bias_ok buffer and the detector timeout. The feedback comparator's second stage has a 4 ns term where fb_low's inverter flips, since it crosses that region over up to 2 us at a lower trip at light load. C1 has a window of 0.595 to 0.625 V at every decision, which holds the on-time within 0.3 ns of a run at a 1 ns max step.
 
+The calibration clock is the one exception to the specification's real edges. The CLK pin feeds only the logic's input bridge, which reads its level at the accepted time points, so the shape of an edge reaches no analog net and a real edge only moves the sampled edge by a fixed part of its rise. A run with 1 ns edges shows what the step avoids (the calibration bench at tt on a scratch copy of benches/board.spice whose bclk ramps over 1 ns from each step's time, schematic, `signoff sim`, 2026-12-25). No time point is forced inside the ramp, so the solver stepped across it and the logic saw rising edges up to 31 ns after mid-edge, half periods of 0.51 to 115.5 ns and slots of 567 to 889 ns. It picked code 15 against 14 with the step clock, with CAL_DONE 69.052 against 69.125 us after enable and calibrated on-times of 496.0 to 496.2 ns against 503.8 to 504.0 ns, in 25,020 time points against 33,541.
+
 `make stress` counts the runs that stop: the timer stretched to at least 150 ramps at codes 0, 15 and 31 at 1.8 and 2.6 V, at the first landing's settings and at max steps of 3 to 20 ns, and the converter in trim mode at 200 uA with idle gaps ended by feedback trips. Its results go to build/stress/*/stress.txt.
 
 ## Logic bench and planted faults
 
-`make logic-bench` runs benches/logic_tb.sv in Icarus around a behavioural timer and detector, and the logic_bench and logic_reset rows judge the failures and unknown outputs that it prints. It runs 4936 cases and none fails on the RTL (CI run of e8df453).
+`make logic-bench` runs benches/logic_tb.sv in Icarus around a behavioural timer and detector, and the logic_bench and logic_reset rows judge the failures and unknown outputs that it prints. It runs 5076 cases and none fails on the RTL (`signoff sim signoff/essfot.toml logic`, 2026-12-25).
+
+The calibrator samples its ramp flag on every CLK edge into a two-flop synchroniser and counts only the second stage. The count therefore lags the ramp by two edges at its start and at its end alike, which leaves it at floor(t / 125 ns) and the threshold at 64, so the target stays 500 ns. The last ramp's final samples leave the synchroniser two cycles after its slot ends, and each step waits for them before it decides. Calibration takes 10 cycles (1.25 us) longer, and the first slot of each later step starts 875 ns after the one before. A `signoff sim` of the calibration bench at tt with this logic gave code 14 and an on-time of 503.98 ns (503.94 ns and code 14 before), with CAL_DONE 64.6 us after enable.
 
 A step of the search decides on the sum of the edge counts of its 16 ramps, and with equal ramps that sum is always a multiple of 16. Two groups of trials give the ramps of a step different lengths:
 
@@ -140,11 +154,13 @@ A step of the search decides on the sum of the edge counts of its 16 ramps, and 
 
 Both groups judge every step on the crossing times that the bench's timer drove. All 16 ramps must run one trial code, and the next trial code, or the final code, must show what their sum decides.
 
+A third group puts the boundary step's ramp ends on a clock edge to the picosecond, and 1 ps, 10 ps and 1 ns either side of it, at five boundary codes. Every ramp of the step, the last alone or the first alone ends there, or the last ramp ends at the third edge while the others run past 500 ns. A ramp that ends within 2 ps of an edge may count either way, and any other must count by its side of the edge.
+
 Each planted fault is a patch that a [[fault]] entry in signoff/essfot.toml applies to a copy with `patch -p1`:
 
 - bias_no_kick leaves out the start-up kick of the bias core and fails bias_startup.
 - code_net_pins gives the VIN-level code nets the names of the CODE pins and fails quiescent.
-- calibrator_last_edge leaves the final edge of a step's last ramp out of the sum and compares the rest against 63, so a step whose last ramp alone ends short reads as long. It fails logic_bench with 14 misses, 10 of them in the sum-of-counts trials. The bench with equal ramps only passes it.
+- calibrator_last_edge leaves the final edge of a step's last ramp out of the sum and compares the rest against 63, so a step whose last ramp alone ends short reads as long. It fails logic_bench with 44 misses: 30 in the clock-edge trials, 10 in the sum-of-counts trials and 4 in the unequal-ramp trials (a patched copy under `signoff sim signoff/essfot.toml logic`, 2026-12-25). The bench with equal ramps only passes it.
 
 ## Commands
 
