@@ -15,7 +15,7 @@ rhold hold voutb 50m
 * each the on-time, the fall of the inductor current and the detector's response. Then TRIM_EN
 * rises with TRIM at 15, the calibrator's first trial, and after the 24 settling ramps two more
 * pulses give the uncalibrated on-time, which no ramp end of the search cuts.
-.tran 2n {72u + 4 * (0.8u + 0.5u * vdd / (3.15 - vdd)) + 24 * 0.75u + 3 * (0.8u + 0.6u * vdd / (3.15 - vdd))} 0 200n
+.tran 2n {72u + 4 * (0.8u + 0.5u * vdd / (3.15 - vdd)) + 24 * 0.75u + 4 * (0.8u + 0.6u * vdd / (3.15 - vdd))} 0 200n
 
 * UNCALIBRATED PULSES
 * Two toggle flip-flops count the rises of LX after CAL_DONE, and a flip-flop clocked by the
@@ -37,11 +37,21 @@ atrim_out [trim_held] [trim_late] trim_out
 
 * RUN END
 * The post reads the first three whole pulses after CAL_DONE at LX and at the logic's command,
-* then the two uncalibrated ones. The run ends once LX has risen through three quarters of VIN
-* at the end of the fifth and sw_on_n through three quarters of VDDL at the end of the third:
-* `autostop` ends a run once every .meas is met. The .tran stop above is only a cap.
-.meas tran t_fifth_lx_rise when v(lx)={0.75 * vdd} rise=5
+* then the two uncalibrated ones. A third pulse command after TRIM_EN starts only once the second
+* uncalibrated pulse and its detector phase have ended, and the run ends there: `autostop` ends a
+* run once every .meas is met. LX itself would miscount, since its ring after a diode conduction
+* crosses any level between ground and VIN. The .tran stop above is only a cap.
+.model uncal_in adc_bridge in_low={0.5 * vlogic} in_high={0.5 * vlogic} rise_delay=1n fall_delay=1n
+.model uncal_not d_inverter rise_delay=1n fall_delay=1n
+auncal_bridge [xessfot.sw_on_n] [uncal_command_n] uncal_in
+auncal_not uncal_command_n uncal_command uncal_not
+auncal_b0 trim_held uncal_command null trim_nheld uncal_b0 uncal_nb0 trim_tff
+auncal_b1 trim_held uncal_nb0 null trim_nheld uncal_b1 uncal_nb1 trim_tff
+auncal_third [uncal_b0 uncal_b1] uncal_third trim_and
+auncal_out [uncal_third] [uncal_done] trim_out
+rtrim_done uncal_done 0 1meg
 .meas tran t_third_command_end when v(xessfot.sw_on_n)={0.75 * vlogic} rise=3
+.meas tran t_uncalibrated_end when v(uncal_done)=0.5 rise=1
 
 .control
 set wr_singlescale
