@@ -2,7 +2,7 @@ RTL := rtl/essfot_logic.sv rtl/calibrator.sv rtl/sequencer.sv rtl/ramp_toggle.sv
 BUILD := build
 PYTHON ?= python3
 
-.PHONY: all rtl logic-bench gmid flow test signoff startup stress clean
+.PHONY: all rtl logic-bench gmid flow test signoff startup trim-startup stress clean
 
 all: rtl
 
@@ -38,6 +38,13 @@ signoff: rtl
 # The start-up bench at tt, at 1.8, 2.2 and 2.6 V
 startup: rtl
 	signoff sim signoff/essfot.toml startup --corner tt --samples 0
+
+# The start-up in trim mode at every corner, outside CI, each in its own run folder
+trim-startup: rtl
+	for corner in tt ss_cold ff_hot; do \
+	  signoff sim signoff/essfot.toml trim_startup --corner $$corner --samples 0 \
+	    --out $(BUILD)/trim_startup/$$corner > $(BUILD)/trim_startup_$$corner.log 2>&1 & \
+	done; wait; cat $(BUILD)/trim_startup_*.log
 
 # STRESS (outside CI)
 # Each line counts the runs that stop into build/stress/*/stress.txt. a98d7e7 is the first

@@ -353,7 +353,10 @@ def converter_deck(bench, header, netlist, code):
     body = re.sub(r"^\.include\s+(\S+)\s*$", lambda found: included(bench, found.group(1)), body,
                   flags=re.MULTILINE | re.IGNORECASE)
     # The logic ignores the clock in trim mode, and each of its cycles costs about 60 time points.
-    values = {"trim_en": 1, "t_first": FIRST_PULSE, "clk_cycles": 1}
+    # The start-up deck starts from enable, so it has no first-pulse time to set.
+    values = {"trim_en": 1, "clk_cycles": 1}
+    if bench != "startup":
+        values["t_first"] = FIRST_PULSE
     values.update({f"trim{bit}": value for bit, value in code_bits(code).items()})
     for name, value in values.items():
         body, count = re.subn(rf"^(\.param\b.*\b{name}=)\S+", rf"\g<1>{value}", body, flags=re.MULTILINE)
@@ -432,7 +435,7 @@ def trim_search(bench, search_only=False):
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("bench", choices=["regulation", "efficiency"])
+    parser.add_argument("bench", choices=["regulation", "efficiency", "startup"])
     parser.add_argument("--search-only", action="store_true", help="stop after the timer search")
     args = parser.parse_args(argv)
     try:

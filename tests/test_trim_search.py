@@ -212,3 +212,12 @@ def test_converter_deck_in_trim_mode():
     assert "$ROOT" not in deck
     assert ".include benches/board.spice" not in deck
     assert ".subckt essfot VIN VSS PGND LX VOUT VREF VDDL EN CLK TRIM_EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0" in lines
+
+
+def test_startup_deck_in_trim_mode_keeps_its_run_end():
+    deck = trim_search.converter_deck("startup", CASES / "trim_header.spice", CASES / "cells.spice", 27)
+    lines = deck.splitlines()
+    assert ".param trim_en=1 trim4=1 trim3=1 trim2=0 trim1=1 trim0=1" in lines
+    assert ".param iload=1m ten=1u clk_phase=0 clk_cycles=1" in lines
+    assert not any("t_first" in line for line in lines if line.startswith(".param"))
+    assert "stop when v(run_done) > 0.5" in lines
