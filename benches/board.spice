@@ -164,6 +164,7 @@ bstep_edge step_edge_drive 0 v={sin(2 * pi * time / step_period_edge) * min(1, 6
 + + max(0, (v(xessfot.xzcd.d2) - 0.05) * (0.6 - v(xessfot.xzcd.d2)) * 2.1 * v(xessfot.zcd_en) / vdd)
 + + max(0, (v(xessfot.xbias.stage1) / vdd - 0.1) * (0.9 - v(xessfot.xbias.stage1) / vdd))
 + + max(0, (v(xessfot.xzcd.timeout_b) / vdd - 0.1) * (0.9 - v(xessfot.xzcd.timeout_b) / vdd))
++ + max(0, (v(xessfot.xlimit.limit) / vdd - 0.2) * (0.6 - v(xessfot.xlimit.limit) / vdd) * 4)
 + + max(0, (v(xessfot.xtimer.ramp) - window_low) * (window_high - v(xessfot.xtimer.ramp))
 + * 0.64 / ((window_high - window_low) * (window_high - window_low)))
 + ))}

@@ -24,6 +24,10 @@ xzcd VIN VSS LX VOUT ib_zcd zcd_en zcd_out zcd_timeout zcd
 xdriver VIN PGND sw_on gate driver
 xswitch LX gate PGND power_nmos
 
+* ON-TIME BOUND
+* clear is ramp_done or the bound's own decision, so a pulse ends without a ramp end too.
+xlimit VIN VSS sw_on ramp_run ramp_done clear ontime_limit
+
 * UP-SHIFTERS
 * The logic drives each one through a kit inverter at VDDL, so it sends the complement.
 xinv_bias_en bias_en_l bias_en_n VDDL VSS sg13g2_inv_1
@@ -37,11 +41,11 @@ xinv_code2 code2_l code2_n VDDL VSS sg13g2_inv_1
 xinv_code1 code1_l code1_n VDDL VSS sg13g2_inv_1
 xinv_code0 code0_l code0_n VDDL VSS sg13g2_inv_1
 
-* sw_on is cleared by ramp_done in the VIN domain, which ends every pulse at its own ramp end
-* even if VDDL collapses during it.
+* sw_on is cleared in the VIN domain, by ramp_done or at the latest by the on-time bound, which
+* ends every pulse even if VDDL collapses during it.
 xup_bias_en VDDL VIN VSS bias_en_l VSS bias_en lsup
 xup_fb_en VDDL VIN VSS fb_en_l VSS fb_en lsup
-xup_sw_on VDDL VIN VSS sw_on_l ramp_done sw_on lsup
+xup_sw_on VDDL VIN VSS sw_on_l clear sw_on lsup
 xup_ramp_run VDDL VIN VSS ramp_run_l VSS ramp_run lsup
 xup_zcd_en VDDL VIN VSS zcd_en_l VSS zcd_en lsup
 xup_code4 VDDL VIN VSS code4_l VSS code4_vin lsup

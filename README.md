@@ -26,7 +26,8 @@ All analog blocks use sg13_hv devices and run from VIN. The control logic is Sys
 | zcd | ip/zcd.spice | matched rppd dividers of LX and VOUT, comparator, powered only while zcd_en is high; a timeout of about 30 us from a trickle into 0.5 pF ends a wait in which LX never falls below VOUT |
 | driver | ip/driver.spice | tapered chain, turn-off slowed by a fast path that stops near the Miller plateau |
 | power_nmos | ip/power_nmos.spice | 2400 um sg13_hv_nmos at L = 0.45 um, about 1 Ohm |
-| lsup, lsdn | ip/lsup.spice, ip/lsdn.spice | level shifters between VDDL and VIN; lsup has a VIN-domain clear, and ramp_done clears the sw_on shifter |
+| lsup, lsdn | ip/lsup.spice, ip/lsdn.spice | level shifters between VDDL and VIN; lsup has a VIN-domain clear, and ramp_done or the on-time bound clears the sw_on shifter |
+| ontime_limit | ip/ontime_limit.spice | maximum on-time: 2 pF of cap_cmim discharged through about 510 kOhm of rppd while sw_on is high, tripped at half of VIN and latched until ramp_run falls; clears the sw_on shifter together with ramp_done |
 | damper | ip/damper.spice | cap_cmim behind rsil on VIN, VOUT, LX and the driver supply, which damps the bond-wire resonance |
 | top level | ip/essfot.spice | the blocks, the d_cosim logic and estimated wire loads |
 | logic | rtl/*.sv | calibrator, clock-free sequencer (no timer ramp in the detector wait), ramp flag of two toggles, top |

@@ -55,6 +55,10 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - If VDDL is lost while an output is high, the output stays high, since only off-state leakage can flip the latch, and a sw_on held high lets the inductor current run away. The up-shifter now has a VIN-domain clear, and ramp_done clears the sw_on shifter, so every pulse ends at its own ramp end. vddl_loss removes VDDL 250 ns into a pulse and shows the pulse ending 6.6 to 8.1 ns after the ramp at every corner and at 2.6 V, -20 C, with LX at most 3.47 V.
 - The first lighter up-shifter (output buffered from node_b, keeper on node_b) powered up high without VDDL (level_shift, VIN ramped over 5 us: 2.19, 1.79 and 2.59 V at tt, ss_cold and ff_hot). The PMOS gates on node_b coupled it up with VIN faster than node_a, and the weak keeper could not turn the race around. The output is now taken from node_a through one inverter, whose PMOS gate couples node_a up instead. Nine devices in place of fourteen, and the output stays at 0 V after the ramp at all three corners.
 
+## ontime_limit
+
+- A clear alone does not end a pulse while the logic still commands it. With sw_on_l held high and clear held high, the up-shifter's input pair keeps node_a low against the latch, and the output sat at 0.29, 0.56 and 0.93 V at ss_cold, tt and ff_hot (1.8, 2.2 and 2.6 V), with 120 to 400 uA through xclear_out and xout_p. The gate stayed at 0 V, so the switch is off, but a bound that re-armed whenever sw_on fell would have let the output return high and start a new pulse at once. The bound now latches its decision and re-arms only once ramp_run has fallen too, which the logic does only when it ends its command.
+
 ## logic
 
 - An on-time that started as the detector released inherited the running wait ramp (logic bench, release during a wait ramp, with the first landing's sequencer). wait_ramp was zcd_en && !ramp_done, so it fell with zcd_en while sw_on rose in the same instant, and ramp_run never fell. With the behavioural timer's reset and recovery times the next on-time was 1 ns, or short by the charge left on C1. The wait ramp now starts on the fall of ramp_done and ends only on its rise, and sw_on may start only with no wait ramp, no calibration ramp and ramp_done low. Fifteen release points at three timer settings gave full on-times. The wait ramps were later removed, when the detector got its own timeout (whole converter, below).
