@@ -47,6 +47,7 @@ set autostop
 run
 wrdata calibration.dat v(lx) v(vinb) v(cal_done) v(en) v(clk) v(xessfot.ramp_run) v(xessfot.ramp_run_n)
 + v(xessfot.sw_on_n) v(code4) v(code3) v(code2) v(code1) v(code0) v(trim_en)
+wrdata bound.dat v(xessfot.xlimit.limit) v(vin)
 rusage all
 * A run ended by autostop looks unfinished to batch mode, which would start it again.
 quit

@@ -32,6 +32,7 @@ stop when v(run_done) > 0.5
 run
 wrdata efficiency.dat v(voutb) v(cout_top) v(lx) v(xessfot.gate) v(xessfot.fb_low) i(vil) v(cal_done) v(en) v(vinb)
 + i(vstore) i(vddl_src) v(vddl) i(vload)
+wrdata bound.dat v(xessfot.xlimit.limit) v(vin)
 rusage all
 .endc
 .end

@@ -37,6 +37,7 @@ stop when v(run_done) > 0.5
 run
 wrdata startup.dat v(voutb) v(cout_top) v(lx) v(xessfot.gate) v(xessfot.fb_low) i(vil) v(cal_done) v(en) v(vinb)
 wrdata edges.dat v(xessfot.ramp_run) v(xessfot.ramp_done) v(xessfot.zcd_en) v(xessfot.zcd_out)
+wrdata bound.dat v(xessfot.xlimit.limit) v(vin)
 rusage all
 .endc
 .end

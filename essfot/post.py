@@ -21,6 +21,9 @@ CONVERTER = ["v(voutb)", "v(cout_top)", "v(lx)", "v(xessfot.gate)", "v(xessfot.f
              "v(en)", "v(vinb)"]
 POWER = CONVERTER + ["i(vstore)", "i(vddl_src)", "v(vddl)", "i(vload)"]
 EDGES = ["v(xessfot.ramp_run)", "v(xessfot.ramp_done)", "v(xessfot.zcd_en)", "v(xessfot.zcd_out)"]
+BOUND = ["v(xessfot.xlimit.limit)", "v(vin)"]
+BOUND_LEVEL = 0.5  # share of VIN
+BOUND_REARM = 0.1
 
 
 def run_folder():
@@ -61,6 +64,7 @@ def regulation_figures(wave, after, cycles, window=measure.cycle_window):
 
 def post_startup(folder):
     wave = read_wrdata(folder / "startup.dat", CONVERTER)
+    bound_figures(folder / "bound.dat")
     time = wave["time"]
     t_en = enable_time(wave)
 
@@ -87,8 +91,21 @@ def edge_figures(path, vin):
                                                                wave["v(xessfot.zcd_en)"], 0.5 * vin))
 
 
+def bound_figures(path):
+    """Pulses ended on the maximum on-time: rises of the bound's latched decision through half of VIN.
+
+    Each converter post prints this first, so that the count stands even when a later measurement fails.
+    """
+    wave = read_wrdata(path, BOUND)
+    vin = np.max(wave["v(vin)"])
+    rises = measure.rearmed_rises(wave["time"], wave["v(xessfot.xlimit.limit)"], BOUND_LEVEL * vin,
+                                  BOUND_REARM * vin)
+    figure("bound_pulses", len(rises))
+
+
 def post_regulation(folder):
     wave = read_wrdata(folder / "regulation.dat", CONVERTER)
+    bound_figures(folder / "bound.dat")
     time = wave["time"]
     cal_done = measure.first_rise(time, wave["v(cal_done)"], 0.5 * np.max(wave["v(cal_done)"]), enable_time(wave))
     regulation_figures(wave, cal_done, REGULATION_CYCLES)
@@ -96,6 +113,7 @@ def post_regulation(folder):
 
 def post_efficiency(folder):
     wave = read_wrdata(folder / "efficiency.dat", POWER)
+    bound_figures(folder / "bound.dat")
     time = wave["time"]
     cal_done = measure.first_rise(time, wave["v(cal_done)"], 0.5 * np.max(wave["v(cal_done)"]), enable_time(wave))
     start, stop = regulation_figures(wave, cal_done, EFFICIENCY_CYCLES)
@@ -119,6 +137,7 @@ COMMAND_TIE = 1e-9  # the first pulse's command falls in the logic event that ra
 
 def post_calibration(folder):
     wave = read_wrdata(folder / "calibration.dat", CALIBRATION)
+    bound_figures(folder / "bound.dat")
     time = wave["time"]
     vin = np.mean(wave["v(vinb)"])
     logic_high = np.max(wave["v(cal_done)"])
@@ -164,9 +183,77 @@ def post_calibration(folder):
     uncalibrated = 1e9 * measure.low_pulse_widths(time, wave["v(lx)"], 0.5 * vin, trim, UNCALIBRATED_PULSES)
     figure("ton_uncal_ns", np.mean(uncalibrated))
     figure("ton_uncal_spread_ns", np.ptp(uncalibrated))
+    figure("code", code_at_end(wave, logic_high))
+
+
+VIN_AFTER_EN = CONVERTER + ["v(vin)", "v(xessfot.bias_ok_l)", "v(code4)", "v(code3)", "v(code2)", "v(code1)",
+                             "v(code0)"]
+
+
+def code_at_end(wave, logic_high):
     bits = ["v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)"]
-    code = sum(2 ** (4 - index) * int(wave[bit][-1] > 0.5 * logic_high) for index, bit in enumerate(bits))
-    figure("code", code)
+    return sum(2 ** (4 - index) * int(wave[bit][-1] > 0.5 * logic_high) for index, bit in enumerate(bits))
+
+
+def post_vin_after_en(folder):
+    wave = read_wrdata(folder / "vin_after_en.dat", VIN_AFTER_EN)
+    bound_figures(folder / "bound.dat")
+    time = wave["time"]
+    vin = wave["v(vin)"][-1]
+    logic_high = np.max(wave["v(en)"])
+    t_en = enable_time(wave)
+    if np.any(wave["v(vin)"][time <= t_en] > 0.1 * vin):
+        raise MeasurementError("VIN was up before EN")
+
+    # bias_ok as the logic sees it, and all that came before it
+    bias_ok = measure.first_rise(time, wave["v(xessfot.bias_ok_l)"], 0.5 * logic_high, t_en)
+    figure("t_bias_ok_us", 1e6 * (bias_ok - t_en))
+    figure("vin_at_bias_ok_v", np.interp(bias_ok, time, wave["v(vin)"]))
+    before = time < bias_ok
+    figure("gate_before_ok_max_v", np.max(wave["v(xessfot.gate)"][before]))
+    figure("il_before_ok_max_ma", 1e3 * np.max(np.abs(wave["i(vil)"][before])))
+
+    cal_done = measure.first_rise(time, wave["v(cal_done)"], 0.5 * logic_high, bias_ok)
+    figure("t_cal_us", 1e6 * (cal_done - t_en))
+    figure("code", code_at_end(wave, logic_high))
+    turn_ons = measure.rearmed_rises(time, wave["v(xessfot.gate)"], TURN_ON_LEVEL * vin, TURN_ON_REARM * vin)
+    if len(turn_ons) == 0:
+        raise MeasurementError("no pulse after bias_ok")
+    figure("first_pulse_after_cal_us", 1e6 * (turn_ons[0] - cal_done))
+    widths = 1e9 * measure.low_pulse_widths(time, wave["v(lx)"], 0.5 * vin, bias_ok, len(turn_ons))
+    figure("ton_ns", measure.farthest_from(widths, TARGET_NS))
+
+    entry = measure.band_entry(time, wave["v(cout_top)"], *BAND, after=cal_done)
+    figure("t_band_us", 1e6 * (entry - t_en))
+    figure("vout_max", np.max(wave["v(voutb)"][time >= t_en]))
+    regulation_figures(wave, entry, STARTUP_CYCLES, measure.cycle_end_window)
+    bound_figures(folder / "bound.dat")
+
+
+RESTART = CONVERTER + ["v(xessfot.zcd_timeout)"]
+
+
+def post_restart(folder):
+    wave = read_wrdata(folder / "restart.dat", RESTART)
+    bound_figures(folder / "bound.dat")
+    time = wave["time"]
+    vin = np.mean(wave["v(vinb)"])
+    t_en = enable_time(wave)
+    figure("vcap_at_en_v", np.interp(t_en, time, wave["v(cout_top)"]))
+
+    # Waits ended by the detector's timeout, not by LX falling below VOUT
+    timeouts = measure.crossings(time, wave["v(xessfot.zcd_timeout)"], 0.5 * vin, "rise")
+    figure("timeouts", np.count_nonzero(timeouts > t_en))
+    currents = turn_on_currents(wave)
+    figure("pulses", len(currents))
+    figure("il_turn_on_max_ma", 1e3 * abs(measure.worst_magnitude(currents)))
+    figure("il_peak_ma", 1e3 * np.max(wave["i(vil)"][time > t_en]))
+    figure("lx_peak_v", np.max(wave["v(lx)"][time > t_en]))
+    figure("vcap_max", np.max(wave["v(cout_top)"][time > t_en]))
+
+    # the band on the capacitor, as in the start-up bench
+    entry = measure.band_entry(time, wave["v(cout_top)"], *BAND, after=t_en)
+    figure("t_band_us", 1e6 * (entry - t_en))
 
 
 QUIESCENT = ["v(cal_done)", "v(en)", "v(clk)", "v(lx)", "i(vsense_vin)", "i(vsense_vout)"]
@@ -206,6 +293,8 @@ POSTS = {
     "efficiency": post_efficiency,
     "calibration": post_calibration,
     "quiescent": post_quiescent,
+    "vin_after_en": post_vin_after_en,
+    "restart": post_restart,
 }
 
 

@@ -10,6 +10,10 @@ from essfot.waveform import MeasurementError, crossings, read_wrdata
 CASES = pathlib.Path(__file__).parent / "cases"
 
 
+def copy_bound(folder):
+    (folder / "bound.dat").write_bytes((CASES / "bound.dat").read_bytes())
+
+
 def load_pulses():
     return read_wrdata(CASES / "pulses.dat", ["v(lx)", "v(vinb)"])
 
@@ -213,6 +217,7 @@ def test_efficiency_window_outside_record_fails():
 
 def test_efficiency_figures(tmp_path, capsys):
     (tmp_path / "efficiency.dat").write_bytes((CASES / "efficiency.dat").read_bytes())
+    copy_bound(tmp_path)
     assert post.main(["efficiency", "--folder", str(tmp_path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     # four 20 us cycles from 29.95 us: 3.752 mW * 80 us = 300.16 nJ in; 1 mA * 3.0005 V * 80 us = 240.04 nJ
@@ -220,6 +225,7 @@ def test_efficiency_figures(tmp_path, capsys):
     assert float(printed["efficiency_pct"]) == pytest.approx(84.66896, abs=1e-3)
     assert float(printed["vout_mean"]) == pytest.approx(3.0005, abs=1e-5)
     assert int(float(printed["pulses"])) == 9
+    assert float(printed["bound_pulses"]) == 0
 
 
 def test_efficiency_with_four_cycle_starts_fails(tmp_path):
@@ -270,6 +276,7 @@ def test_startup_figures(tmp_path, capsys):
 
     (tmp_path / "startup.dat").write_bytes((CASES / "converter.dat").read_bytes())
     write_edges(tmp_path / "edges.dat", double_done=False, double_zcd=True)
+    copy_bound(tmp_path)
     assert post.main(["startup", "--folder", str(tmp_path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     # enable reads at 0.95 us, between the samples of its step; the capacitor crosses 2.91 V 0.11 / 0.2 of the
@@ -286,6 +293,7 @@ def test_startup_figures(tmp_path, capsys):
     assert float(printed["t_cal_us"]) == pytest.approx(29.0, abs=0.2)
     assert float(printed["ramp_done_rises_max"]) == 1
     assert float(printed["zcd_out_rises_max"]) == 2
+    assert float(printed["bound_pulses"]) == 0
 
 
 def test_startup_without_its_edge_record_fails(tmp_path):
@@ -354,6 +362,7 @@ def test_edge_counts_without_a_window_fail():
 
 def test_calibration_figures(tmp_path, capsys):
     (tmp_path / "calibration.dat").write_bytes((CASES / "calibration.dat").read_bytes())
+    copy_bound(tmp_path)
     assert post.main(["calibration", "--folder", str(tmp_path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["ton_ns"]) == pytest.approx(378.0, abs=0.5)
@@ -368,6 +377,7 @@ def test_calibration_figures(tmp_path, capsys):
     assert float(printed["ton_uncal_spread_ns"]) == pytest.approx(2.0, abs=0.1)
     assert float(printed["t_cal_us"]) == pytest.approx(11.0, abs=0.01)
     assert int(float(printed["code"])) == 13
+    assert float(printed["bound_pulses"]) == 0
 
 
 def test_calibration_command_in_the_cal_done_event_pairs_with_its_pulse(tmp_path, capsys):
@@ -382,6 +392,7 @@ def test_calibration_command_in_the_cal_done_event_pairs_with_its_pulse(tmp_path
     rows = [" ".join(["time"] + columns)]
     rows += [" ".join(f"{wave[name][index]:.12e}" for name in ["time"] + columns) for index in range(len(time))]
     (tmp_path / "calibration.dat").write_text("\n".join(rows) + "\n")
+    copy_bound(tmp_path)
     assert post.main(["calibration", "--folder", str(tmp_path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     # each command is 12 ns shorter than its own pulse, and LX, read at a third of its swing, reads a
@@ -392,6 +403,7 @@ def test_calibration_command_in_the_cal_done_event_pairs_with_its_pulse(tmp_path
 
 def test_uncalibrated_on_time_shorter_than_the_target(tmp_path, capsys):
     (tmp_path / "calibration.dat").write_bytes((CASES / "calibration_short.dat").read_bytes())
+    copy_bound(tmp_path)
     assert post.main(["calibration", "--folder", str(tmp_path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["ton_uncal_ns"]) == pytest.approx(422.0, abs=0.5)

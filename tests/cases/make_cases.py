@@ -127,6 +127,14 @@ def calibration(name="calibration.dat", uncalibrated=(595, 597)):
                            command] + bits + [trim_enable]))
 
 
+def bound():
+    # no pulse ended on the bound over 100 us at 2.2 V; the decision rises to 0.45 V once, as it does
+    # when a ramp end comes near the trip
+    time = np.unique(np.concatenate([np.arange(0, 100e-6, 100e-9), np.arange(49.8e-6, 50.2e-6, 5e-9)]))
+    limit = 0.45 * np.exp(-(((time - 50e-6) / 50e-9) ** 2))
+    write("bound.dat", ["v(xessfot.xlimit.limit)", "v(vin)"], np.column_stack([time, limit, np.full_like(time, 2.2)]))
+
+
 def broken():
     good = (HERE / "pulses.dat").read_text().splitlines()
     (HERE / "truncated.dat").write_text("\n".join(good[:200] + [good[200][:15]]) + "\n")
@@ -141,4 +149,5 @@ if __name__ == "__main__":
     efficiency()
     calibration()
     calibration("calibration_short.dat", (420, 424))
+    bound()
     broken()

@@ -34,7 +34,7 @@ All analog blocks use sg13_hv devices and run from VIN. The control logic is Sys
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads. Nothing is drawn or extracted yet, and the real-number model is not built. The figures come from the clean-clone CI runs of 9b69844 and e8df453 (2026-12-24, run folders build/signoff/essfot/spec/*), which ran every bench whole and gave the same converter figures, time points and iterations. The logic bench and flow figures come from the run of e8df453.
+Every figure below comes from the schematic with estimated wire loads. Nothing is drawn or extracted yet, and the real-number model is not built. The figures come from the clean-clone CI runs of 9b69844 and e8df453 (2026-12-24, run folders build/signoff/essfot/spec/*), which ran every bench whole and gave the same converter figures, time points and iterations. The logic bench and flow figures come from the run of e8df453. The ontime_bound rows come from `signoff sim signoff/essfot.toml ontime_limit` at each corner (2026-12-25), with `--samples 16` at tt for the mismatch row.
 
 | row | bench figure | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -48,6 +48,11 @@ Every figure below comes from the schematic with estimated wire loads. Nothing i
 | switch_leakage (project) | power_leak.ileak_na | at most 90 nA at ff_hot | | | 33.5 |
 | vddl_loss_lx_peak (project) | vddl_loss.lx_peak_v, VDDL lost mid-pulse at 2.6 V, -20 C | at most 3.6 V | 3.457 | 3.466 | 3.446 |
 | vddl_loss_il_peak (project) | vddl_loss.il_peak_ma, same run | at most 75 mA | 50.5 | 59.4 | 42.6 |
+| ontime_bound (project) | ontime_limit.t_limit_ns, LX width of a pulse with no ramp end; 1.8 / 2.6 V | at least 540 ns | 777.1 / 752.4 | 949.4 / 911.4 | 626.0 / 608.7 |
+| ontime_bound_mismatch (project) | the same, 16 fixed-seed samples at tt; 1.8 / 2.6 V | at least 540 ns | 771.3 to 781.9 / 748.2 to 755.5 | | |
+| ontime_bound_uncalibrated (project) | the same at ss_cold, above the mid-scale uncalibrated pulse | at least 600 ns | | 949.4 / 911.4 | |
+| ontime_bound_il_peak (project) | ontime_limit.il_peak_ma, same pulse; 1.8 / 2.6 V | at most 120 mA | 61.5 / 86.6 | 74.8 / 104.5 | 49.8 / 70.3 |
+| ontime_bound_lx_peak (project) | ontime_limit.lx_peak_v, same pulse; 1.8 / 2.6 V | at most 3.6 V | 3.400 / 3.433 | 3.475 / 3.511 | 3.309 / 3.338 |
 | ton_calibrated | calibration.ton_ns, farthest of 3 LX widths from 500 ns | 480 to 520 ns | 503.94 (code 14) | 499.61 (code 27) | 495.14 (code 4) |
 | ton_calibrated_mismatch | the same, 16 fixed-seed samples at tt | 480 to 520 ns | 496.56 to 506.32, every sample | | |
 | ton_uncalibrated (stretch) | calibration.ton_uncal_ns, mean of the first 16 calibration ramps, code 15 | printed | 492.5; 473.2 to 501.1 over the samples | 501.6 | 405.7 |
@@ -92,8 +97,15 @@ Block figures that no row judges, from `signoff sim` runs of 2026-12-23 unless d
 | driver turn-off minus turn-on delay (ns) | 4.64 | 4.55 | 4.35 |
 | pad L·di/dt at turn-off (mV) | 16.2 | 18.6 | 18.0 |
 | lsup rise / fall / clear (ns) | 0.46 / 1.62 / 0.48 | | |
+| on-time bound, trip to LX rise (ns); 1.8 / 2.6 V, 2026-12-25 | 7.4 / 5.2 | 7.7 / 4.8 | 7.6 / 5.7 |
+| on-time bound, ramp_run fall to the timing node back at 99% of VIN (ns); 1.8 / 2.6 V | 57.0 / 38.2 | 71.5 / 49.4 | 46.8 / 31.6 |
+| on-time bound, its decision at a 500 ns ramp end (V); 1.8 / 2.6 V | 0.022 / 0.058 | 0.019 / 0.027 | 0.083 / 0.206 |
+| sw_on / VIN current while the logic still commands a bound-ended pulse (V / uA); 1.8 V | 0.41 / 3.4 | 0.29 / 3.1 | 0.56 / 5.3 |
+| the same at 2.6 V (V / uA) | 0.72 / 9.3 | 0.50 / 4.6 | 0.93 / 31.6 |
 
 The timer's ramp at the DAC codes was last measured with 21 reference units; with the 22 units now in the netlist only the calibration runs above measure it. The lsup figures at ss_cold and ff_hot were measured with a 4 um clear device (clear 0.19 and 0.07 ns), before it became 1 um.
+
+The ontime_limit bench drives the sw_on and ramp_run up-shifters as the logic does, with the board's inductor and Schottky and a 3.0 V output on the switch. Two pulses get no ramp end and a third ends on ramp_done at 500 ns. In a bound-ended pulse the 2 pF node falls from VIN through the rppd resistor to about 0.48 of VIN, the decision latches and clears the up-shifter, and LX rises 5 to 8 ns later. The node is then held near 0.1 V until ramp_run falls, and is back at VIN within 72 ns. The bound moves 3 to 4% between 1.8 and 2.6 V and spans 1.50:1 to 1.52:1 from ff_hot to ss_cold. The hand estimate R·C·ln(1/0.48), with 510 kOhm and 2.0 pF, gives 749 ns against the 752 to 777 ns measured at tt. While the logic still commands an ended pulse, the up-shifter's output sits at 0.29 to 0.93 V against the clear, below the driver's threshold, so the gate stays at 0 V.
 
 The clean-clone CI run of 9b69844 took about 81 minutes on 8 cores (74 in the spec check, 6 in the faults check) and 557 CPU minutes in the runs whose time it read (1,621,557 accepted time points, 7,712,633 Newton iterations), against a budget of 200. The 19 calibration runs took 183 of them and the nine start-up runs 224. Its longest run was the start-up at ss_cold and 1.8 V, 2,186 CPU s. Every time-out is doubled. None of its whole-converter runs stopped. The run of e8df453, with the flow bench and the logic fault added, took about 80 minutes, 32,998 CPU s in the runs whose time it read and 380 s in the flow. doc/failures.md keeps what was tried.
 
