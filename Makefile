@@ -2,7 +2,7 @@ RTL := rtl/essfot_logic.sv rtl/calibrator.sv rtl/sequencer.sv rtl/ramp_toggle.sv
 BUILD := build
 PYTHON ?= python3
 
-.PHONY: all rtl logic-bench gmid flow test signoff startup stress clean
+.PHONY: all rtl logic-bench gmid flow test signoff startup vin-after-en restart stress clean
 
 all: rtl
 
@@ -38,6 +38,15 @@ signoff: rtl
 # The start-up bench at tt, at 1.8, 2.2 and 2.6 V
 startup: rtl
 	signoff sim signoff/essfot.toml startup --corner tt --samples 0
+
+# ENABLE SEQUENCE (outside CI)
+# VIN ramped from 0 V after EN, at tt and 2.2 V
+vin-after-en: rtl
+	signoff sim signoff/essfot.toml vin_after_en --corner tt --samples 0
+
+# Re-enable with the output at VIN less a diode drop, at tt, 2.6 V and 5 mA, in trim mode at code 14
+restart: rtl
+	signoff sim signoff/essfot.toml restart --corner tt --at vdd=2.6 --samples 0
 
 # STRESS (outside CI)
 # Each line counts the runs that stop into build/stress/*/stress.txt. a98d7e7 is the first

@@ -14,9 +14,11 @@ ESSFOT re-enable with the output at VIN less a diode drop, 5 mA load
 * passed VIN.
 * Trim mode at code 14, the code that the trim search finds at tt, skips the 20,000 points of
 * calibration, which this case does not exercise; another corner needs its own code.
-* The max step is 20 ns. At 200 ns the first run stopped 0.5 us after EN with 'timestep too
-* small' (tt, 2.6 V), with the step grown to 150 ns while the bias started.
-.tran 2n 800u 0 20n
+* The max step is 20 ns and the charge tolerance ngspice's own. At the board's 200 ns and
+* 5e-14 C the run stopped with 'timestep too small' 0.5 us after EN, while the bias started,
+* and at 20 ns with 5e-14 C it stopped at 130.9 us, as the fourth pulse started (tt, 2.6 V).
+.option chgtol=1e-14
+.tran 2n 400u 0 20n
 
 .control
 set wr_singlescale

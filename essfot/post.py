@@ -24,6 +24,7 @@ EDGES = ["v(xessfot.ramp_run)", "v(xessfot.ramp_done)", "v(xessfot.zcd_en)", "v(
 BOUND = ["v(xessfot.xlimit.limit)", "v(vin)"]
 BOUND_LEVEL = 0.5  # share of VIN
 BOUND_REARM = 0.1
+BOUND_MIN_VIN = 1.0
 
 
 def run_folder():
@@ -97,9 +98,11 @@ def bound_figures(path):
     Each converter post prints this first, so that the count stands even when a later measurement fails.
     """
     wave = read_wrdata(path, BOUND)
-    vin = np.max(wave["v(vin)"])
-    rises = measure.rearmed_rises(wave["time"], wave["v(xessfot.xlimit.limit)"], BOUND_LEVEL * vin,
-                                  BOUND_REARM * vin)
+    vin = wave["v(vin)"]
+    # The level follows VIN, which may still be rising. Below BOUND_MIN_VIN the bound's inputs are
+    # not yet driven and its output drifts up with VIN (0.64 V at 0.70 V in the VIN-after-EN run).
+    share = np.where(vin >= BOUND_MIN_VIN, wave["v(xessfot.xlimit.limit)"] / np.maximum(vin, BOUND_MIN_VIN), 0.0)
+    rises = measure.rearmed_rises(wave["time"], share, BOUND_LEVEL, BOUND_REARM)
     figure("bound_pulses", len(rises))
 
 

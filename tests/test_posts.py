@@ -192,6 +192,18 @@ def test_bound_pulse_with_a_chattering_edge_counts_once(tmp_path, capsys):
     assert figures(capsys)["bound_pulses"] == 2
 
 
+def test_bound_pulses_follow_a_rising_vin(tmp_path, capsys):
+    # VIN rises from 0 to 2.2 V over 40 us; the decision drifts to 0.6 V with VIN at 0.7 V, which is
+    # no pulse, and a trip at 1.3 V reaches 0.73 V, above half of VIN there but below half of 2.2 V
+    time = np.arange(0, 60e-6, 5e-9)
+    vin = np.interp(time, [0, 40e-6, 60e-6], [0, 2.2, 2.2])
+    limit = np.where((time > 12e-6) & (time < 13e-6), 0.6, 0.0)
+    limit[(time > 23.6e-6) & (time < 23.7e-6)] = 0.73
+    write_wave(tmp_path / "bound.dat", post.BOUND, np.column_stack([time, limit, vin]))
+    post.bound_figures(tmp_path / "bound.dat")
+    assert figures(capsys)["bound_pulses"] == 1
+
+
 def test_bound_pulse_reaches_the_regulation_figures(tmp_path, capsys):
     regulation_wave(tmp_path)
     bound_wave(tmp_path, (18e-6,))
