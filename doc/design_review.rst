@@ -76,7 +76,9 @@ test or run that covers the finding exists in this tree now.
        ``level_shift`` prints the up-shifter output without VDDL. Trim-mode
        scratch decks at tt showed the first pulse 2.3 to 4.7 times too long
        before the settling ramps (Design failures, section logic). The trim-mode startup
-       bench and a bench with VIN ramped after EN are not built yet.
+       bench is not built yet. ``vin_after_en`` (one run at tt, outside CI) fails: the
+       down-shifters read high without VIN, so the logic saw bias_ok from time zero and
+       latched code 31 (Design failures, section lsdn).
      - partly
    * - R6
      - A 1000 um switch alone leaks 90 to 150 nA at ff, 85 C, against 150 nA for
@@ -110,9 +112,10 @@ test or run that covers the finding exists in this tree now.
        0.5 pF while zcd_en is high and raises zcd_timeout after about 30 us,
        while normal conduction lasts under 3 us.
      - ``zcd_timeout`` bench at every corner (28.9 to 30.0 us); ``logic``
-       bench S1 cases (detector held high, detector never high). A
-       whole-converter re-enable bench from VOUT = VIN - V_F is not built
-       yet.
+       bench S1 cases (detector held high, detector never high). ``restart``
+       (one run at tt, 2.6 V, 5 mA, outside CI) fails: every wait ends on the
+       timeout and the output settles near 2.4 V, below VIN (Design
+       failures, section Whole converter).
      - partly
    * - L1
      - Every whole-converter run stopped with 'timestep too small' within 40

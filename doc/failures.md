@@ -55,6 +55,10 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - If VDDL is lost while an output is high, the output stays high, since only off-state leakage can flip the latch, and a sw_on held high lets the inductor current run away. The up-shifter now has a VIN-domain clear, and ramp_done clears the sw_on shifter, so every pulse ends at its own ramp end. vddl_loss removes VDDL 250 ns into a pulse and shows the pulse ending 6.6 to 8.1 ns after the ramp at every corner and at 2.6 V, -20 C, with LX at most 3.47 V.
 - The first lighter up-shifter (output buffered from node_b, keeper on node_b) powered up high without VDDL (level_shift, VIN ramped over 5 us: 2.19, 1.79 and 2.59 V at tt, ss_cold and ff_hot). The PMOS gates on node_b coupled it up with VIN faster than node_a, and the weak keeper could not turn the race around. The output is now taken from node_a through one inverter, whose PMOS gate couples node_a up instead. Nine devices in place of fourteen, and the output stays at 0 V after the ramp at all three corners.
 
+## lsdn
+
+- Without VIN every down-shifter output reads high, because the VIN-side inverter's output sits at 0 V and the VDDL inverter then drives VDDL. In vin_after_en (tt, EN at 1 us, VIN from 0 V at 2 us to 2.2 V at 102 us) bias_ok_l was high from the start until VIN reached 0.67 V at 32.4 us. The calibrator took that for bias_ok and ran its search from 13.25 us with the timer unpowered, every trial read long, and the code latched at 31. The search did not start again when bias_ok fell, and CAL_DONE rose 3.2 us after the true bias_ok (VIN 1.24 V, 59.1 us after EN). The first pulse came before the timer had settled and ended on the on-time bound after 809 ns, at VIN 1.31 V. The later pulses shortened to 396 to 398 ns as the timer settled, about 20% short at code 31. Not fixed. bias_ok needs a down-shifter whose output is low without VIN, for example the complement sent through lsdn with a kit inverter at VDDL behind it, and the calibrator should start again when bias_ok falls.
+
 ## ontime_limit
 
 - A clear alone does not end a pulse while the logic still commands it. With sw_on_l held high and clear held high, the up-shifter's input pair keeps node_a low against the latch, and the output sat at 0.29, 0.56 and 0.93 V at ss_cold, tt and ff_hot (1.8, 2.2 and 2.6 V), with 120 to 400 uA through xclear_out and xout_p. The gate stayed at 0 V, so the switch is off, but a bound that re-armed whenever sw_on fell would have let the output return high and start a new pulse at once. The bound now latches its decision and re-arms only once ramp_run has fallen too, which the logic does only when it ends its command.
@@ -126,6 +130,9 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - At ss_cold a point cost about twice the CPU of one at tt in the CI runs of c278336 and e0bc2d4: in the CI run of e0bc2d4 the ss_cold calibration run spent 559 of its 1,261 CPU s factoring the matrix against 60 of 688 at tt, with 14,219 fill-ins in the LU factors against 2,027. The first 3 us of the start-up deck at ss_cold showed the same, and changed with the pivot tolerance alone: at pivtol 1e-15 (1e-13 by default) the ss_cold order had 2,133 fill-ins, while pivrel 1e-5, 1e-2 or 0.1 and gmin 1e-15 left it at 14,214 to 15,664. `.option klu` ordered it with 3,842 fill-ins but stopped whole runs before and is not used. At tt and ff_hot pivtol 1e-15 gave the same iterations and fill-ins as before. Kept in the board model. With both options the ss_cold calibration run took 24,894 points and 509 CPU s (code 27, 499.61 ns) and the ff_hot one 30,532 points and 586 CPU s (code 4, 495.14 ns), against 30,259 and 1,261 s and 37,720 and 781 s in the CI run of e0bc2d4.
 - Start-up runs with both options (signoff sim of a scratch copy, schematic, 2026-12-24, six to eight runs sharing the machine): at 1.8 V 91,133 points and 1,815 CPU s at tt and 89,285 and 1,768 s at ff_hot, against 124,014 at tt before; at 2.6 V 45,620 and 873 s at tt, 49,813 and 982 s at ss_cold and 48,170 and 923 s at ff_hot, against 64,986 at tt before. The figures moved by little: band entry at tt 127.2 us at 1.8 V and 90.6 us at 2.6 V as before. A list schedule of these costs, in signoff's order, gave about 66 to 76 minutes for the spec check on eight cores, so CI now runs the start-up bench whole. In the clean-clone CI run of 9b69844 the spec check took 74 minutes and the whole run about 81; the two ss_cold start-up runs at 1.8 V took 2,068 and 2,186 CPU s and ended last.
 - Attempts at the CPU budget of 200 minutes, each recorded above: the detector wait timed inside the detector, the narrow C1 window in the search and regulation and efficiency as trim searches (the CI run of c278336: 342 CPU minutes with the start-up, regulation and efficiency benches cut); the clock with forced edges and the run ends (e0bc2d4: 440 CPU minutes with regulation and efficiency whole and the start-up cut); and the charge and pivot tolerances with the wide C1 window dropped (557 CPU minutes in the clean-clone CI run of 9b69844, with every bench whole). A whole start-up run at 1.8 V holds the calibration and about 120 pulses at 500 to 600 points each, so the nine start-up runs alone come to about 200 CPU minutes; the budget stays on the pending list with the measured total.
+
+- A re-enable at 5 mA from the output that a shutdown leaves (restart, tt, 2.6 V, trim mode at code 14) never regulates. The output starts at 2.303 V, VIN less the Schottky's drop. After each pulse the inductor current falls to about 0.2 mA, the diode's leak at 0.2 V, LX rests at VIN above the output, and the wait ends on the detector's timeout, so a pulse comes every 37.1 us. Ten waits of ten ended so in 400 us, and the capacitor settled at 2.39 to 2.43 V, where a pulse's charge equals the 185 nC that the load draws between pulses. At the output equal to VIN a pulse delivers about L·Ipk²/(2·V_F), 128 nC, so any load above about 3.5 mA holds the converter below VIN at 2.6 V. Not fixed. A shorter timeout raises that load in proportion to the pulse rate, but it must stay longer than a normal diode conduction; ending the wait once LX has settled at VIN would also do. The timeout here came 36.4 us after each turn-off, against 29.96 us on the zcd_timeout bench at tt and 2.2 V.
+- The restart deck stopped with 'timestep too small' 0.5 us after EN at the board's 200 ns max step and 5e-14 C charge tolerance, with the step grown to 150 ns while the bias started and the Schottky carrying the load. At 20 ns it stopped at 130.9 us, as the fourth pulse started. At 20 ns with ngspice's own 1e-14 C it ran its 400 us through (114,725 points).
 
 ## Benches
 
