@@ -26,14 +26,15 @@ All analog blocks use sg13_hv devices and run from VIN. The control logic is Sys
 | zcd | ip/zcd.spice | matched rppd dividers of LX and VOUT, comparator, powered only while zcd_en is high; a timeout of about 30 us from a trickle into 0.5 pF ends a wait in which LX never falls below VOUT |
 | driver | ip/driver.spice | tapered chain, turn-off slowed by a fast path that stops near the Miller plateau |
 | power_nmos | ip/power_nmos.spice | 2400 um sg13_hv_nmos at L = 0.45 um, about 1 Ohm |
-| lsup, lsdn | ip/lsup.spice, ip/lsdn.spice | level shifters between VDDL and VIN; lsup has a VIN-domain clear, and ramp_done clears the sw_on shifter |
+| lsup, lsdn | ip/lsup.spice, ip/lsdn.spice | level shifters between VDDL and VIN; lsup has a VIN-domain clear, and ramp_done or the on-time bound clears the sw_on shifter |
+| ontime_limit | ip/ontime_limit.spice | maximum on-time: 2 pF of cap_cmim discharged through about 510 kOhm of rppd while sw_on is high, tripped at half of VIN and latched until ramp_run falls; clears the sw_on shifter together with ramp_done |
 | damper | ip/damper.spice | cap_cmim behind rsil on VIN, VOUT, LX and the driver supply, which damps the bond-wire resonance |
 | top level | ip/essfot.spice | the blocks, the d_cosim logic and estimated wire loads |
 | logic | rtl/*.sv | calibrator, clock-free sequencer (no timer ramp in the detector wait), ramp flag of two toggles, top |
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads. Nothing is drawn or extracted yet, and the real-number model is not built. The figures come from the clean-clone CI runs of 9b69844 and e8df453 (2026-12-24, run folders build/signoff/essfot/spec/*), which ran every bench whole and gave the same converter figures, time points and iterations. The logic bench and flow figures come from the run of e8df453.
+Every figure below comes from the schematic with estimated wire loads. Nothing is drawn or extracted yet, and the real-number model is not built. The figures come from the clean-clone CI runs of 9b69844 and e8df453 (2026-12-24, run folders build/signoff/essfot/spec/*), which ran every bench whole and gave the same converter figures, time points and iterations. The logic bench and flow figures come from the run of e8df453. The ontime_bound rows come from `signoff sim signoff/essfot.toml ontime_limit` at each corner (2026-12-25), with `--samples 16` at tt for the mismatch row.
 
 | row | bench figure | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -47,6 +48,11 @@ Every figure below comes from the schematic with estimated wire loads. Nothing i
 | switch_leakage (project) | power_leak.ileak_na | at most 90 nA at ff_hot | | | 33.5 |
 | vddl_loss_lx_peak (project) | vddl_loss.lx_peak_v, VDDL lost mid-pulse at 2.6 V, -20 C | at most 3.6 V | 3.457 | 3.466 | 3.446 |
 | vddl_loss_il_peak (project) | vddl_loss.il_peak_ma, same run | at most 75 mA | 50.5 | 59.4 | 42.6 |
+| ontime_bound (project) | ontime_limit.t_limit_ns, LX width of a pulse with no ramp end; 1.8 / 2.6 V | at least 540 ns | 777.1 / 752.4 | 949.4 / 911.4 | 626.0 / 608.7 |
+| ontime_bound_mismatch (project) | the same, 16 fixed-seed samples at tt; 1.8 / 2.6 V | at least 540 ns | 771.3 to 781.9 / 748.2 to 755.5 | | |
+| ontime_bound_uncalibrated (project) | the same at ss_cold, above the mid-scale uncalibrated pulse | at least 600 ns | | 949.4 / 911.4 | |
+| ontime_bound_il_peak (project) | ontime_limit.il_peak_ma, same pulse; 1.8 / 2.6 V | at most 120 mA | 61.5 / 86.6 | 74.8 / 104.5 | 49.8 / 70.3 |
+| ontime_bound_lx_peak (project) | ontime_limit.lx_peak_v, same pulse; 1.8 / 2.6 V | at most 3.6 V | 3.400 / 3.433 | 3.475 / 3.511 | 3.309 / 3.338 |
 | ton_calibrated | calibration.ton_ns, farthest of 3 LX widths from 500 ns | 480 to 520 ns | 503.94 (code 14) | 499.61 (code 27) | 495.14 (code 4) |
 | ton_calibrated_mismatch | the same, 16 fixed-seed samples at tt | 480 to 520 ns | 496.56 to 506.32, every sample | | |
 | ton_uncalibrated (stretch) | calibration.ton_uncal_ns, mean of the first 16 calibration ramps, code 15 | printed | 492.5; 473.2 to 501.1 over the samples | 501.6 | 405.7 |
@@ -101,8 +107,49 @@ Block figures that no row judges, from `signoff sim` runs of 2026-12-23 unless d
 | driver turn-off minus turn-on delay (ns) | 4.64 | 4.55 | 4.35 |
 | pad L·di/dt at turn-off (mV) | 16.2 | 18.6 | 18.0 |
 | lsup rise / fall / clear (ns) | 0.46 / 1.62 / 0.48 | | |
+| on-time bound, trip to LX rise (ns); 1.8 / 2.6 V, 2026-12-25 | 7.4 / 5.2 | 7.7 / 4.8 | 7.6 / 5.7 |
+| on-time bound, ramp_run fall to the timing node back at 99% of VIN (ns); 1.8 / 2.6 V | 57.0 / 38.2 | 71.5 / 49.4 | 46.8 / 31.6 |
+| on-time bound, its decision at a 500 ns ramp end (V); 1.8 / 2.6 V | 0.022 / 0.058 | 0.019 / 0.027 | 0.083 / 0.206 |
+| sw_on / VIN current while the logic still commands a bound-ended pulse (V / uA); 1.8 V | 0.41 / 3.4 | 0.29 / 3.1 | 0.56 / 5.3 |
+| the same at 2.6 V (V / uA) | 0.72 / 9.3 | 0.50 / 4.6 | 0.93 / 31.6 |
 
 The timer's ramp at the DAC codes was last measured with 21 reference units; with the 22 units now in the netlist only the calibration runs above measure it. The lsup figures at ss_cold and ff_hot were measured with a 4 um clear device (clear 0.19 and 0.07 ns), before it became 1 um.
+
+The ontime_limit bench drives the sw_on and ramp_run up-shifters as the logic does, with the board's inductor and Schottky and a 3.0 V output on the switch. Two pulses get no ramp end and a third ends on ramp_done at 500 ns. In a bound-ended pulse the 2 pF node falls from VIN through the rppd resistor to about 0.48 of VIN, the decision latches and clears the up-shifter, and LX rises 5 to 8 ns later. The node is then held near 0.1 V until ramp_run falls, and is back at VIN within 72 ns. The bound moves 3 to 4% between 1.8 and 2.6 V and spans 1.50:1 to 1.52:1 from ff_hot to ss_cold. The hand estimate R·C·ln(1/0.48), with 510 kOhm and 2.0 pF, gives 749 ns against the 752 to 777 ns measured at tt. While the logic still commands an ended pulse, the up-shifter's output sits at 0.29 to 0.93 V against the clear, below the driver's threshold, so the gate stays at 0 V.
+
+Every converter post (startup, regulation, efficiency, calibration and the two enable-sequence benches) prints bound_pulses, the pulses that ended on the bound. It counts rises of the bound's decision through half of VIN at that moment, once VIN is above 1 V, and the bound_pulses rows hold it at 0 in every converter run. The calibration run at tt (`signoff sim signoff/essfot.toml calibration --corner tt --samples 0`, 2026-12-25) printed 0; its decision peaked at 0.031 V. No start-up, regulation or efficiency run has been made with the bound in the netlist yet.
+
+### Enable sequence
+
+Two benches outside CI start the converter in ways that the start-up bench does not. No row judges them, so `signoff run` leaves them out; `make vin-after-en` and `make restart` run them at tt.
+
+- vin_after_en holds EN high from 1 us and ramps the store from 0 V at 2 us to 2.2 V at 102 us, with the output precharged to 2.9 V and 1 mA of load. It prints the VIN and time at which the logic sees bias_ok, the highest gate voltage and inductor current before it, the code, the on-time and the start-up figures.
+- restart re-enables the converter at 2.6 V and 5 mA with the output at VIN less the Schottky's drop, the state that a shutdown leaves, in trim mode at code 14. It prints the waits ended by the detector's timeout, the inductor current at each turn-on and the time to the band.
+
+The one run of each so far, at tt:
+
+| figure | vin_after_en (2.2 V) | restart (2.6 V) |
+|---|---|---|
+| logic sees bias_ok, after EN (us) / at VIN (V) | 59.1 / 1.24 | |
+| highest gate voltage before bias_ok (V) | 0.12 | |
+| CAL_DONE after EN (us), code | 62.4, 31 | trim mode, 14 |
+| LX on-time, farthest from 500 ns (ns) | 815.3 (the first pulse; the rest 396 to 555) | |
+| pulses ended on the bound | 1 | 0 |
+| waits ended by the detector timeout | | 10 of 10 |
+| inductor current at a turn-on, largest (mA) | 0.87 | 5.00 |
+| LX peak (V) | 3.387 | 2.797 |
+| inductor peak (mA) | | 63.3 |
+| output at EN (V) | 2.90 | 2.303 |
+| capacitor at the end of the run (V) | in the band | 2.423 (highest 2.426) |
+| enable to band on the capacitor (us) | 84.2 | never, 400 us cap |
+| mean output over one cycle (V) / pin peak (V) | 2.9981 / 3.083 | |
+| accepted time points / Newton iterations | 238,580 / 846,945 | 114,725 / 365,986 |
+
+vin_after_en fails. The down-shifters read high while VIN is absent, so the logic saw bias_ok from time zero, calibrated an unpowered timer to code 31 and kept it (doc/failures.md, lsdn). The first pulse ended on the bound after 809 ns at VIN 1.31 V, and the later ones were 396 to 398 ns long. The output still entered the band and regulated. The run took 238,580 accepted time points and 846,945 Newton iterations (1,953 s elapsed, beside up to four other runs), 80,000 of the points between 32 and 60 us while the bias started at a VIN of 0.7 to 1.2 V and 95,000 in the 64 pulses while VIN still rose. That is about 2.6 start-up runs at 1.8 V, too much for CI.
+
+restart fails too. Each pulse starts from the 5 mA that the Schottky still carries, the inductor current then falls to about 0.2 mA while LX stays at VIN above the output, and every wait ends on the detector's timeout, one pulse every 37.1 us. The capacitor settles near 2.39 to 2.43 V, where a pulse's charge equals what the load draws between pulses (about 185 nC), and never reaches VIN, so the converter does not leave this state (doc/failures.md, Whole converter). The bench's first run at the board's 200 ns max step stopped 0.5 us after EN with 'timestep too small', and one at 20 ns stopped at 130.9 us. The run above used 20 ns and ngspice's own charge tolerance.
+
+The vin_after_en figures come from `make vin-after-en` (2026-12-25, schematic). That run's post printed bound_pulses = 0, since the count then used half of the final VIN; the count now follows VIN, and the post run again on the same run folder printed 1. The restart figures come from `make restart` (2026-12-25, schematic).
 
 The clean-clone CI run of 9b69844 took about 81 minutes on 8 cores (74 in the spec check, 6 in the faults check) and 557 CPU minutes in the runs whose time it read (1,621,557 accepted time points, 7,712,633 Newton iterations), against a budget of 200. The 19 calibration runs took 183 of them and the nine start-up runs 224. Its longest run was the start-up at ss_cold and 1.8 V, 2,186 CPU s. Every time-out is doubled. None of its whole-converter runs stopped. The run of e8df453, with the flow bench and the logic fault added, took about 80 minutes, 32,998 CPU s in the runs whose time it read and 380 s in the flow. doc/failures.md keeps what was tried.
 
@@ -175,6 +222,11 @@ The tests (pytest on the measurement code):
 The logic through the ORFS flow, with its slack at slow and fast and its route violations:
 
     make flow
+
+The enable-sequence benches at tt, outside CI:
+
+    make vin-after-en
+    make restart
 
 The stress runs, outside CI:
 
