@@ -18,6 +18,7 @@ set wr_singlescale
 set wr_vecnames
 run
 wrdata quiescent.dat v(cal_done) v(en) v(clk) v(lx) i(vsense_vin) i(vsense_vout)
+wrdata bound.dat v(xessfot.xlimit.limit) v(vin)
 rusage all
 .endc
 .end

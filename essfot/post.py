@@ -272,6 +272,7 @@ IDLE_WINDOW = 20e-6
 
 def post_quiescent(folder):
     wave = read_wrdata(folder / "quiescent.dat", QUIESCENT)
+    bound_figures(folder / "bound.dat")
     time = wave["time"]
     logic_high = np.max(wave["v(en)"])
     cal_done = measure.first_rise(time, wave["v(cal_done)"], 0.5 * logic_high, enable_time(wave))

@@ -39,6 +39,7 @@ def quiescent_wave(path, vin_current=3e-6, vout_current=1e-6, clock_stop=20.07e-
     write_wave(path / "quiescent.dat", post.QUIESCENT,
                np.column_stack([time, step(time, 20e-6, 0, 1.2), step(time, 1e-6, 0, 1.2), clock, lx,
                                 vin_current + ripple, vout_current + ripple]))
+    bound_wave(path)
 
 
 def test_quiescent_known_answer(tmp_path, capsys):
