@@ -55,7 +55,12 @@ xup_code1 VDDL VIN VSS code1_l VSS code1_vin lsup
 xup_code0 VDDL VIN VSS code0_l VSS code0_vin lsup
 
 * DOWN-SHIFTERS
-xdn_bias_ok VIN VDDL VSS bias_ok bias_ok_l lsdn
+* A down-shifter reads high while VIN is absent, so bias_ok crosses as its complement and is
+* restored by a kit inverter at VDDL, and no bias reads as no bias.
+xok_inv_n bias_ok_b bias_ok VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; minimum logic
+xok_inv_p bias_ok_b bias_ok VIN VIN sg13_hv_pmos w=1u l=0.4u ; minimum logic
+xdn_bias_ok VIN VDDL VSS bias_ok_b bias_ok_bl lsdn
+xinv_bias_ok bias_ok_l bias_ok_bl VDDL VSS sg13g2_inv_1
 xdn_ramp_done VIN VDDL VSS ramp_done ramp_done_l lsdn
 xdn_fb_low VIN VDDL VSS fb_low fb_low_l lsdn
 xdn_zcd_out VIN VDDL VSS zcd_out zcd_out_l lsdn
