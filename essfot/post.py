@@ -56,11 +56,45 @@ def regulation_figures(wave, after, cycles, window=measure.cycle_window):
     # the hysteresis plus one pulse's step and the comparator's delay, on the capacitor itself
     window = (time >= start) & (time <= stop)
     figure("vcap_swing_mv", 1e3 * np.ptp(wave["v(cout_top)"][window]))
+    trip_figures(wave, start, stop, vin)
     figure("lx_peak_v", np.max(wave["v(lx)"][time > after]))
     currents = turn_on_currents(wave)
     figure("il_turn_on_max_ma", 1e3 * abs(measure.worst_magnitude(currents)))
     figure("pulses", len(currents))
     return start, stop
+
+
+def trip_figures(wave, start, stop, vin):
+    """The capacitor at the feedback trips of the window, and how far it runs on past each.
+
+    The swing of the capacitor is the hysteresis as the converter sees it, plus the rise after
+    the upper trip from the pulse still under way, plus the fall after the lower trip until the
+    first pulse of the burst delivers.
+    """
+    time = wave["time"]
+    cap = wave["v(cout_top)"]
+    request = wave["v(xessfot.fb_low)"]
+    falls = measure.crossings(time, request, 0.5 * vin, "fall")
+    rises = measure.crossings(time, request, 0.5 * vin, "rise")
+    uppers = falls[(falls >= start) & (falls < stop)]
+    lowers = rises[(rises >= start) & (rises <= stop)]
+    if len(uppers) == 0 or len(lowers) == 0:
+        raise MeasurementError("no upper or no lower feedback trip in the window")
+    over = []
+    for trip in uppers:
+        later = rises[rises > trip]
+        end = later[0] if len(later) else time[-1]
+        after = (time >= trip) & (time <= end)
+        over.append(np.max(cap[after]) - np.interp(trip, time, cap))
+    under = []
+    for trip in lowers:
+        later = falls[falls > trip]
+        end = later[0] if len(later) else time[-1]
+        after = (time >= trip) & (time <= end)
+        under.append(np.interp(trip, time, cap) - np.min(cap[after]))
+    figure("vcap_trip_band_mv", 1e3 * (np.mean(np.interp(uppers, time, cap)) - np.mean(np.interp(lowers, time, cap))))
+    figure("vcap_over_trip_mv", 1e3 * max(over))
+    figure("vcap_under_trip_mv", 1e3 * max(under))
 
 
 def post_startup(folder):

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from essfot import post, trim_search
-from essfot.waveform import MeasurementError
+from essfot.waveform import MeasurementError, read_wrdata
 
 
 def write_wave(path, columns, table):
@@ -122,6 +122,10 @@ def test_regulation_known_answer(tmp_path, capsys):
     # the last whole cycle runs from 25 to 35 us: three spikes of 0.1 V * 1 ns add 30 uV to the mean
     assert printed["vout_mean"] == pytest.approx(3.00003, abs=2e-6)
     assert printed["vcap_swing_mv"] == pytest.approx(8.0, abs=0.01)
+    # trips at 0 and 3 us into the cycle: 4 mV * sin(0.6 pi) apart, with the peak before the upper one
+    assert printed["vcap_trip_band_mv"] == pytest.approx(4 * np.sin(0.6 * np.pi), abs=0.01)
+    assert printed["vcap_over_trip_mv"] == pytest.approx(0.0, abs=0.01)
+    assert printed["vcap_under_trip_mv"] == pytest.approx(0.0, abs=0.01)
     assert printed["lx_peak_v"] == pytest.approx(3.4, abs=1e-6)
     assert printed["pulses"] == 9
     assert printed["bound_pulses"] == 0
@@ -413,3 +417,23 @@ def test_restart_broken_file_fails(tmp_path, damage):
     else:
         garble(tmp_path / "restart.dat")
     assert post.main(["restart", "--folder", str(tmp_path)]) == 1
+
+
+def test_regulation_trip_overrun_known_answer(tmp_path, capsys):
+    # the capacitor rises 3 mV past the upper trip and falls 2 mV past the lower one
+    regulation_wave(tmp_path)
+    wave = read_wrdata(tmp_path / "regulation.dat", post.CONVERTER)
+    time = wave["time"]
+    phase = np.mod(time - 15e-6, 10e-6)
+    cap = np.where(phase < 3e-6, 2.990 + 0.010 * phase / 3e-6, 3.000)
+    cap = np.where((phase >= 3e-6) & (phase < 4e-6), 3.000 + 0.003 * (phase - 3e-6) / 1e-6, cap)
+    cap = np.where(phase >= 4e-6, 3.003 - 0.013 * (phase - 4e-6) / 6e-6, cap)
+    cap = np.where((phase < 0.5e-6) & (time >= 15e-6), 2.990 - 0.002 * np.sin(np.pi * phase / 0.5e-6), cap)
+    wave["v(cout_top)"] = cap
+    names = post.CONVERTER
+    write_wave(tmp_path / "regulation.dat", names, np.column_stack([time] + [wave[name] for name in names]))
+    assert post.main(["regulation", "--folder", str(tmp_path)]) == 0
+    printed = figures(capsys)
+    assert printed["vcap_trip_band_mv"] == pytest.approx(10.0, abs=0.05)
+    assert printed["vcap_over_trip_mv"] == pytest.approx(3.0, abs=0.05)
+    assert printed["vcap_under_trip_mv"] == pytest.approx(2.0, abs=0.05)
