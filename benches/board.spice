@@ -102,17 +102,13 @@ bclk clk_src 0 v={vlogic
 rclk clk_src clk 50
 
 * CHARGE TOLERANCE
-* ngspice's charge tolerance (chgtol, 1e-14 C by default) bounds the truncation error of small
-* capacitances in current terms, reltol * chgtol / step: 0.1 uA at a 0.1 ns step. At the edges of
-* the switch, the logic and the up-shifters it held the step near 0.05 ns. In a trim-mode deck
-* (tt, 1.8 V, code 14, 1 mA, from 2.8 V) a pulse took about 680 points at 1e-14 C and 570 at
-* 5e-14 C, with every on-time at LX within 0.3 ns of a run at a 1 ns max step, the output within
-* 0.02 mV after seven pulses, and the timer's second stage, ramp_done, zcd_out and the gate
-* crossed in steps of 0.6 ns or less. At 1e-13 C a pulse took 520 points, but the calibration
-* deck at tt stopped 0.9 us after enable; at 1e-12 C the deck stopped at its first pulse. At
-* 5e-14 C that calibration deck took 24,630 points against 30,253, with the same code and
-* CAL_DONE within 0.1 ns.
-.option chgtol=5e-14
+* ngspice's charge tolerance (chgtol) bounds the truncation error of small capacitances in current
+* terms, reltol * chgtol / step: 0.1 uA at a 0.1 ns step. We keep the default of 1e-14 C. At 5e-14 C
+* a pulse took about 570 points against 680 and the fixed CI decks ran through, but start-ups at tt
+* and 2.6 V with unseen mismatch seeds stopped with 'timestep too small' in three runs of four;
+* two of the three ran through at 1e-14 C with the same figures within 0.1 mV and 18 to 20% more
+* points. At 1e-13 C the calibration deck at tt stopped 0.9 us after enable.
+.option chgtol=1e-14
 
 * PIVOT TOLERANCE
 * At ss_cold (-20 C) a matrix entry falls below ngspice's absolute pivot tolerance (pivtol, 1e-13
@@ -143,6 +139,9 @@ rclk clk_src clk 50
 * segment pushes it on. A term of its own holds the step near 4 ns there (a few tens of mV of the
 * stage a step, against the 130 to 250 mV a step that failed at the timer's flip); the 0.4 ns
 * term cost about 5,000 points at each lower trip at 200 uA, where the output falls slowly.
+* While the detector runs, its input pair also gets a window of 30 mV either side of balance at
+* the taps (150 mV at LX). At the end of a diode conduction LX falls through VOUT in a few tens of
+* ns, and a mismatch run stopped there with a 7.8 ns step before the first stage had moved.
 .param step_period=120n
 .param step_period_edge=4n
 .param step_period_mid=40n
@@ -164,6 +163,8 @@ bstep_edge step_edge_drive 0 v={sin(2 * pi * time / step_period_edge) * min(1, 6
 + + max(0, (v(xessfot.xzcd.d2) - 0.05) * (0.6 - v(xessfot.xzcd.d2)) * 2.1 * v(xessfot.zcd_en) / vdd)
 + + max(0, (v(xessfot.xbias.stage1) / vdd - 0.1) * (0.9 - v(xessfot.xbias.stage1) / vdd))
 + + max(0, (v(xessfot.xzcd.timeout_b) / vdd - 0.1) * (0.9 - v(xessfot.xzcd.timeout_b) / vdd))
++ + max(0, (v(xessfot.xzcd.lx_tap) - v(xessfot.xzcd.out_tap) + 0.03) * (0.03 - v(xessfot.xzcd.lx_tap)
++ + v(xessfot.xzcd.out_tap))) * 178 * v(xessfot.zcd_en) / vdd
 + + max(0, (v(xessfot.xtimer.ramp) - window_low) * (window_high - v(xessfot.xtimer.ramp))
 + * 0.64 / ((window_high - window_low) * (window_high - window_low)))
 + ))}

@@ -17,14 +17,24 @@ ESSFOT start-up from enable, output precharged to 2.8 V, 1 mA load
 * The post takes one whole cycle from the end of the climb's burst to the end of the next burst,
 * so the run stops 10 us after the second fall of fb_low that follows CAL_DONE; the 520 us above
 * is only the cap. At 1.8 V a third burst would start near 490 us. Two toggle flip-flops count
-* the falls through their own bridge and draw no current from the macro's nets.
+* the falls through their own bridges and draw no current from the macro's nets.
+* A fall counts only once fb_low is below 30% of VIN after it was last above 70%, so a slow edge
+* that a pulse's turn-on pushes back across VIN/2 is not taken for a burst end. Each bridge keeps
+* in_low equal to in_high, since the UNKNOWN between them reaches the flip-flops as an extra edge.
 bcount_req count_req 0 v={vdd - v(xessfot.fb_low)}
 bcount_arm count_arm 0 v={v(cal_done) * vdd / vlogic}
-.model count_in adc_bridge in_low={0.5 * vdd} in_high={0.5 * vdd} rise_delay=1n fall_delay=1n
+vcount_on count_on 0 {vdd}
+.model count_high adc_bridge in_low={0.7 * vdd} in_high={0.7 * vdd} rise_delay=1n fall_delay=1n
+.model count_low adc_bridge in_low={0.3 * vdd} in_high={0.3 * vdd} rise_delay=1n fall_delay=1n
+.model count_not d_inverter rise_delay=1n fall_delay=1n
+.model count_latch d_srlatch sr_delay=1n enable_delay=1n set_delay=1n reset_delay=1n ic=0 rise_delay=1n fall_delay=1n
 .model count_tff d_tff clk_delay=1n set_delay=1n reset_delay=1n rise_delay=1n fall_delay=1n ic=0
 .model count_wait d_buffer rise_delay=10u fall_delay=1n
 .model count_out dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=1n t_fall=1n
-acount_bridge [count_req count_arm] [count_clk count_en] count_in
+acount_high [count_req count_arm count_on] [count_set count_en count_enable] count_high
+acount_low [count_req] [count_above_low] count_low
+acount_not count_above_low count_reset count_not
+acount_latch count_set count_reset count_enable null null count_clk count_nclk count_latch
 acount_b0 count_en count_clk null ~count_en count_b0 count_nb0 count_tff
 acount_b1 count_en count_nb0 null ~count_en count_b1 count_nb1 count_tff
 acount_wait count_b1 count_late count_wait

@@ -39,8 +39,15 @@ xp6 stage ibias VIN VIN sg13_hv_pmos w=8u l=4u ng=4 ; 4x, 0.4 uA
 xp7 stage en VIN VIN sg13_hv_pmos w=1u l=0.4u ; holds fb_low low in shutdown
 
 * OUTPUT
-xp8 fb_low stage VIN VIN sg13_hv_pmos w=1u l=1u ; long L limits crowbar on slow edges
-xn7 fb_low stage VSS VSS sg13_hv_nmos w=1u l=1u ; long L limits crowbar on slow edges
+* A Schmitt trigger, so that fb_low snaps in a few ns once the stage crosses about 65% of VIN
+* rising or 34% falling. The stage crosses that range in up to 2 us, and a plain inverter let a
+* pulse start on a half-swung fb_low whose turn-on noise then pushed it back across VIN/2.
+xp8 schmitt_p stage VIN VIN sg13_hv_pmos w=2u l=1u ; long L limits crowbar while the stage is slow
+xp9 fb_low stage schmitt_p VIN sg13_hv_pmos w=2u l=1u ; equal to xp8
+xp10 schmitt_p fb_low VSS VIN sg13_hv_pmos w=2u l=1u ; feedback, equal to xp8 for the 34% trip
+xn7 schmitt_n stage VSS VSS sg13_hv_nmos w=1u l=1u ; long L limits crowbar while the stage is slow
+xn8 fb_low stage schmitt_n VSS sg13_hv_nmos w=1u l=1u ; equal to xn7
+xn9 schmitt_n fb_low VIN VSS sg13_hv_nmos w=1u l=1u ; feedback, equal to xn7 for the 65% trip
 
 * WIRE LOADS
 * Metal2 at about 0.17 fF/um, lengths from a floorplan of about 120 um by 100 um.
@@ -54,4 +61,6 @@ cw_tail tail VSS 3f ; 20 um
 cw_d1 d1 VSS 5f ; 30 um with the cross-coupled pair
 cw_d2 d2 VSS 5f ; matched to d1
 cw_stage stage VSS 3f ; 20 um
+cw_schmitt_p schmitt_p VSS 1f ; local
+cw_schmitt_n schmitt_n VSS 1f ; local
 .ends
