@@ -2,7 +2,7 @@ RTL := rtl/essfot_logic.sv rtl/calibrator.sv rtl/sequencer.sv rtl/ramp_toggle.sv
 BUILD := build
 PYTHON ?= python3
 
-.PHONY: all rtl logic-bench gmid flow test signoff startup stress clean
+.PHONY: all rtl logic-bench gmid flow test signoff startup stress mismatch-converter clean
 
 all: rtl
 
@@ -49,6 +49,14 @@ stress: rtl
 	$(PYTHON) -m essfot.stress_converter --out $(BUILD)/stress/converter_fixed_step --tmax 20 200 --step-period 1e9 --edge-period 1e9
 	$(PYTHON) -m essfot.stress_converter --out $(BUILD)/stress/converter_step_control --tmax 200 --step-period 120 --edge-period 4 --vdd 1.8 2.2 2.6
 	grep -h "^total\|^tmax" $(BUILD)/stress/*/stress.txt
+
+# START-UP UNDER MISMATCH (outside CI)
+# Seeds from 17 up, since CI's samples use 1 to 16. The table goes to build/mismatch_converter/mismatch.md.
+MISMATCH_JOBS ?= 2
+
+mismatch-converter: rtl
+	$(PYTHON) -m essfot.mismatch_converter --out $(BUILD)/mismatch_converter --case tt:2.6 --case ss_cold:1.8 \
+		--seeds 17 18 19 20 21 22 23 24 --jobs $(MISMATCH_JOBS)
 
 clean:
 	rm -rf $(BUILD)

@@ -134,8 +134,8 @@ rclk clk_src clk 50
 * decision, which holds the on-time within 0.3 ns of a run at a 1 ns max step; without it the
 * on-time fell 0.2 to 0.8 ns short. A wider window once CAL_DONE is high, which the terms on every
 * flip have made unneeded, cost about 50 points a pulse. The feedback comparator's second stage
-* holds its rail until the first stage flips, then crosses the region where fb_low's inverter
-* flips (30 to 55% of VIN) in 0.4 to 2 us, at most about 10 V/us once the switched divider
+* holds its rail until the first stage flips, then crosses the trip region of fb_low's Schmitt
+* trigger (30 to 65% of VIN) in 0.4 to 2 us, at most about 10 V/us once the switched divider
 * segment pushes it on. A term of its own holds the step near 4 ns there (a few tens of mV of the
 * stage a step, against the 130 to 250 mV a step that failed at the timer's flip); the 0.4 ns
 * term cost about 5,000 points at each lower trip at 200 uA, where the output falls slowly.
@@ -155,6 +155,7 @@ bstep_edge step_edge_drive 0 v={sin(2 * pi * time / step_period_edge) * min(1, 6
 + + max(0, (v(xessfot.ramp_done) / vdd - 0.1) * (0.9 - v(xessfot.ramp_done) / vdd))
 + + max(0, (v(xessfot.zcd_out) / vdd - 0.1) * (0.9 - v(xessfot.zcd_out) / vdd))
 + + max(0, (v(xessfot.fb_low) / vdd - 0.1) * (0.9 - v(xessfot.fb_low) / vdd))
++ + max(0, (v(xessfot.xfeedback.schmitt_out) / vdd - 0.1) * (0.9 - v(xessfot.xfeedback.schmitt_out) / vdd))
 + + max(0, (v(xessfot.bias_ok) / vdd - 0.1) * (0.9 - v(xessfot.bias_ok) / vdd))
 + + max(0, (v(xessfot.zcd_timeout) / vdd - 0.1) * (0.9 - v(xessfot.zcd_timeout) / vdd))
 + + max(0, (v(xessfot.xtimer.second) / vdd - 0.1) * (0.9 - v(xessfot.xtimer.second) / vdd))
@@ -170,8 +171,8 @@ bstep_edge step_edge_drive 0 v={sin(2 * pi * time / step_period_edge) * min(1, 6
 + ))}
 rstep_edge step_edge_drive step_edge_hold 1k
 cstep_edge step_edge_hold 0 1p
-bstep_mid step_mid_drive 0 v={sin(2 * pi * time / step_period_mid) * min(1, 64 *
-+ max(0, (v(xessfot.xfeedback.stage) / vdd - 0.3) * (0.55 - v(xessfot.xfeedback.stage) / vdd)))}
+bstep_mid step_mid_drive 0 v={sin(2 * pi * time / step_period_mid) * min(1, 32 *
++ max(0, (v(xessfot.xfeedback.stage) / vdd - 0.3) * (0.65 - v(xessfot.xfeedback.stage) / vdd)))}
 rstep_mid step_mid_drive step_mid_hold 1k
 cstep_mid step_mid_hold 0 1p
 

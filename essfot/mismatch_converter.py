@@ -6,16 +6,16 @@ import re
 import subprocess
 import sys
 
-import numpy as np
-
-from essfot import post
+from essfot import cputime, post
 from essfot.stress import OSDI, ROOT, kit_root, simulate
 from essfot.waveform import MeasurementError, crossings, read_wrdata
 
 DECK = ROOT / "benches" / "startup.sp"
 CELLS = ["bias", "iref", "timer", "feedback", "zcd", "driver", "power_nmos", "lsup", "lsdn", "damper"]
-MAX_JOBS = 4
-FIGURES = ["t_band_us", "vout_max", "vout_mean", "lx_peak_v", "pulses"]
+MAX_JOBS = 8
+CI_SEEDS = 16  # signoff's samples 1 to 16 run at seeds 1 to 16
+FIGURES = ["t_band_us", "vout_max", "vcap_max", "vout_mean", "lx_peak_v", "pulses"]
+COUNTS = ["accepted", "rejected", "iterations"]
 EVENT_NETS = ["v(xessfot.gate)", "v(xessfot.fb_low)", "v(xessfot.ramp_run)", "v(xessfot.ramp_done)",
               "v(xessfot.zcd_en)", "v(xessfot.zcd_out)"]
 DIODE_CURRENT = 1e-3  # inductor current above which the diode counts as conducting with the switch off
@@ -75,14 +75,9 @@ def write_case(case, kit):
     (case.folder / ".spiceinit").write_text("\n".join(init + ["set xtrtol=7"]) + "\n")
 
 
-def solver_counts(log):
-    counts = {}
-    for key, pattern in (("counted", r"Transient timepoints\s*=\s*(\d+)"),
-                         ("rejected", r"Transient rejected timepoints\s*=\s*(\d+)"),
-                         ("iterations", r"Transient iterations\s*=\s*(\d+)")):
-        found = re.search(pattern, log)
-        counts[key] = int(found.group(1)) if found else None
-    return counts
+def solver_counts(text):
+    """Accepted and rejected time points and transient Newton iterations from a log's rusage lines."""
+    return {name: cputime.last_number(pattern, text, int) for name, pattern in cputime.COUNTS.items()}
 
 
 def stop_event(folder, stop, vin):
@@ -111,20 +106,27 @@ def stop_event(folder, stop, vin):
     return f"{name} {1e9 * (stop - when):.0f} ns before, {state}, last step {step * 1e9:.2f} ns"
 
 
+def stop_time(text):
+    """The time of ngspice's 'timestep too small' stop, or None."""
+    found = re.search(r"timestep too small; time = ([0-9.]+(?:[eE][+-]?[0-9]+)?)", text, re.IGNORECASE)
+    return float(found.group(1)) if found else None
+
+
 def evaluate(case):
     returncode, cpu_s = simulate(case)
     log = (case.folder / "run.log").read_text(errors="replace")
-    result = {"case": case, "cpu_s": cpu_s, **solver_counts(log), "figures": {}, "accepted": None}
-    stopped = re.search(r"timestep too small; time = ([0-9.eE+-]+)", log, re.IGNORECASE)
+    result = {"case": case, "cpu_s": cpu_s, **solver_counts(log), "figures": {}}
+    stopped = stop_time(log)
     try:
-        time = read_wrdata(case.folder / "startup.dat", ["v(voutb)"])["time"]
-        result["accepted"] = len(time)
+        time = read_wrdata(case.folder / "startup.dat", post.CONVERTER)["time"]
+        if result["accepted"] is None:
+            result["accepted"] = len(time)
         reached = time[-1]
     except MeasurementError:
         reached = float("nan")
-    if stopped or returncode != 0:
-        at = float(stopped.group(1)) if stopped else reached
-        cause = "timestep too small" if stopped else f"ngspice exit {returncode}"
+    if stopped is not None or returncode != 0:
+        at = stopped if stopped is not None else reached
+        cause = "timestep too small" if stopped is not None else f"ngspice exit {returncode}"
         result["end"] = f"stopped at {at * 1e6:.3f} us, {cause}: {stop_event(case.folder, at, case.vdd)}"
         return result
     result["end"] = f"finished at {reached * 1e6:.1f} us"
@@ -142,15 +144,29 @@ def evaluate(case):
 
 
 def table(results):
-    head = ["corner", "vdd", "seed", "end", *FIGURES, "accepted", "counted", "iterations", "cpu_s"]
+    head = ["corner", "vdd", "seed", "end", *FIGURES, *COUNTS, "cpu_s"]
     rows = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
     for result in results:
         case = result["case"]
         figures = [f"{result['figures'][name]:.6g}" if name in result["figures"] else "" for name in FIGURES]
-        counts = [str(result[key]) if result[key] is not None else "" for key in ("accepted", "counted", "iterations")]
+        counts = [str(result[key]) if result.get(key) is not None else "" for key in COUNTS]
         rows.append("| " + " | ".join([case.corner.name, f"{case.vdd:g}", str(case.seed), result["end"],
                                         *figures, *counts, f"{result['cpu_s']:.0f}"]) + " |")
     return "\n".join(rows) + "\n"
+
+
+def parse_case(text):
+    """A CORNER:VDD argument as a corner and a supply in volts."""
+    corner, _, supply = text.partition(":")
+    if corner not in CORNERS:
+        raise ValueError(f"{text}: the corner must be one of {', '.join(CORNERS)}")
+    try:
+        vdd = float(supply)
+    except ValueError:
+        raise ValueError(f"{text}: a case is CORNER:VDD, such as tt:2.6") from None
+    if not 1.8 <= vdd <= 2.6:
+        raise ValueError(f"{text}: the supply must be 1.8 to 2.6 V")
+    return CORNERS[corner], vdd
 
 
 def parse(argv):
@@ -159,18 +175,25 @@ def parse(argv):
     parser.add_argument("--case", action="append", required=True, metavar="CORNER:VDD",
                         help="a corner and supply, such as tt:2.6; repeat for more")
     parser.add_argument("--seeds", type=int, nargs="+", required=True)
-    parser.add_argument("--jobs", type=int, default=MAX_JOBS)
+    parser.add_argument("--jobs", type=int, default=2)
     args = parser.parse_args(argv)
     if not 1 <= args.jobs <= MAX_JOBS:
         parser.error(f"--jobs must be 1 to {MAX_JOBS}")
+    if len(set(args.seeds)) != len(args.seeds):
+        parser.error("each seed may be given once")
     for seed in args.seeds:
-        # signoff's samples 1 to 16 of CI run at seeds 1 to 16
-        if seed <= 16:
-            parser.error(f"seed {seed} is one of CI's samples; use seeds above 16")
-    for text in args.case:
-        corner, _, vdd = text.partition(":")
-        if corner not in CORNERS or not vdd:
-            parser.error(f"{text}: a case is CORNER:VDD with CORNER one of {', '.join(CORNERS)}")
+        if seed <= CI_SEEDS:
+            parser.error(f"seed {seed} is one of CI's samples; use seeds above {CI_SEEDS}")
+    if len(set(args.case)) != len(args.case):
+        parser.error("each case may be given once")
+    try:
+        args.case = [parse_case(text) for text in args.case]
+    except ValueError as error:
+        parser.error(str(error))
+    out = pathlib.Path(args.out).resolve()
+    if ROOT / "build" not in out.parents:
+        parser.error(f"{args.out}: the run folder must be under build/")
+    args.out = out
     return args
 
 
@@ -179,12 +202,9 @@ def main(argv=None):
     kit = kit_root()
     if not (ROOT / "build" / "rtl" / "essfot_cosim.vvp").is_file():
         raise SystemExit("build/rtl/essfot_cosim.vvp is missing: run make rtl")
-    out = pathlib.Path(args.out)
-    cases = []
-    for text in args.case:
-        corner, _, vdd = text.partition(":")
-        for seed in args.seeds:
-            cases.append(Case(CORNERS[corner], float(vdd), seed, out / f"{corner}_{float(vdd):g}v_seed{seed}"))
+    out = args.out
+    cases = [Case(corner, vdd, seed, out / f"{corner.name}_{vdd:g}v_seed{seed}")
+             for corner, vdd in args.case for seed in args.seeds]
     for case in cases:
         write_case(case, kit)
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:

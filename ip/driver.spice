@@ -10,7 +10,9 @@ xn3 n3 n2 PGND PGND sg13_hv_nmos w=30u l=0.45u ng=3 ; pulls the output PMOS on
 xp3 n3 n2 VIN VIN sg13_hv_pmos w=30u l=0.4u ng=3 ; slow enough that its charging current does not ring the PGND pad
 
 * PULL-UP
-xp4 gate n3 VIN VIN sg13_hv_pmos w=60u l=0.4u ng=6 ; about 5 mA at tt, 6 pF of gate in about 3 ns, which keeps the VIN and LX pad rings small
+* The inductor current is zero at turn-on, so a slow edge costs no switching loss. A faster pull-up
+* let LX fall in 0.4 ns, and its 10 pF Schottky then rang the output capacitor's ESL by about 150 mV.
+xp4 gate n3 VIN VIN sg13_hv_pmos w=20u l=0.4u ng=2 ; 6 pF of gate in about 6 ns, LX falls in about 0.7 ns
 
 * PULL-DOWN
 * xn6 is a threshold multiplier: it conducts while gate is above about 1.5 thresholds over PGND,

@@ -39,15 +39,20 @@ xp6 stage ibias VIN VIN sg13_hv_pmos w=8u l=4u ng=4 ; 4x, 0.4 uA
 xp7 stage en VIN VIN sg13_hv_pmos w=1u l=0.4u ; holds fb_low low in shutdown
 
 * OUTPUT
-* A Schmitt trigger, so that fb_low snaps in a few ns once the stage crosses about 65% of VIN
-* rising or 34% falling. The stage crosses that range in up to 2 us, and a plain inverter let a
-* pulse start on a half-swung fb_low whose turn-on noise then pushed it back across VIN/2.
+* A Schmitt trigger behind the stage, which crosses its trip region in up to 2 us. A plain
+* inverter gave a 180 ns edge on fb_low, and a pulse that started halfway through it pushed
+* fb_low back across VIN/2. The trigger reads fb_low as its feedback, so the buffer pair is
+* inside the loop and fb_low completes its edge before a pulse can start.
 xp8 schmitt_p stage VIN VIN sg13_hv_pmos w=2u l=1u ; long L limits crowbar while the stage is slow
-xp9 fb_low stage schmitt_p VIN sg13_hv_pmos w=2u l=1u ; equal to xp8
-xp10 schmitt_p fb_low VSS VIN sg13_hv_pmos w=2u l=1u ; feedback, equal to xp8 for the 34% trip
+xp9 schmitt_out stage schmitt_p VIN sg13_hv_pmos w=2u l=1u ; equal to xp8
+xp10 schmitt_p fb_low VSS VIN sg13_hv_pmos w=2u l=1u ; feedback, sets the falling trip near 35% of VIN
 xn7 schmitt_n stage VSS VSS sg13_hv_nmos w=1u l=1u ; long L limits crowbar while the stage is slow
-xn8 fb_low stage schmitt_n VSS sg13_hv_nmos w=1u l=1u ; equal to xn7
-xn9 schmitt_n fb_low VIN VSS sg13_hv_nmos w=1u l=1u ; feedback, equal to xn7 for the 65% trip
+xn8 schmitt_out stage schmitt_n VSS sg13_hv_nmos w=1u l=1u ; equal to xn7
+xn9 schmitt_n fb_low VIN VSS sg13_hv_nmos w=1u l=1u ; feedback, sets the rising trip near 60% of VIN
+xp11 schmitt_b schmitt_out VIN VIN sg13_hv_pmos w=1u l=0.4u ; minimum logic
+xn10 schmitt_b schmitt_out VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; minimum logic
+xp12 fb_low schmitt_b VIN VIN sg13_hv_pmos w=4u l=0.4u ; drives xnh, lsdn and the feedback pair
+xn11 fb_low schmitt_b VSS VSS sg13_hv_nmos w=2u l=0.45u ; drives xnh, lsdn and the feedback pair
 
 * WIRE LOADS
 * Metal2 at about 0.17 fF/um, lengths from a floorplan of about 120 um by 100 um.
@@ -63,4 +68,6 @@ cw_d2 d2 VSS 5f ; matched to d1
 cw_stage stage VSS 3f ; 20 um
 cw_schmitt_p schmitt_p VSS 1f ; local
 cw_schmitt_n schmitt_n VSS 1f ; local
+cw_schmitt_out schmitt_out VSS 1f ; local
+cw_schmitt_b schmitt_b VSS 1f ; local
 .ends

@@ -22,9 +22,9 @@ All analog blocks use sg13_hv devices and run from VIN. The control logic is Sys
 | bias | ip/bias.spice | subthreshold beta multiplier on rppd, start-up, bias_ok, 100 nA and 1 uA sinks |
 | iref | ip/iref.spice | V_REF across about 1.2 MOhm of rppd through an NMOS follower, the DAC reference current |
 | timer | ip/timer.spice | DAC I_u·(44 + code), C1 = 1 pF cap_cmim with reset, dump between ramps, ramp comparator reset with C1; ramp_done rises on a true crossing and falls once the timer is reset |
-| feedback | ip/feedback.spice | rhigh divider 5:1 opened in shutdown, hysteretic comparator; a switched divider segment sets most of the hysteresis |
+| feedback | ip/feedback.spice | rhigh divider 5:1 opened in shutdown, hysteretic comparator with a Schmitt trigger at its output; a switched divider segment sets most of the hysteresis |
 | zcd | ip/zcd.spice | matched rppd dividers of LX and VOUT, comparator, powered only while zcd_en is high; a timeout of about 30 us from a trickle into 0.5 pF ends a wait in which LX never falls below VOUT |
-| driver | ip/driver.spice | tapered chain, turn-off slowed by a fast path that stops near the Miller plateau |
+| driver | ip/driver.spice | tapered chain, turn-on slowed by a small pull-up, turn-off slowed by a fast path that stops near the Miller plateau |
 | power_nmos | ip/power_nmos.spice | 2400 um sg13_hv_nmos at L = 0.45 um, about 1 Ohm |
 | lsup, lsdn | ip/lsup.spice, ip/lsdn.spice | level shifters between VDDL and VIN; lsup has a VIN-domain clear, and ramp_done clears the sw_on shifter |
 | damper | ip/damper.spice | cap_cmim behind rsil on VIN, VOUT, LX and the driver supply, which damps the bond-wire resonance |
@@ -87,9 +87,10 @@ Block figures that no row judges, from `signoff sim` runs of 2026-12-23 unless d
 | zcd delay, LX below VOUT to zcd_out low (ns) | 26.1 | 18.3 | 38.9 |
 | zcd timeout, zcd_en rise to zcd_timeout rise, LX held above VOUT (us), 2026-12-24 | 29.96 | 28.88 | 29.87 |
 | power switch on-resistance at 45 mA (Ohm) | 0.995 | 1.091 | 0.997 |
-| driver gate rise / fall (ns) | 2.42 / 17.8 | 3.18 / 23.5 | 1.91 / 14.5 |
-| driver turn-off minus turn-on delay (ns) | 4.64 | 4.55 | 4.35 |
-| pad L·di/dt at turn-off (mV) | 16.2 | 18.6 | 18.0 |
+| driver gate rise / fall (ns), 2026-12-25 | 6.98 / 17.8 | 9.33 / 23.5 | 5.81 / 14.5 |
+| driver LX fall at turn-on (ns), 2026-12-25 | 0.93 | 1.35 | 0.75 |
+| driver turn-off minus turn-on delay (ns), 2026-12-25 | 3.57 | 2.59 | 3.64 |
+| pad L·di/dt at turn-off (mV), 2026-12-25 | 16.2 | 18.6 | 18.0 |
 | lsup rise / fall / clear (ns) | 0.46 / 1.62 / 0.48 | | |
 
 The timer's ramp at the DAC codes was last measured with 21 reference units; with the 22 units now in the netlist only the calibration runs above measure it. The lsup figures at ss_cold and ff_hot were measured with a 4 um clear device (clear 0.19 and 0.07 ns), before it became 1 um.
@@ -122,10 +123,10 @@ Every whole-converter deck includes benches/board.spice and ip/essfot.spice and 
 - The d_cosim model carries the logic's own path delay, 0.5 ns, from the kit's typical standard cells.
 - The calibration clock is a behavioural source whose edges are steps in time, with a time point forced on each edge by the temporary breakpoints of an XSPICE triangle at twice its frequency, so the logic sees every edge exactly and the step does not restart small after it, as it did after each of a PULSE source's four breakpoints a cycle. It runs for at most a fixed number of cycles (576, 72 us), which covers calibration at every corner, and stops about 70 ns after CAL_DONE rises, after which the step can grow.
 - The calibration bench ends once LX and the logic's command have both ended their third pulse after CAL_DONE (`set autostop` with one .meas on each, and `quit` so that batch mode does not start the run again); its .tran length is only a cap.
-- The start-up, regulation and efficiency decks end themselves once the post has its cycles: a bench counter of fb_low edges stops the run with `stop when`, and the .tran length is only a cap.
-- The board model sets ngspice's charge tolerance to 5e-14 C (1e-14 by default), which cut a pulse from about 680 to about 570 time points with on-times within 0.3 ns of a run at a 1 ns max step, and the pivot tolerance to 1e-15 (1e-13 by default), without which the matrix at ss_cold was ordered with about seven times the fill-ins of tt and every ss_cold run cost about twice the CPU. Block benches keep the defaults.
+- The start-up, regulation and efficiency decks end themselves once the post has its cycles: a bench counter of fb_low edges stops the run with `stop when`, and the .tran length is only a cap. The counter takes an edge only once fb_low has passed 70% of VIN after 30%, or 30% after 70%.
+- The board model keeps ngspice's default charge tolerance (1e-14 C). At 5e-14 C a pulse took about 570 time points against 680, but start-ups under unseen mismatch seeds stopped in three runs of four. It sets the pivot tolerance to 1e-15 (1e-13 by default), without which the matrix at ss_cold was ordered with about seven times the fill-ins of tt and every ss_cold run cost about twice the CPU. Block benches keep the defaults.
 - ngspice has one max step for a whole run, so the board model has a step control: branches that read the macro's nets and hold the step near 10 ns while the timer or the detector runs, near 0.4 ns while a logic input or the switch gate swings, and leave it free to grow to 200 ns between bursts.
-- A gate flip crossed in one step of 1 ns or more fails Newton now and then, and the kit's OSDI devices never recover from it. So every slow net ahead of a flip has a 0.4 ns term too: the first and second stages of the timer comparator, the detector's second stage and its first-stage tap while it runs, the bias_ok buffer and the detector timeout. The feedback comparator's second stage has a 4 ns term where fb_low's inverter flips, since it crosses that region over up to 2 us at a lower trip at light load. C1 has a window of 0.595 to 0.625 V at every decision, which holds the on-time within 0.3 ns of a run at a 1 ns max step.
+- A gate flip crossed in one step of 1 ns or more fails Newton now and then, and the kit's OSDI devices never recover from it. So every slow net ahead of a flip has a 0.4 ns term too: the first and second stages of the timer comparator, the detector's second stage and its first-stage tap while it runs, the bias_ok buffer and the detector timeout. The feedback comparator's second stage has a 4 ns term across the trip region of fb_low's Schmitt trigger, since it crosses that region over up to 2 us at a lower trip at light load, and the trigger's own output has a 0.4 ns term. While the detector runs, its input taps have a 0.4 ns window of 30 mV either side of balance. C1 has a window of 0.595 to 0.625 V at every decision, which holds the on-time within 0.3 ns of a run at a 1 ns max step.
 
 `make stress` counts the runs that stop: the timer stretched to at least 150 ramps at codes 0, 15 and 31 at 1.8 and 2.6 V, at the first landing's settings and at max steps of 3 to 20 ns, and the converter in trim mode at 200 uA with idle gaps ended by feedback trips. Its results go to build/stress/*/stress.txt.
 
@@ -163,6 +164,10 @@ The logic through the ORFS flow, with its slack at slow and fast and its route v
 The stress runs, outside CI:
 
     make stress
+
+The start-up at tt and 2.6 V and at ss_cold and 1.8 V under the kit's mismatch, at seeds 17 to 24, outside CI (MISMATCH_JOBS=8 runs all sixteen at once, about 25 to 80 CPU minutes each):
+
+    make mismatch-converter
 
 CI (`.ci/run`) installs the Python packages, builds the logic, runs the tests and then `signoff run` on each configuration in signoff/, and prints signoff/pending.
 

@@ -23,6 +23,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - LX rang to -0.58 V at turn-on (vddl_loss, ss at 2.6 V) with a 160 um pull-up, because 6 pF of gate charge was drawn in 1 ns through the VIN and PGND bond wires. With 60 um the gate rises in 1.9 to 3.2 ns and LX dips to -0.29 V. At 2.6 V and -20 C it still reaches -0.35 V (tt) and -0.43 V (ff) against board ground.
 - The turn-off path was about 10 ns longer than the turn-on path with the 2400 um switch (driver_edges, 10.2 to 11.7 ns), 2.2 to 2.7% of the on-time against 0.5% in the budget. The two stacked diodes of the fast pull-down stopped at 1.4 to 1.6 V, above the new switch's Miller plateau near 1.0 V, so the resistive path alone carried the gate to it. One NMOS with a kit-resistor divider (cut-off near 1.5 thresholds) now replaces the diodes and the resistive path. The difference is 4.35 to 4.64 ns. That is still 0.9% of 500 ns, but it is equal over corners within 0.3 ns.
 
+- The output pin peaked at 3.122 V in a start-up at tt and 2.6 V (scratch deck of main, 2026-12-25), 28 mV under the startup_overshoot row, and at 3.134 V under an unseen mismatch seed. About 100 mV of it was a ring at each switch turn-on. With zero inductor current LX fell about 2.5 V in 0.4 ns, and the Schottky's 10 pF drove that edge into the output capacitor's 0.5 nH ESL. A turn-on costs no switching loss in this mode, so the pull-up is now 20 um instead of 60 um. In a deck of the driver, the switch and the board's output network at tt and 2.6 V the ring fell from 148 to 40 mV, with LX falling in 0.71 ns. In the start-up at tt and 2.6 V the pin now peaks at 3.053 V, with the capacitor at 3.030 V, and the pin stands at most 34 mV above the capacitor at a turn-on. The turn-off minus turn-on delay fell from 4.64 to 3.57 ns (driver_edges, tt), so the calibrated on-time at LX is about 1.1 ns shorter, and the pad L·di/dt at turn-off is unchanged (16.2, 18.6 and 18.0 mV). With the softer turn-on LX dips to -0.08 to -0.13 V in vddl_loss, against -0.29 to -0.43 V before.
+
 ## power_nmos
 
 - The review expected 90 to 150 pA/um of off-state current at ff_hot; power_leak measured 14 pA/um, 8.4 nA for the 600 um switch, whose 3.2 to 3.7 Ohm cost about 5.6% of the stored energy at ss_cold and 1.8 V. The switch is now 2400 um: 0.91 to 1.02 Ohm, 1.6% at ss_cold, and 33.5 nA at ff_hot against the 90 nA row.
@@ -34,6 +36,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - fb_off_na read 18.9 mA at ss_cold because the store source's current included the recharge of the input capacitor. Currents are now read through 0 V probes at the pins.
 - The hysteresis collapsed under mismatch: 1.8 to 39.9 mV at VOUT over the 16 samples of `threshold` in the clean-clone CI run of c907cf7, against 18.2 mV nominal, and under 2 mV in samples 3, 9 and 12. It rested only on the cross-coupled pair being 4% wider than the diode loads at about 0.1 uA each in weak inversion, about one sigma of their mismatch. The fix sets most of it by a ratio of kit resistors: a 2.4 um rhigh segment (about 7.5 kOhm, 13.5 mV at VOUT) at the foot of the divider, shorted by an NMOS on fb_low while pulses run, so the lower trip drops by that step whatever the pairs do. The cross-coupled pair now equals the diode loads, so the first stage adds a few mV or nothing (threshold, signoff sim of a scratch copy, schematic, 2026-12-24: 22.7, 22.1 and 23.1 mV at tt, ss_cold and ff_hot; 17.2 to 39.6 mV over the 16 samples at tt). With a 2% excess it was 29.2 mV at tt and 17.6 to 47.3 mV over the samples, which lengthened every regulation cycle for nothing.
 - The second stage crept across its range inside the hysteresis: from 0.17 to 0.98 V over the last 20 mV below the upper trip (threshold bench, tt), and fb_low flipped there, at 3.006 V, before the latch of the first stage flipped at 3.010 V. The second stage was twice the diode load against a source of twice the half-tail current, so it tripped at balanced halves, where the latch flips too, and any residual slope of the diode current moved it. In the converter that made fb_low follow the output's slow slope, the cycles shrink to single pulses after the first burst (the open note under Whole converter) and each pulse in the band cost 4,300 to 8,000 time points. The second stage is now three times the diode load, so it trips at 0.13 uA a side, which the diode current reaches only after the latch has flipped; the stage then stays at its rail until the latch flips. In the threshold bench at 0.3 mV/us the stage spends 1.6 to 2.2 us a run (both trips) between 30 and 55% of VIN at the three corners, against 27 to 33 us before (study decks made from the threshold bench, outside the repository, 2026-12-24).
+
+- fb_low rose over about 180 ns in a start-up at tt and 2.6 V under an unseen mismatch seed, and the first pulse of a burst started with fb_low at 1.29 V. The switch turn-on pushed it back across VIN/2 twice, so the bench's counter took a burst end and the run stopped early. A plain inverter behind the second stage has no gain to spare while the stage crosses its trip region in up to 2 us. The output is now a Schmitt trigger followed by two inverters, and the trigger's feedback devices read fb_low, so the buffers are inside the loop. In a copy of the threshold bench at tt with a 1 ns max step and a 0.3 mV/us ramp, fb_low switches in 0.47 to 0.64 ns (10 to 90%), with the stage at 62% of VIN for the falling edge and 35 to 37% for the rising one, and the kick of the flip moves the stage back by at most 0.19 V. In a start-up at tt and 2.6 V (scratch deck, 2026-12-25) fb_low switched in 0.39 to 0.56 ns and the first turn-on of each burst came 3.3 ns after fb_low crossed VIN/2, with fb_low already at 2.59 V. The trips moved by less than 0.5 mV (threshold at tt: 3.0033 and 2.9801 V, 23.2 mV, against 3.0029 and 2.9802 V, 22.7 mV with the inverter), and every row of `threshold` passes at the three corners with their samples (17.7 to 39.8 mV of hysteresis over the 48 samples).
 
 ## zcd
 
@@ -123,6 +127,9 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - Start-up runs with both options (signoff sim of a scratch copy, schematic, 2026-12-24, six to eight runs sharing the machine): at 1.8 V 91,133 points and 1,815 CPU s at tt and 89,285 and 1,768 s at ff_hot, against 124,014 at tt before; at 2.6 V 45,620 and 873 s at tt, 49,813 and 982 s at ss_cold and 48,170 and 923 s at ff_hot, against 64,986 at tt before. The figures moved by little: band entry at tt 127.2 us at 1.8 V and 90.6 us at 2.6 V as before. A list schedule of these costs, in signoff's order, gave about 66 to 76 minutes for the spec check on eight cores, so CI now runs the start-up bench whole. In the clean-clone CI run of 9b69844 the spec check took 74 minutes and the whole run about 81; the two ss_cold start-up runs at 1.8 V took 2,068 and 2,186 CPU s and ended last.
 - Attempts at the CPU budget of 200 minutes, each recorded above: the detector wait timed inside the detector, the narrow C1 window in the search and regulation and efficiency as trim searches (the CI run of c278336: 342 CPU minutes with the start-up, regulation and efficiency benches cut); the clock with forced edges and the run ends (e0bc2d4: 440 CPU minutes with regulation and efficiency whole and the start-up cut); and the charge and pivot tolerances with the wide C1 window dropped (557 CPU minutes in the clean-clone CI run of 9b69844, with every bench whole). A whole start-up run at 1.8 V holds the calibration and about 120 pulses at 500 to 600 points each, so the nine start-up runs alone come to about 200 CPU minutes; the budget stays on the pending list with the measured total.
 
+- Start-ups at tt and 2.6 V under four mismatch seeds that CI never uses stopped with 'timestep too small' in three, with the board's charge tolerance at 5e-14 C. Two stopped about 490 ns into an on-time as the timer decided, in steps of 0.46 ns, and one at the end of a diode conduction with a 7.8 ns step, before the detector's first stage had moved. At the default of 1e-14 C the two timer stops ran through with the same figures within 0.1 mV and 18 to 20% more points, so the board model now keeps the default. The detector's input taps also got a step-control window of 30 mV either side of balance while zcd_en is high. The seed of the stop at the diode's end is not recorded, so that window has not been tried on it. `make mismatch-converter` now runs such start-ups at fixed seeds above 16. With these changes and the new feedback output and driver, the start-up at tt and 2.6 V took 57,080 accepted points, 272,113 iterations and 587 CPU s, against 45,847, 218,422 and 453 s for main on the same scratch deck, and the run at mismatch seed 17 ran through (52,857 points, 618 CPU s, pin peak 3.051 V).
+
 ## Benches
 
+- A start-up's run-end counter read fb_low through one bridge threshold at VIN/2. When a pulse's turn-on pushed a slow fb_low edge back across it twice, the counter took a burst end and a new start, and the run stopped a cycle early. The counters of the start-up, regulation and efficiency decks now take an edge only once fb_low has passed 70% of VIN after 30%, or 30% after 70%, through a set-reset latch.
 - bias_startup read a core left at zero current as settled in 0.08 us, because it measured settling against the final value whatever that was. The planted fault without the start-up kick showed it. A final current under 30 nA now counts as never started.
