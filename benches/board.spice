@@ -128,9 +128,9 @@ rclk clk_src clk 50
 * A gate flip crossed in one step of 1 ns or more fails Newton now and then, and the kit's OSDI
 * devices never recover from a failed step, so every slow net that precedes a flip has its own
 * term: the first and second stages of the timer comparator, the second stages of the detector
-* and feedback comparators, the detector's first stage while it runs, the bias_ok buffer and the
-* detector timeout. At ff_hot the timer's second stage falls within 3 ns once it starts, so its
-* own term comes too late and the first stage carries the warning. C1 gets a narrow window at the
+* and feedback comparators, the feedback trigger's output, the detector's first stage while it runs,
+* the bias_ok buffer and the detector timeout. At ff_hot the timer's second stage falls within
+* 3 ns once it starts, so its own term comes too late and the first stage carries the warning. C1 gets a narrow window at the
 * decision, which holds the on-time within 0.3 ns of a run at a 1 ns max step; without it the
 * on-time fell 0.2 to 0.8 ns short. A wider window once CAL_DONE is high, which the terms on every
 * flip have made unneeded, cost about 50 points a pulse. The feedback comparator's second stage

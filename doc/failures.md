@@ -23,7 +23,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - LX rang to -0.58 V at turn-on (vddl_loss, ss at 2.6 V) with a 160 um pull-up, because 6 pF of gate charge was drawn in 1 ns through the VIN and PGND bond wires. With 60 um the gate rises in 1.9 to 3.2 ns and LX dips to -0.29 V. At 2.6 V and -20 C it still reaches -0.35 V (tt) and -0.43 V (ff) against board ground.
 - The turn-off path was about 10 ns longer than the turn-on path with the 2400 um switch (driver_edges, 10.2 to 11.7 ns), 2.2 to 2.7% of the on-time against 0.5% in the budget. The two stacked diodes of the fast pull-down stopped at 1.4 to 1.6 V, above the new switch's Miller plateau near 1.0 V, so the resistive path alone carried the gate to it. One NMOS with a kit-resistor divider (cut-off near 1.5 thresholds) now replaces the diodes and the resistive path. The difference is 4.35 to 4.64 ns. That is still 0.9% of 500 ns, but it is equal over corners within 0.3 ns.
 
-- The output pin peaked at 3.122 V in a start-up at tt and 2.6 V (scratch deck of main, 2026-12-25), 28 mV under the startup_overshoot row, and at 3.134 V under an unseen mismatch seed. About 100 mV of it was a ring at each switch turn-on. With zero inductor current LX fell about 2.5 V in 0.4 ns, and the Schottky's 10 pF drove that edge into the output capacitor's 0.5 nH ESL. A turn-on costs no switching loss in this mode, so the pull-up is now 20 um instead of 60 um. In a deck of the driver, the switch and the board's output network at tt and 2.6 V the ring fell from 148 to 40 mV, with LX falling in 0.71 ns. In the start-up at tt and 2.6 V the pin now peaks at 3.053 V, with the capacitor at 3.030 V, and the pin stands at most 34 mV above the capacitor at a turn-on. The turn-off minus turn-on delay fell from 4.64 to 3.57 ns (driver_edges, tt), so the calibrated on-time at LX is about 1.1 ns shorter, and the pad L·di/dt at turn-off is unchanged (16.2, 18.6 and 18.0 mV). With the softer turn-on LX dips to -0.08 to -0.13 V in vddl_loss, against -0.29 to -0.43 V before.
+- The output pin peaked at 3.122 V in a start-up at tt and 2.6 V (scratch deck of main, 2026-12-25), 28 mV under the startup_overshoot row, and at 3.134 V under an unseen mismatch seed. About 100 mV of it was a ring at each switch turn-on. With zero inductor current LX fell about 2.5 V in 0.4 ns, and the Schottky's 10 pF drove that edge into the output capacitor's 0.5 nH ESL. A turn-on costs no switching loss in this mode, so the pull-up is now 20 um instead of 60 um. In a deck of the driver, the switch and the board's output network at tt and 2.6 V the ring fell from 148 to 40 mV, with LX falling in 0.71 ns. In the start-up at tt and 2.6 V the pin now peaks at 3.053 V, with the capacitor at 3.030 V, and the pin stands at most 34 mV above the capacitor at a turn-on. The turn-off minus turn-on delay fell from 4.64 to 3.57 ns (driver_edges, tt), and the calibrated on-time at LX fell from 503.95 to 502.85 ns (calibration deck at tt, scratch copies of main and of this netlist, 2026-12-25), and the pad L·di/dt at turn-off is unchanged (16.2, 18.6 and 18.0 mV). With the softer turn-on LX dips to -0.08 to -0.13 V in vddl_loss, against -0.29 to -0.43 V before.
 
 ## power_nmos
 
