@@ -102,17 +102,13 @@ bclk clk_src 0 v={vlogic
 rclk clk_src clk 50
 
 * CHARGE TOLERANCE
-* ngspice's charge tolerance (chgtol, 1e-14 C by default) bounds the truncation error of small
-* capacitances in current terms, reltol * chgtol / step: 0.1 uA at a 0.1 ns step. At the edges of
-* the switch, the logic and the up-shifters it held the step near 0.05 ns. In a trim-mode deck
-* (tt, 1.8 V, code 14, 1 mA, from 2.8 V) a pulse took about 680 points at 1e-14 C and 570 at
-* 5e-14 C, with every on-time at LX within 0.3 ns of a run at a 1 ns max step, the output within
-* 0.02 mV after seven pulses, and the timer's second stage, ramp_done, zcd_out and the gate
-* crossed in steps of 0.6 ns or less. At 1e-13 C a pulse took 520 points, but the calibration
-* deck at tt stopped 0.9 us after enable; at 1e-12 C the deck stopped at its first pulse. At
-* 5e-14 C that calibration deck took 24,630 points against 30,253, with the same code and
-* CAL_DONE within 0.1 ns.
-.option chgtol=5e-14
+* ngspice's charge tolerance (chgtol) bounds the truncation error of small capacitances in current
+* terms, reltol * chgtol / step: 0.1 uA at a 0.1 ns step. We keep the default of 1e-14 C. At 5e-14 C
+* a pulse took about 570 points against 680 and the fixed CI decks ran through, but start-ups at tt
+* and 2.6 V with unseen mismatch seeds stopped with 'timestep too small' in three runs of four;
+* two of the three ran through at 1e-14 C with the same figures within 0.1 mV and 18 to 20% more
+* points. At 1e-13 C the calibration deck at tt stopped 0.9 us after enable.
+.option chgtol=1e-14
 
 * PIVOT TOLERANCE
 * At ss_cold (-20 C) a matrix entry falls below ngspice's absolute pivot tolerance (pivtol, 1e-13
@@ -132,17 +128,20 @@ rclk clk_src clk 50
 * A gate flip crossed in one step of 1 ns or more fails Newton now and then, and the kit's OSDI
 * devices never recover from a failed step, so every slow net that precedes a flip has its own
 * term: the first and second stages of the timer comparator, the second stages of the detector
-* and feedback comparators, the detector's first stage while it runs, the bias_ok buffer and the
-* detector timeout. At ff_hot the timer's second stage falls within 3 ns once it starts, so its
-* own term comes too late and the first stage carries the warning. C1 gets a narrow window at the
+* and feedback comparators, the feedback trigger's output, the detector's first stage while it runs,
+* the bias_ok buffer and the detector timeout. At ff_hot the timer's second stage falls within
+* 3 ns once it starts, so its own term comes too late and the first stage carries the warning. C1 gets a narrow window at the
 * decision, which holds the on-time within 0.3 ns of a run at a 1 ns max step; without it the
 * on-time fell 0.2 to 0.8 ns short. A wider window once CAL_DONE is high, which the terms on every
 * flip have made unneeded, cost about 50 points a pulse. The feedback comparator's second stage
-* holds its rail until the first stage flips, then crosses the region where fb_low's inverter
-* flips (30 to 55% of VIN) in 0.4 to 2 us, at most about 10 V/us once the switched divider
+* holds its rail until the first stage flips, then crosses the trip region of fb_low's Schmitt
+* trigger (30 to 65% of VIN) in 0.4 to 2 us, at most about 10 V/us once the switched divider
 * segment pushes it on. A term of its own holds the step near 4 ns there (a few tens of mV of the
 * stage a step, against the 130 to 250 mV a step that failed at the timer's flip); the 0.4 ns
 * term cost about 5,000 points at each lower trip at 200 uA, where the output falls slowly.
+* While the detector runs, its input pair also gets a window of 30 mV either side of balance at
+* the taps (150 mV at LX). At the end of a diode conduction LX falls through VOUT in a few tens of
+* ns, and a mismatch run stopped there with a 7.8 ns step before the first stage had moved.
 .param step_period=120n
 .param step_period_edge=4n
 .param step_period_mid=40n
@@ -156,6 +155,7 @@ bstep_edge step_edge_drive 0 v={sin(2 * pi * time / step_period_edge) * min(1, 6
 + + max(0, (v(xessfot.ramp_done) / vdd - 0.1) * (0.9 - v(xessfot.ramp_done) / vdd))
 + + max(0, (v(xessfot.zcd_out) / vdd - 0.1) * (0.9 - v(xessfot.zcd_out) / vdd))
 + + max(0, (v(xessfot.fb_low) / vdd - 0.1) * (0.9 - v(xessfot.fb_low) / vdd))
++ + max(0, (v(xessfot.xfeedback.schmitt_out) / vdd - 0.1) * (0.9 - v(xessfot.xfeedback.schmitt_out) / vdd))
 + + max(0, (v(xessfot.bias_ok) / vdd - 0.1) * (0.9 - v(xessfot.bias_ok) / vdd))
 + + max(0, (v(xessfot.zcd_timeout) / vdd - 0.1) * (0.9 - v(xessfot.zcd_timeout) / vdd))
 + + max(0, (v(xessfot.xtimer.second) / vdd - 0.1) * (0.9 - v(xessfot.xtimer.second) / vdd))
@@ -165,13 +165,15 @@ bstep_edge step_edge_drive 0 v={sin(2 * pi * time / step_period_edge) * min(1, 6
 + + max(0, (v(xessfot.xbias.stage1) / vdd - 0.1) * (0.9 - v(xessfot.xbias.stage1) / vdd))
 + + max(0, (v(xessfot.xzcd.timeout_b) / vdd - 0.1) * (0.9 - v(xessfot.xzcd.timeout_b) / vdd))
 + + max(0, (v(xessfot.xlimit.limit) / vdd - 0.2) * (0.6 - v(xessfot.xlimit.limit) / vdd) * 4)
++ + max(0, (v(xessfot.xzcd.lx_tap) - v(xessfot.xzcd.out_tap) + 0.03) * (0.03 - v(xessfot.xzcd.lx_tap)
++ + v(xessfot.xzcd.out_tap))) * 178 * v(xessfot.zcd_en) / vdd
 + + max(0, (v(xessfot.xtimer.ramp) - window_low) * (window_high - v(xessfot.xtimer.ramp))
 + * 0.64 / ((window_high - window_low) * (window_high - window_low)))
 + ))}
 rstep_edge step_edge_drive step_edge_hold 1k
 cstep_edge step_edge_hold 0 1p
-bstep_mid step_mid_drive 0 v={sin(2 * pi * time / step_period_mid) * min(1, 64 *
-+ max(0, (v(xessfot.xfeedback.stage) / vdd - 0.3) * (0.55 - v(xessfot.xfeedback.stage) / vdd)))}
+bstep_mid step_mid_drive 0 v={sin(2 * pi * time / step_period_mid) * min(1, 32 *
++ max(0, (v(xessfot.xfeedback.stage) / vdd - 0.3) * (0.65 - v(xessfot.xfeedback.stage) / vdd)))}
 rstep_mid step_mid_drive step_mid_hold 1k
 cstep_mid step_mid_hold 0 1p
 
