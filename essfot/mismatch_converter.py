@@ -11,10 +11,11 @@ from essfot.stress import OSDI, ROOT, kit_root, simulate
 from essfot.waveform import MeasurementError, crossings, read_wrdata
 
 DECK = ROOT / "benches" / "startup.sp"
-CELLS = ["bias", "iref", "timer", "feedback", "zcd", "driver", "power_nmos", "lsup", "lsdn", "damper"]
+CELLS = ["bias", "iref", "timer", "feedback", "zcd", "driver", "power_nmos", "lsup", "lsdn", "damper", "ontime_limit"]
 MAX_JOBS = 8
 CI_SEEDS = 16  # signoff's samples 1 to 16 run at seeds 1 to 16
-FIGURES = ["t_band_us", "vout_max", "vcap_max", "vout_mean", "lx_peak_v", "pulses"]
+FIGURES = ["t_band_us", "vout_max", "vcap_max", "vout_mean", "lx_peak_v", "pulses", "bound_pulses",
+           "ramp_done_rises_max", "zcd_out_rises_max"]
 COUNTS = ["accepted", "rejected", "iterations"]
 EVENT_NETS = ["v(xessfot.gate)", "v(xessfot.fb_low)", "v(xessfot.ramp_run)", "v(xessfot.ramp_done)",
               "v(xessfot.zcd_en)", "v(xessfot.zcd_out)"]
