@@ -387,7 +387,7 @@ def on_time_ns(folder, bench):
 
 def print_cost(prefix, logs):
     costs = [run_cost(log) for log in logs]
-    for name, key in (("timepoints", "accepted"), ("iterations", "iterations"), ("cpu_s", "seconds")):
+    for name, key in (("timepoints", "accepted"), ("iterations", "iterations"), ("elapsed_s", "elapsed_s")):
         values = [cost[key] for cost in costs]
         if any(value is None for value in values):
             raise SimulationError(f"no {key} in one of {', '.join(str(log) for log in logs)}")

@@ -221,3 +221,28 @@ def test_startup_deck_in_trim_mode_keeps_its_run_end():
     assert ".param iload=1m ten=1u clk_phase=0 clk_cycles=1" in lines
     assert not any("t_first" in line for line in lines if line.startswith(".param"))
     assert "stop when v(run_done) > 0.5" in lines
+
+
+def write_log(path, analysis, accepted, iterations):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(f"Total analysis time (seconds) = {analysis}\nAccepted timepoints = {accepted}\n"
+                    f"Rejected timepoints = 3\nTransient iterations = {iterations}\n")
+    return path
+
+
+def test_print_cost_sums_the_runs(tmp_path, capsys):
+    logs = [write_log(tmp_path / "a" / "run.log", 1.5, 100, 400), write_log(tmp_path / "b" / "run.log", 2.0, 50, 300)]
+    trim_search.print_cost("trim_", logs)
+    out = capsys.readouterr().out
+    assert "trim_timepoints = 150" in out
+    assert "trim_iterations = 700" in out
+    assert "trim_elapsed_s = 3.5" in out
+
+
+def test_print_cost_fails_on_a_log_without_counts(tmp_path):
+    good = write_log(tmp_path / "a" / "run.log", 1.5, 100, 400)
+    bad = tmp_path / "b" / "run.log"
+    bad.parent.mkdir()
+    bad.write_text("Total analysis time (seconds) = 2.0\n")
+    with pytest.raises(trim_search.SimulationError):
+        trim_search.print_cost("trim_", [good, bad])
