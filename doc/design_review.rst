@@ -9,7 +9,8 @@ rerun with one change at a time, which gave L1 to L7, and a reading of the next
 steps gave N1 to N4. The first whole quiescent run gave N5. A reading of the
 third landing's netlists, benches and CI run folders, with the calibration deck
 rerun at sixteen seeds, gave M1 to M5; a study of the calibration run's cost gave M6. Writing
-the logic's timing constraints for the OpenROAD flow gave T1. The last column says whether the
+the logic's timing constraints for the OpenROAD flow gave T1. A reading of the fourth landing's tree,
+with its converter decks rerun under mismatch seeds that CI never uses, gave Q1 to Q6. The last column says whether the
 test or run that covers the finding exists in this tree now.
 
 .. list-table::
@@ -297,9 +298,9 @@ test or run that covers the finding exists in this tree now.
      - The uncalibrated on-time is read on calibration ramps that the
        calibrator cuts at 500 ns.
      - weakens ton_uncalibrated
-     - Not fixed yet.
-     - none yet
-     - no
+     - Uncut pulses at the mid-scale code after the calibration (Q3).
+     - as Q3
+     - yes
    * - M6
      - The calibration post paired LX pulses 1 to 3 with the logic's
        commands 2 to 4: the first command falls at the very time that
@@ -328,4 +329,86 @@ test or run that covers the finding exists in this tree now.
        10 ps and 1 ns either side of it, at each stage of the search;
        ``calibration`` at tt, ss_cold and ff_hot (codes 14, 27 and 4),
        which the trim search's edge count finds too
+     - yes
+   * - Q1
+     - bias_ok's source and sink mirrored the same branch current, so it rose
+       as soon as any current flowed: 1.08 us after EN at tt with the timer
+       sink at 4.5 times its final current, and the same with the core
+       resistor five times longer. Nothing but C1 reaching VREF ended a
+       pulse, so a late VREF or a slow bias let the inductor current run
+       away.
+     - device overstress, robustness
+     - bias_ok's source is four core units with about 930 kOhm of rppd in
+       their sources against a sink of one unit, so the sink wins once the
+       core current passes about half of its final value (DC sweeps: 50 to
+       53%). A maximum on-time in the VIN domain (ontime_limit) discharges
+       2 pF of cap_cmim through about 510 kOhm of rppd from the switch
+       command and clears the sw_on up-shifter at 0.48 of VIN, as ramp_done
+       does; it rests on neither the bias, VREF nor the logic and tracks the
+       timer's R·C1.
+     - rows ``bias_ok_level`` (core current at the rise, 50 to 150% of its
+       final value; 106.1, 105.7 and 107.7% at tt, ss_cold and ff_hot),
+       ``ontime_bound`` at 1.8 and 2.6 V at every corner and on 16 samples
+       (at least 540 ns; 752 to 949 ns, least sample 748 ns), its inductor
+       and LX peaks (at most 104.5 mA and 3.511 V), and ``bound_pulses_*`` at
+       0 in every converter run; ``vin_after_en`` and ``restart`` outside CI
+       (rows R5 and S1)
+     - yes
+   * - Q2
+     - The calibrator's edge count crossed from the ramp to the clock with no
+       synchroniser.
+     - can break ton_calibrated in silicon
+     - As T1.
+     - As T1.
+     - yes
+   * - Q3
+     - The uncalibrated on-time was read from calibration ramps that the
+       calibrator cuts at 500 ns (M5): 501.6 ns at ss_cold, where the code
+       found gives about 595 ns at mid-scale.
+     - weakens ton_uncalibrated
+     - After the three calibrated pulses the bench raises TRIM_EN with TRIM
+       at the first trial's code (15), holds it in a bench flip-flop, and
+       reads the uncut pulses at LX that follow its settling ramps; the code
+       is read before TRIM_EN rises, and the run ends on the third
+       uncalibrated command.
+     - ``calibration`` prints ``ton_uncal_ns``; pytest cases with pulses
+       longer and shorter than 500 ns. Schematic runs of 2026-12-25: 496.3,
+       593.6 and 409.7 ns at tt, ss_cold and ff_hot, against 504.0, 499.7
+       and 495.1 ns calibrated, before the slower switch turn-on of Q6.
+     - yes
+   * - Q4
+     - The figures behind earlier findings were printed and judged by no row.
+     - lets regressions land green
+     - Project rows, each with its limit from the design's budget in its
+       ``about``: ``timer_false_ends``, ``timer_early_resets``,
+       ``timer_settling``, ``timer_rest_shift``, ``zcd_timeout``,
+       ``pad_ldidt``, ``lsup_without_vddl``, ``bias_drift_in_bursts`` (tt and
+       ff_hot only: the ss_cold run did not end within 36 CPU minutes),
+       ``ramp_done_once`` and ``zcd_out_once``.
+     - the rows themselves, in CI
+     - yes
+   * - Q5
+     - The quiescent and regulation posts and the trim search's on-time check
+       had no tests.
+     - project rule
+     - pytest cases for each.
+     - known answers, a reversed probe, a pulse or the clock in the
+       quiescent window, turn-on currents in both orders, a run with no
+       whole cycle and damaged files, which must fail.
+     - yes
+   * - Q6
+     - Start-ups at tt and 2.6 V under mismatch seeds that CI never uses
+       stopped with 'timestep too small' in three runs of four; fb_low rose
+       over 180 ns and a turn-on pushed it back across VIN/2, which ended a
+       run after one burst; a ring at switch turn-on put the pin at up to
+       3.134 V against the 3.15 V row.
+     - every converter row; a slow edge into the logic in silicon
+     - The board model keeps ngspice's default charge tolerance, and the
+       detector's input taps get a step-control window. fb_low comes from a
+       Schmitt trigger whose feedback reads fb_low behind its buffers. The
+       benches' run-end counters take an edge only across 30 and 70% of VIN.
+       The switch's pull-up is 20 um, so LX falls in about 0.7 to 1.4 ns.
+     - ``make mismatch-converter`` (tt at 2.6 V and ss_cold at 1.8 V, seeds
+       17 to 24, outside CI), its table in doc/mismatch.md;
+       ``threshold`` rows at three corners and 16 samples; ``driver_edges``.
      - yes

@@ -98,7 +98,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - The regulation bench started just above the lower trip, so in the run at 200 uA and 2.6 V the feedback comparator woke with fb_low high and the first burst began at CAL_DONE, which the post cannot take as a cycle start: at 200 uA and 2.6 V the run ended before its first whole cycle. The output now starts above the upper trip and reaches the lower trip after calibration, and the post takes one whole cycle.
 - `make stress`, converter lines, at the chosen step control (periods 120 and 4 ns, tmax 200 ns) with the current blocks (2026-12-23): 0 stops in 2 runs, 2051 CPU s and 435,081 points at 1.8 V, 148 s at 2.6 V. The fixed-step line was not rerun.
 - Whole start-up runs at tt with the chosen settings (signoff sim, 2026-12-23): the 2.6 V run went through in 734 CPU s, and the 2.2 and 1.8 V runs stopped with 'timestep too small' at 107.5 and 120.1 us. The 2.2 V run stopped as the diode current of a pulse passed zero, with the step already near 1 ns, not at a large step. Before the code-net fix the same run stopped at 116.3 us in the same phase of a pulse. A 0.4 ns window on LX minus VOUT while the detector runs moved that stop to 21.1 us.
-- Open: in the converter stress run at 1.8 V (tt, trim code 13, 200 uA, `make stress`, 2026-12-23) the feedback comparator's lower trip sat at about 3.0014 V after the first burst, against 2.9868 V in the threshold bench at tt and 1.8 V (15.6 mV of hysteresis there). After each pulse fb_low crept up over about 50 us and the next trip came after a single pulse, so the output held within about 2 mV of 3.002 V. At 2.6 V the same run kept the full hysteresis (about 720 us cycles). The cause is not found; a bias node that recovers slowly after each pulse is one candidate.
+- In the converter stress run at 1.8 V (tt, trim code 13, 200 uA, `make stress`, 2026-12-23) the feedback comparator's lower trip sat at about 3.0014 V after the first burst, against 2.9868 V in the threshold bench at tt and 1.8 V (15.6 mV of hysteresis there). After each pulse fb_low crept up over about 50 us and the next trip came after a single pulse, so the output held within about 2 mV of 3.002 V. At 2.6 V the same run kept the full hysteresis (about 720 us cycles). That comparator has since been replaced (the switched divider segment and the second stage at three times the diode load, under Feedback). In the regulation runs at tt and 200 uA (`signoff sim` of a scratch copy of this tree, schematic, trim code 14, 2026-12-25) every cycle keeps its hysteresis. At 1.8 V a cycle is 13 pulses of 2.2 mV in 686 us, and at 2.6 V it is 4 pulses of 10 mV in 921 us, which is the 137 and 184 nC that 200 uA draws. This entry is closed.
+- Open: the capacitor's swing over a regulation cycle is wider than the threshold bench's hysteresis plus the pulse under way at the upper trip. In the same runs it is 28.7 mV at 1.8 V and 38.9 mV at 2.6 V, against 23.0 + 0.8 and 23.4 + 6.1 mV. The lower trip on the capacitor is 2.9845 V at both supplies, 4.5 mV above the bench's 2.9800 V, because the bench ramps at 0.3 mV/us and the output falls at 0.04 mV/us, so the comparator's delay costs less. The upper trip is 3.0124 V at 1.8 V and 3.0174 V at 2.6 V, 9.4 and 13.9 mV above the bench's 3.0030 and 3.0035 V. The capacitor passed the bench's upper trip about 3.7 us (four pulses) and 3 us (one and a half pulses) before fb_low fell. The first stage runs at about 0.1 uA a side, and 10 mV at VOUT is 2 mV at its input, which unbalances the latch by a few nA. Against some tens of fF that takes microseconds, while the output climbs at 2 to 4.5 mV/us. The mean output is 2.9988 and 3.0040 V, so vout_regulated holds. A faster first stage costs quiescent current. Nothing is changed yet.
 - Stops and cost, scratch decks made from the start-up bench outside the repository (schematic, tt, 27 C, 2026-12-23, before the trim-mode settling ramps):
   - The whole start-up runs at 2.2 and 1.8 V stopped again at 107.456 and 120.121 us (signoff sim, unchanged netlist): a fixed deck stops at a fixed point.
   - Trim-mode decks (code 14, output from 2.8 V, 1 mA, 100 us) ran through at the chosen settings at 1.8 V (60 pulses, 95,238 points, 1617 CPU s) and at 2.6 V (17 pulses, 54,763 points, 913 s). trtol 1 in place of xtrtol 7 also ran through, with 204,749 and 109,969 points; reltol 1e-4 ran through at 2.6 V with 123,060 points; `.option klu` stopped at 75.9 us at 1.8 V and at the initial point at 2.6 V. One run each is no stop rate, and none of these is kept.
