@@ -2,7 +2,7 @@ ESSFOT on-time calibration with the whole power path, output held below the thre
 
 * The logic's own path delay, ramp_done or CLK to its outputs in the kit's typical cells
 .model essfot_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/essfot_cosim.vvp"] delay=0.5n
-.param iload=0 ten=1u clk_phase=0 clk_cycles=576
+.param iload=0 ten=1u clk_phase=0 clk_cycles=720
 .param trim_en=0 trim4=0 trim3=1 trim2=1 trim1=1 trim0=1
 .include benches/board.spice
 .include ip/essfot.spice

@@ -178,14 +178,14 @@ Every whole-converter deck includes benches/board.spice and ip/essfot.spice and 
 - `set xtrtol=7` comes from the configuration's [spice] init list and undoes ngspice's cut of trtol for XSPICE decks.
 - Every block has estimated wire loads on its inner nets, net by net (cw_ capacitors with their estimate).
 - The d_cosim model carries the logic's own path delay, 0.5 ns, from the kit's typical standard cells.
-- The calibration clock is a behavioural source whose edges are steps in time, with a time point forced on each edge by the temporary breakpoints of an XSPICE triangle at twice its frequency, so the logic sees every edge exactly and the step does not restart small after it, as it did after each of a PULSE source's four breakpoints a cycle. It runs for at most a fixed number of cycles (576, 72 us), which covers calibration at every corner, and stops about 70 ns after CAL_DONE rises, after which the step can grow.
+- The calibration clock is a behavioural source whose edges are steps in time, with a time point forced on each edge by the temporary breakpoints of an XSPICE triangle at twice its frequency, so the logic sees every edge exactly and the step does not restart small after it, as it did after each of a PULSE source's four breakpoints a cycle. It runs for at most a fixed number of cycles (720, 90 us), about 20 us more than calibration takes at any corner, and stops about 70 ns after CAL_DONE rises, after which the step can grow.
 - The calibration bench ends once LX and the logic's command have both ended their third pulse after CAL_DONE (`set autostop` with one .meas on each, and `quit` so that batch mode does not start the run again); its .tran length is only a cap.
 - The start-up, regulation and efficiency decks end themselves once the post has its cycles: a bench counter of fb_low edges stops the run with `stop when`, and the .tran length is only a cap. The counter takes an edge only once fb_low has passed 70% of VIN after 30%, or 30% after 70%.
 - The board model keeps ngspice's default charge tolerance (1e-14 C). At 5e-14 C a pulse took about 570 time points against 680, but start-ups under unseen mismatch seeds stopped in three runs of four. It sets the pivot tolerance to 1e-15 (1e-13 by default), without which the matrix at ss_cold was ordered with about seven times the fill-ins of tt and every ss_cold run cost about twice the CPU. Block benches keep the defaults.
 - ngspice has one max step for a whole run, so the board model has a step control: branches that read the macro's nets and hold the step near 10 ns while the timer or the detector runs, near 0.4 ns while a logic input or the switch gate swings, and leave it free to grow to 200 ns between bursts.
 - A gate flip crossed in one step of 1 ns or more fails Newton now and then, and the kit's OSDI devices never recover from it. So every slow net ahead of a flip has a 0.4 ns term too: the first and second stages of the timer comparator, the detector's second stage and its first-stage tap while it runs, the bias_ok buffer and the detector timeout. The feedback comparator's second stage has a 4 ns term across the trip region of fb_low's Schmitt trigger, since it crosses that region over up to 2 us at a lower trip at light load, and the trigger's own output has a 0.4 ns term. While the detector runs, its input taps have a 0.4 ns window of 30 mV either side of balance. C1 has a window of 0.595 to 0.625 V at every decision, which holds the on-time within 0.3 ns of a run at a 1 ns max step.
 
-The calibration clock is the one exception to the specification's real edges. The CLK pin feeds only the logic's input bridge, which reads its level at the accepted time points, so the shape of an edge reaches no analog net and a real edge only moves the sampled edge by a fixed part of its rise. A run with 1 ns edges shows what the step avoids (the calibration bench at tt on a scratch copy of benches/board.spice whose bclk ramps over 1 ns from each step's time, schematic, `signoff sim`, 2026-12-25). No time point is forced inside the ramp, so the solver stepped across it and the logic saw rising edges up to 31 ns after mid-edge, half periods of 0.51 to 115.5 ns and slots of 567 to 889 ns. It picked code 15 against 14 with the step clock, with CAL_DONE 69.052 against 69.125 us after enable and calibrated on-times of 496.0 to 496.2 ns against 503.8 to 504.0 ns, in 25,020 time points against 33,541.
+The calibration clock is the one exception to the specification's real edges. The CLK pin feeds only the logic's input bridge, which reads its level at the accepted time points, so the shape of an edge reaches no analog net and a real edge only moves the sampled edge by a fixed part of its rise. A calibration run at tt with 1 ns edges gives the same result (`signoff sim` of the calibration bench on a scratch copy of this tree whose clock is a PULSE source with 1 ns rise and fall, gated as the step clock is, schematic, 2026-12-25). It found code 14, with CAL_DONE 69.126 us after enable against 69.125 us with the step clock, calibrated on-times at LX of 502.94 to 503.09 ns against 502.96 to 503.06 ns, and the uncalibrated on-time 495.43 against 495.44 ns. The PULSE source's four breakpoints a cycle cost 58,632 time points against 42,308. An earlier try with 1 ns ramps and no time point forced at their corners let the solver step across them, and the logic then saw half periods of 0.51 to 115.5 ns and picked code 15.
 
 `make stress` counts the runs that stop: the timer stretched to at least 150 ramps at codes 0, 15 and 31 at 1.8 and 2.6 V, at the first landing's settings and at max steps of 3 to 20 ns, and the converter in trim mode at 200 uA with idle gaps ended by feedback trips. Its results go to build/stress/*/stress.txt.
 

@@ -143,6 +143,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 ## Benches
 
+- A start-up at ss_cold and 1.8 V under mismatch seed 19 (`make mismatch-converter`, schematic, 2026-12-25) never left calibration. The bench clock stopped at its cap of 576 cycles (72 us) while the calibrator's last step still waited for the synchroniser's final samples. The 80th ramp ended at 71.6 us, CAL_DONE never rose and no pulse came in 520 us. The calibration starts 96 cycles after bias_ok, which came at about 8.7 us there against 6.7 us at ss_cold without mismatch, and the two-flop synchroniser had added 1.25 us to the calibration, so the nominal runs had only 2 to 3 us left before the cap. The cap is 720 cycles (90 us) now. It costs nothing, since the clock stops about 70 ns after CAL_DONE.
 - A start-up's run-end counter read fb_low through one bridge threshold at VIN/2. When a pulse's turn-on pushed a slow fb_low edge back across it twice, the counter took a burst end and a new start, and the run stopped a cycle early. The counters of the start-up, regulation and efficiency decks now take an edge only once fb_low has passed 70% of VIN after 30%, or 30% after 70%, through a set-reset latch.
 - bias_startup read a core left at zero current as settled in 0.08 us, because it measured settling against the final value whatever that was. The planted fault without the start-up kick showed it. A final current under 30 nA now counts as never started.
 - The trim search found code 26 at ss_cold where the calibration bench found 27. It timed each ramp from the rise of ramp_run to ramp_done at the down-shifter and compared one ramp with 500 ns, which left out the logic's 0.5 ns and the command's inverter and up-shifter, 1.06 ns at ff_hot to 1.46 ns at ss_cold in all. The code-26 ramp at ss_cold lasts 499.4 ns from ramp_run and 500.9 ns from the clock edge. The search now drives the command through the kit inverter and up-shifter from a source timed 0.51 ns after each clock edge, times ramps from the edge and decides with the calibrator's edge count. It finds 14, 27 and 4 at tt, ss_cold and ff_hot, the calibration bench's codes (schematic, 2026-12-25).
