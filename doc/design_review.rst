@@ -75,11 +75,12 @@ test or run that covers the finding exists in this tree now.
      - ``logic`` bench R5 case in both modes, which counts the 24 settling ramps;
        ``level_shift`` prints the up-shifter output without VDDL. Trim-mode
        scratch decks at tt showed the first pulse 2.3 to 4.7 times too long
-       before the settling ramps (Design failures, section logic). The trim-mode startup
-       bench is not built yet. ``vin_after_en`` (one run at tt, outside CI) fails: the
-       down-shifters read high without VIN, so the logic saw bias_ok from time zero and
-       latched code 31 (Design failures, section lsdn).
-     - partly
+       before the settling ramps (Design failures, section logic).
+       ``trim_startup`` at every corner (``make trim-startup``) and
+       ``vin_after_en`` at tt (``make vin-after-en``), outside CI: no pulse
+       ended on the bound, and vin_after_en found code 14 with bias_ok seen at
+       a VIN of 1.24 V, once bias_ok crossed as its complement (Q1).
+     - yes
    * - R6
      - A 1000 um switch alone leaks 90 to 150 nA at ff, 85 C, against 150 nA for
        the whole macro.
@@ -409,6 +410,6 @@ test or run that covers the finding exists in this tree now.
        benches' run-end counters take an edge only across 30 and 70% of VIN.
        The switch's pull-up is 20 um, so LX falls in about 0.7 to 1.4 ns.
      - ``make mismatch-converter`` (tt at 2.6 V and ss_cold at 1.8 V, seeds
-       17 to 24, outside CI), its table in doc/mismatch.md;
+       17 to 24, outside CI), its table in Start-up under mismatch;
        ``threshold`` rows at three corners and 16 samples; ``driver_edges``.
      - yes

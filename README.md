@@ -118,39 +118,54 @@ The timer's ramp at the DAC codes was last measured with 21 reference units; wit
 
 The ontime_limit bench drives the sw_on and ramp_run up-shifters as the logic does, with the board's inductor and Schottky and a 3.0 V output on the switch. Two pulses get no ramp end and a third ends on ramp_done at 500 ns. In a bound-ended pulse the 2 pF node falls from VIN through the rppd resistor to about 0.48 of VIN, the decision latches and clears the up-shifter, and LX rises 5 to 8 ns later. The node is then held near 0.1 V until ramp_run falls, and is back at VIN within 72 ns. The bound moves 3 to 4% between 1.8 and 2.6 V and spans 1.50:1 to 1.52:1 from ff_hot to ss_cold. The hand estimate R·C·ln(1/0.48), with 510 kOhm and 2.0 pF, gives 749 ns against the 752 to 777 ns measured at tt. While the logic still commands an ended pulse, the up-shifter's output sits at 0.29 to 0.93 V against the clear, below the driver's threshold, so the gate stays at 0 V.
 
-Every converter post (startup, regulation, efficiency, calibration and the two enable-sequence benches) prints bound_pulses, the pulses that ended on the bound. It counts rises of the bound's decision through half of VIN at that moment, once VIN is above 1 V, and the bound_pulses rows hold it at 0 in every converter run. The calibration run at tt (`signoff sim signoff/essfot.toml calibration --corner tt --samples 0`, 2026-12-25) printed 0; its decision peaked at 0.031 V. No start-up, regulation or efficiency run has been made with the bound in the netlist yet.
+Every converter post (startup, regulation, efficiency, calibration and the two enable-sequence benches) prints bound_pulses, the pulses that ended on the bound. It counts rises of the bound's decision through half of VIN at that moment, once VIN is above 1 V, and the bound_pulses rows hold it at 0 in every converter run. The calibration run at tt (`signoff sim signoff/essfot.toml calibration --corner tt --samples 0`, 2026-12-25) printed 0; its decision peaked at 0.031 V. The regulation runs at 200 uA, the trim-mode start-ups, vin_after_en and the mismatch start-ups below printed 0 too.
 
 ### Enable sequence
 
-Two benches outside CI start the converter in ways that the start-up bench does not. No row judges them, so `signoff run` leaves them out; `make vin-after-en` and `make restart` run them at tt.
+Three benches outside CI start the converter in ways that the start-up bench does not. No row judges them, so `signoff run` leaves them out. `make trim-startup` runs the start-up in trim mode at every corner, and `make vin-after-en` and `make restart` run the other two at tt.
 
+- trim_startup is the start-up bench in trim mode, with TRIM at the code that the calibrator's search finds on the timer alone (the trim search of regulation and efficiency), at each corner's own supply. The first pulse waits for bias_ok and the 24 settling ramps.
 - vin_after_en holds EN high from 1 us and ramps the store from 0 V at 2 us to 2.2 V at 102 us, with the output precharged to 2.9 V and 1 mA of load. It prints the VIN and time at which the logic sees bias_ok, the highest gate voltage and inductor current before it, the code, the on-time and the start-up figures.
 - restart re-enables the converter at 2.6 V and 5 mA with the output at VIN less the Schottky's drop, the state that a shutdown leaves, in trim mode at code 14. It prints the waits ended by the detector's timeout, the inductor current at each turn-on and the time to the band.
 
-The one run of each so far, at tt:
+The trim-mode start-ups (`make trim-startup`, schematic, 2026-12-25):
+
+| figure | tt (2.2 V) | ss_cold (1.8 V) | ff_hot (2.6 V) |
+|---|---|---|---|
+| code of the timer search | 14 | 27 | 4 |
+| LX on-time, farthest from 500 ns (ns) | 503.14 | 497.90 | 494.45 |
+| enable to band on the capacitor (us) | 55.3 | 80.2 | 41.9 |
+| pin peak / capacitor peak (V) | 3.036 / 3.021 | 3.022 / 3.015 | 3.048 / 3.027 |
+| mean output over one cycle (V) | 3.0011 | 2.9976 | 3.0043 |
+| LX peak (V) | 3.405 | 3.447 | 3.339 |
+| inductor current at a turn-on, largest (mA) | 0.42 | 0.65 | 0.16 |
+| pulses / ended on the bound | 57 / 0 | 126 / 0 | 24 / 0 |
+| accepted time points of the converter run | 54,432 | 102,790 | 32,951 |
+
+Every run enters the band and regulates, with one rise of ramp_done a ramp and of zcd_out a detector phase. They enter the band 48 to 50 us sooner than the calibrated start-ups in the table above, which spend about 63 us calibrating where trim mode spends at least 12 us on its settling ramps.
+
+The vin_after_en run (`make vin-after-en`, schematic, 2026-12-25) and the restart run (`make restart`, schematic, 2026-12-25, before the slower switch turn-on and the Schmitt trigger of fb_low):
 
 | figure | vin_after_en (2.2 V) | restart (2.6 V) |
 |---|---|---|
 | logic sees bias_ok, after EN (us) / at VIN (V) | 59.1 / 1.24 | |
-| highest gate voltage before bias_ok (V) | 0.12 | |
-| CAL_DONE after EN (us), code | 62.4, 31 | trim mode, 14 |
-| LX on-time, farthest from 500 ns (ns) | 815.3 (the first pulse; the rest 396 to 555) | |
-| pulses ended on the bound | 1 | 0 |
+| highest gate voltage / inductor current before bias_ok (V / uA) | 0.12 / 0.28 | |
+| CAL_DONE after EN (us), code | 122.8, 14 | trim mode, 14 |
+| LX on-time, farthest from 500 ns (ns) | 503.12 | |
+| pulses ended on the bound | 0 | 0 |
 | waits ended by the detector timeout | | 10 of 10 |
-| inductor current at a turn-on, largest (mA) | 0.87 | 5.00 |
-| LX peak (V) | 3.387 | 2.797 |
+| inductor current at a turn-on, largest (mA) | 0.53 | 5.00 |
+| LX peak (V) | 3.404 | 2.797 |
 | inductor peak (mA) | | 63.3 |
 | output at EN (V) | 2.90 | 2.303 |
 | capacitor at the end of the run (V) | in the band | 2.423 (highest 2.426) |
-| enable to band on the capacitor (us) | 84.2 | never, 400 us cap |
-| mean output over one cycle (V) / pin peak (V) | 2.9981 / 3.083 | |
-| accepted time points / Newton iterations | 238,580 / 846,945 | 114,725 / 365,986 |
+| enable to band on the capacitor (us) | 134.5 | never, 400 us cap |
+| mean output over one cycle (V) / pin peak (V) | 2.9998 / 3.036 | |
+| accepted time points / Newton iterations | 266,858 / 866,706 | 114,725 / 365,986 |
 
-vin_after_en fails. The down-shifters read high while VIN is absent, so the logic saw bias_ok from time zero, calibrated an unpowered timer to code 31 and kept it (doc/failures.md, lsdn). The first pulse ended on the bound after 809 ns at VIN 1.31 V, and the later ones were 396 to 398 ns long. The output still entered the band and regulated. The run took 238,580 accepted time points and 846,945 Newton iterations (1,953 s elapsed, beside up to four other runs), 80,000 of the points between 32 and 60 us while the bias started at a VIN of 0.7 to 1.2 V and 95,000 in the 64 pulses while VIN still rose. That is about 2.6 start-up runs at 1.8 V, too much for CI.
+vin_after_en passes. bias_ok is crossed into the logic as its complement, so the down-shifter that reads high without VIN now reads no bias, and the logic sees bias_ok only once the core is up at a VIN of 1.24 V. The calibration then runs while VIN still rises, finds code 14, the code of a start-up at a steady 2.2 V, and every pulse ends on its ramp. The run took 266,858 accepted time points (1,731 s of analysis time beside six other runs), most of them while the bias started at a VIN of 0.7 to 1.2 V and in the pulses while VIN still rose. That is about 2.5 start-up runs at 1.8 V, too much for CI. The run before that fix calibrated an unpowered timer to code 31 and its first pulse ended on the bound (doc/failures.md, lsdn).
 
-restart fails too. Each pulse starts from the 5 mA that the Schottky still carries, the inductor current then falls to about 0.2 mA while LX stays at VIN above the output, and every wait ends on the detector's timeout, one pulse every 37.1 us. The capacitor settles near 2.39 to 2.43 V, where a pulse's charge equals what the load draws between pulses (about 185 nC), and never reaches VIN, so the converter does not leave this state (doc/failures.md, Whole converter). The bench's first run at the board's 200 ns max step stopped 0.5 us after EN with 'timestep too small', and one at 20 ns stopped at 130.9 us. The run above used 20 ns and ngspice's own charge tolerance.
-
-The vin_after_en figures come from `make vin-after-en` (2026-12-25, schematic). That run's post printed bound_pulses = 0, since the count then used half of the final VIN; the count now follows VIN, and the post run again on the same run folder printed 1. The restart figures come from `make restart` (2026-12-25, schematic).
+restart fails. Each pulse starts from the 5 mA that the Schottky still carries, the inductor current then falls to about 0.2 mA while LX stays at VIN above the output, and every wait ends on the detector's timeout, one pulse every 37.1 us. The capacitor settles near 2.39 to 2.43 V, where a pulse's charge equals what the load draws between pulses (about 185 nC), and never reaches VIN, so the converter does not leave this state (doc/failures.md, Whole converter). The bench's first run at the board's 200 ns max step stopped 0.5 us after EN with 'timestep too small', and one at 20 ns stopped at 130.9 us. The run above used 20 ns and ngspice's own charge tolerance.
 
 The clean-clone CI run of 9b69844 took about 81 minutes on 8 cores (74 in the spec check, 6 in the faults check) and 557 CPU minutes in the runs whose time it read (1,621,557 accepted time points, 7,712,633 Newton iterations), against a budget of 200. The 19 calibration runs took 183 of them and the nine start-up runs 224. Its longest run was the start-up at ss_cold and 1.8 V, 2,186 CPU s. Every time-out is doubled. None of its whole-converter runs stopped. The run of e8df453, with the flow bench and the logic fault added, took about 80 minutes, 32,998 CPU s in the runs whose time it read and 380 s in the flow. doc/failures.md keeps what was tried.
 
