@@ -34,16 +34,16 @@ All analog blocks use sg13_hv devices and run from VIN. The control logic is Sys
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads. Nothing is drawn or extracted yet, and the real-number model is not built. The figures come from the clean-clone CI runs of 9b69844 and e8df453 (2026-12-24, run folders build/signoff/essfot/spec/*), which ran every bench whole and gave the same converter figures, time points and iterations. The logic bench and flow figures come from the run of e8df453. The ontime_bound rows come from `signoff sim signoff/essfot.toml ontime_limit` at each corner (2026-12-25), with `--samples 16` at tt for the mismatch row.
+Every figure below comes from the schematic with estimated wire loads. Nothing is drawn or extracted yet, and the real-number model is not built. The figures come from the clean-clone CI runs of 9b69844 and e8df453 (2026-12-24, run folders build/signoff/essfot/spec/*), which ran every bench whole and gave the same converter figures, time points and iterations. The logic bench and flow figures come from the run of e8df453. The ontime_bound rows come from `signoff sim signoff/essfot.toml ontime_limit` at each corner (2026-12-25), with `--samples 16` at tt for the mismatch row. Rows dated 2026-12-25 come from `signoff sim` runs of that bench on scratch copies of this tree. The other converter rows were made before the slower switch turn-on, the Schmitt trigger of fb_low and ngspice's default charge tolerance, which moved the calibrated on-time at tt by 1.1 ns and the pin peak of the start-up at tt and 2.6 V from 3.124 to 3.053 V (doc/failures.md, driver).
 
 | row | bench figure | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | bias_loop_gain | bias_loop.peak_gain | at most 0.8 | 0.361 | 0.364 | 0.360 |
 | bias_startup | bias_startup.t_settle_us | at most 20 us | 5.83 | 6.81 | 5.07 |
 | iref_phase_margin | iref_loop.phase_margin_deg | at least 60 deg | 88.3 | 88.6 | 88.1 |
-| threshold_mismatch_rise / _fall | threshold, 16 fixed-seed samples at tt | 2.91 to 3.09 V | 2.9915 to 3.0294 / 2.9621 to 3.0093 | | |
-| hysteresis (project) | threshold.hysteresis_mv, at VOUT | at least 11 mV | 22.7 | 22.1 | 23.1 |
-| hysteresis_mismatch (project) | the same, 16 fixed-seed samples at tt | at least 11 mV | 17.2 to 39.6 | | |
+| threshold_mismatch_rise / _fall | threshold, 16 fixed-seed samples at tt, 2026-12-25 | 2.91 to 3.09 V | 2.9919 to 3.0300 / 2.9620 to 3.0090 | | |
+| hysteresis (project) | threshold.hysteresis_mv, at VOUT, 2026-12-25 | at least 11 mV | 23.2 | 22.5 | 23.7 |
+| hysteresis_mismatch (project) | the same, 16 fixed-seed samples at tt, 2026-12-25 | at least 11 mV | 18.4 to 39.8 | | |
 | shutdown | shutdown.ishdn_na, whole converter with EN low | at most 150 nA at ff_hot | | | 37.3 |
 | switch_leakage (project) | power_leak.ileak_na | at most 90 nA at ff_hot | | | 33.5 |
 | vddl_loss_lx_peak (project) | vddl_loss.lx_peak_v, VDDL lost mid-pulse at 2.6 V, -20 C | at most 3.6 V | 3.457 | 3.466 | 3.446 |
@@ -55,7 +55,7 @@ Every figure below comes from the schematic with estimated wire loads. Nothing i
 | ontime_bound_lx_peak (project) | ontime_limit.lx_peak_v, same pulse; 1.8 / 2.6 V | at most 3.6 V | 3.400 / 3.433 | 3.475 / 3.511 | 3.309 / 3.338 |
 | ton_calibrated | calibration.ton_ns, farthest of 3 LX widths from 500 ns | 480 to 520 ns | 503.94 (code 14) | 499.61 (code 27) | 495.14 (code 4) |
 | ton_calibrated_mismatch | the same, 16 fixed-seed samples at tt | 480 to 520 ns | 496.56 to 506.32, every sample | | |
-| ton_uncalibrated (stretch) | calibration.ton_uncal_ns, mean of the first 16 calibration ramps, code 15 | printed | 492.5; 473.2 to 501.1 over the samples | 501.6 | 405.7 |
+| ton_uncalibrated (stretch) | calibration.ton_uncal_ns, mean of the uncut LX pulses at code 15, 2026-12-25, ss_cold and ff_hot before the slower switch turn-on | printed | 495.44 | 593.6 | 409.7 |
 | code_margin (project) | calibration.code | 2 to 29 | 14; 12 to 15 over the samples | 27 | 4 |
 | quiescent | quiescent.iq_ua, VIN pin and divider | at most 8 uA at tt | 3.90 | | |
 | logic_bench, logic_reset | logic.failures, logic.unknown_outputs | 0 | 0, 0 (4936 cases) | | |
@@ -68,6 +68,22 @@ Every figure below comes from the schematic with estimated wire loads. Nothing i
 | vout_regulated | regulation.vout_mean, trim search, one whole cycle; 1.8 V 200 uA / 2.6 V 200 uA / 1.8 V 5 mA / 2.6 V 5 mA | 2.91 to 3.09 V | 2.9990 / 3.0042 / 2.9900 / 2.9955 | 2.9994 / 3.0030 / 2.9901 / 2.9958 | 2.9983 / 3.0001 / 2.9903 / 2.9947 |
 | efficiency_1ma | efficiency.efficiency_pct, trim search, four cycles with the capacitor's energy | at least 70% | 85.39 | 83.68 | 87.43 |
 
+
+The figures that earlier findings of the design review rest on have project rows of their own. Their figures come from `signoff sim` runs of each bench at its corners on scratch copies of this tree (schematic, 2026-12-25), except the timer false ends (2026-12-23) and the detector timeout (2026-12-24), whose circuits have not changed since.
+
+| row | bench figure | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| bias_ok_level (project) | bias_startup.ok_current_pct, core current at the rise of bias_ok against its final value | 50 to 150% | 106.1 | 105.7 | 107.7 |
+| timer_false_ends, timer_early_resets (project) | timer_backtoback, in 25 to 30 back-to-back ramps | 0 | 0, 0 | 0, 0 | 0, 0 |
+| timer_settling (project) | timer_settle.settle_us, bias_ok to every ramp within 0.2% of the last | -12 to 12 us | -1.51 | 4.32 | -0.61 |
+| timer_rest_shift (project) | timer_ramp.ramp_rest_shift_pct, a ramp after a 200 us rest | -1 to 1% | 0.0001 | 0.00004 | 0.313 |
+| zcd_timeout (project) | zcd_timeout.timeout_us, LX held above VOUT | 10 to 60 us | 29.96 | 28.88 | 29.87 |
+| pad_ldidt (project) | driver_edges.pad_ldidt_mv, 1 nH of the LX bond wire at turn-off | 0 to 20 mV | 16.2 | 18.6 | 18.0 |
+| lsup_without_vddl (project) | level_shift.lsup_off_out_max, VIN ramped with VDDL absent | 0 to 0.7 V | 0.489 | 0.543 | 0.471 |
+| bias_drift_in_bursts (project) | bias_kick.drift_burst_pct, the ramp while the detector toggles | -1 to 1% | -0.00002 | not judged (signoff/pending) | -0.0005 |
+| ramp_done_once, zcd_out_once (project) | startup.ramp_done_rises_max, zcd_out_rises_max; 1.8 and 2.6 V | 1 | 1, 1 | 1, 1 | 1, 1 |
+
+The uncalibrated on-time is now read at LX on uncut pulses. After the three calibrated pulses the bench raises TRIM_EN with TRIM at the first trial's code, 15, and the pulses that follow its settling ramps run their whole ramp. At tt the calibration bench gives 495.44 ns uncalibrated against 503.06 ns calibrated (code 14), and earlier runs before the slower switch turn-on gave 593.6 against 499.7 ns at ss_cold (code 27) and 409.7 against 495.1 ns at ff_hot (code 4), a spread of 409.7 to 593.6 ns that the calibration brings to 495.1 to 503.1 ns. ton_uncalibrated_mismatch prints it over the 16 samples of ton_calibrated_mismatch. The regulation runs at tt and 200 uA (`signoff sim`, schematic, 2026-12-25) gave 2.9988 V at 1.8 V and 3.0040 V at 2.6 V, with no pulse ended on the bound.
 CI runs every converter bench whole. The start-up peak on the pin is a spike across the capacitor's ESL and ESR as the diode turns on; the capacitor itself peaked at 3.014 V at most at 1.8 V and 3.027 V at 2.6 V. Band entry is read on the capacitor and is the last entry, after which it stays in the band. In every start-up run ramp_done rose once a ramp and zcd_out once a detector phase (startup.ramp_done_rises_max and zcd_out_rises_max, both 1). The entry time agrees with a count of charge: at 1.8 V a pulse delivers about 12 nC, so the 517 nC from 2.8 to 2.91 V plus 1 mA of load take about 55 pulses of about 1.1 us each, about 62 us after CAL_DONE at 64.1 us. signoff runs the ss_cold start-up at 1.8 V twice and the ff_hot one at 2.6 V twice, once for the rows at both supplies and once for regulates_corners at the corner's own supply, with the same figures. The regulation and efficiency runs are trim searches that found codes 14 (tt), 26 (ss_cold) and 3 or 4 (ff_hot), with LX on-times of 495.1 to 506.4 ns.
 
 Whole-converter runs cost, in accepted time points and Newton iterations (the same CI run):
@@ -98,15 +114,11 @@ Block figures that no row judges, from `signoff sim` runs of 2026-12-23 unless d
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | timer reset time, ramp_run fall to ramp_done fall, back to back (ns) | 16.0 to 16.3 | 14.8 to 15.1 | 15.8 to 18.4 |
-| timer false ends in 25 to 30 back-to-back ramps | 0 | 0 | 0 |
-| timer settling, bias_ok to a ramp within 0.2% (us) | 4.16 | 8.74 | 4.73 |
 | zcd delay, LX below VOUT to zcd_out low (ns) | 26.1 | 18.3 | 38.9 |
-| zcd timeout, zcd_en rise to zcd_timeout rise, LX held above VOUT (us), 2026-12-24 | 29.96 | 28.88 | 29.87 |
 | power switch on-resistance at 45 mA (Ohm) | 0.995 | 1.091 | 0.997 |
 | driver gate rise / fall (ns), 2026-12-25 | 6.98 / 17.8 | 9.33 / 23.5 | 5.81 / 14.5 |
 | driver LX fall at turn-on (ns), 2026-12-25 | 0.93 | 1.35 | 0.75 |
 | driver turn-off minus turn-on delay (ns), 2026-12-25 | 3.57 | 2.59 | 3.64 |
-| pad L·di/dt at turn-off (mV), 2026-12-25 | 16.2 | 18.6 | 18.0 |
 | lsup rise / fall / clear (ns) | 0.46 / 1.62 / 0.48 | | |
 | on-time bound, trip to LX rise (ns); 1.8 / 2.6 V, 2026-12-25 | 7.4 / 5.2 | 7.7 / 4.8 | 7.6 / 5.7 |
 | on-time bound, ramp_run fall to the timing node back at 99% of VIN (ns); 1.8 / 2.6 V | 57.0 / 38.2 | 71.5 / 49.4 | 46.8 / 31.6 |
