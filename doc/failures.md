@@ -4,7 +4,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 ## bias
 
-- The timer ramp ran longer while the detector was powered in bursts than in calibration (bias_kick: bias, iref, timer, feedback and detector as in the top level, code 12, an 800 ns ramp slot every 2 us, zcd_en high for 1 us after each slot, against a copy whose zcd_en stays low): +1.46% at tt, +1.45% at ff_hot and +1.07% at ss_cold, and +1.77% when zcd_en fell only 30 ns before the ramp. The drift budget between calibration and switching is 1%. The ten-unit detector sink hung on the shared mirror gate, and its drain swung between 0 and 1.38 V each time the detector header switched, so its gate-drain charge moved the gate by +16 and -21 mV at tt and the timer comparator's bias with it. The sink now has a gate of its own, a diode fed by one PMOS core unit, so the swing lands on a node that nothing else uses. The ramps now agree with the quiet copy within 0.001% at tt and ff_hot, the mirror gate moves by under 0.1 mV, and the idle current rises by 0.10 uA at tt. bias_kick costs about 28 CPU minutes at ss_cold, and its run there after the fix had not finished when these notes were written.
+- The timer ramp ran longer while the detector was powered in bursts than in calibration (bias_kick: bias, iref, timer, feedback and detector as in the top level, code 12, an 800 ns ramp slot every 2 us, zcd_en high for 1 us after each slot, against a copy whose zcd_en stays low): +1.46% at tt, +1.45% at ff_hot and +1.07% at ss_cold, and +1.77% when zcd_en fell only 30 ns before the ramp. The drift budget between calibration and switching is 1%. The ten-unit detector sink hung on the shared mirror gate, and its drain swung between 0 and 1.38 V each time the detector header switched, so its gate-drain charge moved the gate by +16 and -21 mV at tt and the timer comparator's bias with it. The sink now has a gate of its own, a diode fed by one PMOS core unit, so the swing lands on a node that nothing else uses. The ramps now agree with the quiet copy within 0.001% at tt and ff_hot, the mirror gate moves by under 0.1 mV, and the idle current rises by 0.10 uA at tt. At ss_cold bias_kick has not been timed to its end: one run had taken over 36 CPU minutes without ending (`signoff sim`, 2026-12-25) when its machine was shut down, against about 3.7 CPU minutes at tt and ff_hot. Its row is judged at tt and ff_hot only, and ss_cold stays on the pending list.
 - Shutdown current of 853 nA (bias_startup, ff_hot). The start-up detector's replica shared its enable switch with the kick device, so the detector pull-up leaked through both into the clamp of the diode node. The replica now has its own switch and shutdown is below 1 nA.
 - Core current of 84 nA instead of 100 nA (bias_startup, tt). The voltage across the resistor came out below the n·VT·ln 8 estimate. The rppd was shortened from 1420 um to 1200 um.
 - Start-up overshoot of 17 times the final current (bias_startup, tt), which drove ib_zcd to 17 uA for a moment. The kick device was lengthened from 10 um to 30 um, which leaves about 6 times.
@@ -61,7 +61,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 ## lsdn
 
-- Without VIN every down-shifter output reads high, because the VIN-side inverter's output sits at 0 V and the VDDL inverter then drives VDDL. In vin_after_en (tt, EN at 1 us, VIN from 0 V at 2 us to 2.2 V at 102 us) bias_ok_l was high from the start until VIN reached 0.67 V at 32.4 us. The calibrator took that for bias_ok and ran its search from 13.25 us with the timer unpowered, every trial read long, and the code latched at 31. The search did not start again when bias_ok fell, and CAL_DONE rose 3.2 us after the true bias_ok (VIN 1.24 V, 59.1 us after EN). The first pulse came before the timer had settled and ended on the on-time bound after 809 ns, at VIN 1.31 V. The later pulses shortened to 396 to 398 ns as the timer settled, about 20% short at code 31. Not fixed. bias_ok needs a down-shifter whose output is low without VIN, for example the complement sent through lsdn with a kit inverter at VDDL behind it, and the calibrator should start again when bias_ok falls.
+- Without VIN every down-shifter output reads high, because the VIN-side inverter's output sits at 0 V and the VDDL inverter then drives VDDL. In vin_after_en (tt, EN at 1 us, VIN from 0 V at 2 us to 2.2 V at 102 us) bias_ok_l was high from the start until VIN reached 0.67 V at 32.4 us. The calibrator took that for bias_ok and ran its search from 13.25 us with the timer unpowered, every trial read long, and the code latched at 31. The search did not start again when bias_ok fell, and CAL_DONE rose 3.2 us after the true bias_ok (VIN 1.24 V, 59.1 us after EN). The first pulse came before the timer had settled and ended on the on-time bound after 809 ns, at VIN 1.31 V. The later pulses shortened to 396 to 398 ns as the timer settled, about 20% short at code 31. bias_ok now crosses as its complement through lsdn, with a kit inverter at VDDL behind it, so the logic reads no bias while VIN is absent. In vin_after_en the logic then saw bias_ok at a VIN of 1.24 V, 59.1 us after EN, found code 14 and ended no pulse on the bound (`make vin-after-en`, schematic, 2026-12-25). The calibrator still does not start again if bias_ok falls after it has started; not changed.
 
 ## ontime_limit
 
@@ -147,4 +147,4 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - A start-up's run-end counter read fb_low through one bridge threshold at VIN/2. When a pulse's turn-on pushed a slow fb_low edge back across it twice, the counter took a burst end and a new start, and the run stopped a cycle early. The counters of the start-up, regulation and efficiency decks now take an edge only once fb_low has passed 70% of VIN after 30%, or 30% after 70%, through a set-reset latch.
 - bias_startup read a core left at zero current as settled in 0.08 us, because it measured settling against the final value whatever that was. The planted fault without the start-up kick showed it. A final current under 30 nA now counts as never started.
 - The trim search found code 26 at ss_cold where the calibration bench found 27. It timed each ramp from the rise of ramp_run to ramp_done at the down-shifter and compared one ramp with 500 ns, which left out the logic's 0.5 ns and the command's inverter and up-shifter, 1.06 ns at ff_hot to 1.46 ns at ss_cold in all. The code-26 ramp at ss_cold lasts 499.4 ns from ramp_run and 500.9 ns from the clock edge. The search now drives the command through the kit inverter and up-shifter from a source timed 0.51 ns after each clock edge, times ramps from the edge and decides with the calibrator's edge count. It finds 14, 27 and 4 at tt, ss_cold and ff_hot, the calibration bench's codes (schematic, 2026-12-25).
-- The calibration post failed at tt, ss_cold and ff_hot on the uncalibrated pulses, with at most one complete LX pulse after TRIM_EN where it wants two (`signoff sim`, schematic, 2026-12-25). The two toggles that count the rises of LX through three quarters of VIN after CAL_DONE wrap at the fourth rise, and TRIM_EN falls again with them. At tt and ff_hot the fourth rise was the end of the first uncalibrated pulse (86.8 and 86.5 us). At ss_cold it came 0.7 us after the third calibrated pulse, where LX rang down to 1.12 V as the diode stopped, before any uncalibrated pulse. The calibrator then started again and no further pulse came before the run's cap. The post also reads the code at the end of the record, where the CODE pins carry TRIM and not the calibrated code. Not fixed yet: the bench must hold TRIM_EN once it has risen, and the post must read the code before TRIM_EN rises.
+- The calibration post failed at tt, ss_cold and ff_hot on the uncalibrated pulses, with at most one complete LX pulse after TRIM_EN where it wants two (`signoff sim`, schematic, 2026-12-25). The two toggles that count the rises of LX through three quarters of VIN after CAL_DONE wrap at the fourth rise, and TRIM_EN falls again with them. At tt and ff_hot the fourth rise was the end of the first uncalibrated pulse (86.8 and 86.5 us). At ss_cold it came 0.7 us after the third calibrated pulse, where LX rang down to 1.12 V as the diode stopped, before any uncalibrated pulse. The calibrator then started again and no further pulse came before the run's cap. The post also reads the code at the end of the record, where the CODE pins carry TRIM and not the calibrated code. TRIM_EN is now latched by a bench flip-flop once it rises, the run ends on the third uncalibrated command, and the post reads the code before TRIM_EN rises. The calibration bench at tt then gave code 14, 503.06 ns calibrated and 495.44 ns uncalibrated (`signoff sim`, schematic, 2026-12-25).
