@@ -14,7 +14,7 @@ DECK = ROOT / "benches" / "startup.sp"
 CELLS = ["bias", "iref", "timer", "feedback", "zcd", "driver", "power_nmos", "lsup", "lsdn", "damper", "ontime_limit"]
 MAX_JOBS = 8
 CI_SEEDS = 16  # signoff's samples 1 to 16 run at seeds 1 to 16
-FIGURES = ["t_band_us", "vout_max", "vcap_max", "vout_mean", "lx_peak_v", "pulses", "bound_pulses",
+FIGURES = ["t_band_us", "vout_max", "vcap_max", "vout_mean", "lx_peak_v", "il_turn_on_max_ma", "pulses", "bound_pulses",
            "ramp_done_rises_max", "zcd_out_rises_max"]
 COUNTS = ["accepted", "rejected", "iterations"]
 EVENT_NETS = ["v(xessfot.gate)", "v(xessfot.fb_low)", "v(xessfot.ramp_run)", "v(xessfot.ramp_done)",
