@@ -156,7 +156,7 @@ The trim-mode start-ups (`make trim-startup`, schematic, 2026-12-25):
 
 Every run enters the band and regulates, with one rise of ramp_done a ramp and of zcd_out a detector phase. They enter the band 48 to 50 us sooner than the calibrated start-ups in the table above, which spend about 63 us calibrating where trim mode spends at least 12 us on its settling ramps.
 
-The vin_after_en run (`make vin-after-en`, schematic, 2026-12-25) and the restart run (`make restart`, schematic, 2026-12-25, before the slower switch turn-on and the Schmitt trigger of fb_low):
+The vin_after_en run (`make vin-after-en`, schematic, 2026-12-25) and the restart run (`make restart`, schematic, 2026-12-25):
 
 | figure | vin_after_en (2.2 V) | restart (2.6 V) |
 |---|---|---|
@@ -166,14 +166,14 @@ The vin_after_en run (`make vin-after-en`, schematic, 2026-12-25) and the restar
 | LX on-time, farthest from 500 ns (ns) | 503.12 | |
 | pulses ended on the bound | 0 | 0 |
 | waits ended by the detector timeout | | 10 of 10 |
-| inductor current at a turn-on, largest (mA) | 0.53 | 5.00 |
-| LX peak (V) | 3.404 | 2.797 |
-| inductor peak (mA) | | 63.3 |
+| inductor current at a turn-on, largest (mA) | 0.53 | 5.12 |
+| LX peak (V) | 3.404 | 2.796 |
+| inductor peak (mA) | | 63.2 |
 | output at EN (V) | 2.90 | 2.303 |
 | capacitor at the end of the run (V) | in the band | 2.423 (highest 2.426) |
 | enable to band on the capacitor (us) | 134.5 | never, 400 us cap |
 | mean output over one cycle (V) / pin peak (V) | 2.9998 / 3.036 | |
-| accepted time points / Newton iterations | 266,858 / 866,706 | 114,725 / 365,986 |
+| accepted time points / Newton iterations | 266,858 / 866,706 | 114,763 / 365,513 |
 
 vin_after_en passes. bias_ok is crossed into the logic as its complement, so the down-shifter that reads high without VIN now reads no bias, and the logic sees bias_ok only once the core is up at a VIN of 1.24 V. The calibration then runs while VIN still rises, finds code 14, the code of a start-up at a steady 2.2 V, and every pulse ends on its ramp. The run took 266,858 accepted time points (1,731 s of analysis time beside six other runs), most of them while the bias started at a VIN of 0.7 to 1.2 V and in the pulses while VIN still rose. That is about 2.5 start-up runs at 1.8 V, too much for CI. The run before that fix calibrated an unpowered timer to code 31 and its first pulse ended on the bound (doc/failures.md, lsdn).
 
