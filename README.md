@@ -60,7 +60,7 @@ Every figure below comes from the schematic with estimated wire loads. Nothing i
 | quiescent | quiescent.iq_ua, VIN pin and divider | at most 8 uA at tt | 3.90 | | |
 | logic_bench, logic_reset | logic.failures, logic.unknown_outputs | 0 | 0, 0 (4936 cases) | | |
 | regulates_typical | startup.vout_mean, 1 mA, one whole cycle after band entry | 2.91 to 3.09 V | 2.9999 (2.2 V) | | |
-| regulates_corners | the same, each corner at its own supply | 2.91 to 3.09 V | 2.9999 (2.2 V) | 2.9973 (1.8 V) | 3.0012 (2.6 V) |
+| regulates_corners | the same at 1.8 and 2.6 V at every corner, on the start-up runs; figures of the earlier lock, each corner at its own supply | 2.91 to 3.09 V | 2.9999 (2.2 V) | 2.9973 (1.8 V) | 3.0012 (2.6 V) |
 | startup_time | startup.t_band_us, on the capacitor; 1.8 V / 2.6 V | at most 400 us | 127.2 / 90.6 (102.9 at 2.2 V) | 129.8 / 91.2 | 126.7 / 90.5 |
 | startup_overshoot | startup.vout_max, on the pin; 1.8 V / 2.6 V | at most 3.15 V | 3.050 / 3.124 (3.084 at 2.2 V) | 3.045 / 3.115 | 3.048 / 3.119 |
 | lx_peak (project) | startup.lx_peak_v; 1.8 V / 2.6 V | at most 3.6 V | 3.384 / 3.414 | 3.446 / 3.482 | 3.302 / 3.333 |
@@ -84,7 +84,7 @@ The figures that earlier findings of the design review rest on have project rows
 | ramp_done_once, zcd_out_once (project) | startup.ramp_done_rises_max, zcd_out_rises_max; 1.8 and 2.6 V | 1 | 1, 1 | 1, 1 | 1, 1 |
 
 The uncalibrated on-time is now read at LX on uncut pulses. After the three calibrated pulses the bench raises TRIM_EN with TRIM at the first trial's code, 15, and the pulses that follow its settling ramps run their whole ramp. At tt the calibration bench gives 495.44 ns uncalibrated against 503.06 ns calibrated (code 14), and earlier runs before the slower switch turn-on gave 593.6 against 499.7 ns at ss_cold (code 27) and 409.7 against 495.1 ns at ff_hot (code 4), a spread of 409.7 to 593.6 ns that the calibration brings to 495.1 to 503.1 ns. ton_uncalibrated_mismatch prints it over the 16 samples of ton_calibrated_mismatch. The regulation runs at tt and 200 uA (`signoff sim`, schematic, 2026-12-25) gave 2.9988 V at 1.8 V and 3.0040 V at 2.6 V, with no pulse ended on the bound.
-CI runs every converter bench whole. The start-up peak on the pin is a spike across the capacitor's ESL and ESR as the diode turns on; the capacitor itself peaked at 3.014 V at most at 1.8 V and 3.027 V at 2.6 V. Band entry is read on the capacitor and is the last entry, after which it stays in the band. In every start-up run ramp_done rose once a ramp and zcd_out once a detector phase (startup.ramp_done_rises_max and zcd_out_rises_max, both 1). The entry time agrees with a count of charge: at 1.8 V a pulse delivers about 12 nC, so the 517 nC from 2.8 to 2.91 V plus 1 mA of load take about 55 pulses of about 1.1 us each, about 62 us after CAL_DONE at 64.1 us. signoff runs the ss_cold start-up at 1.8 V twice and the ff_hot one at 2.6 V twice, once for the rows at both supplies and once for regulates_corners at the corner's own supply, with the same figures. The regulation and efficiency runs are trim searches that found codes 14 (tt), 26 (ss_cold) and 3 or 4 (ff_hot), with LX on-times of 495.1 to 506.4 ns.
+CI runs every converter bench whole. The start-up peak on the pin was a ring at each switch turn-on, as LX fell through the Schottky's 10 pF into the capacitor's ESL (doc/failures.md, driver), before the slower turn-on; the capacitor itself peaked at 3.014 V at most at 1.8 V and 3.027 V at 2.6 V. Band entry is read on the capacitor and is the last entry, after which it stays in the band. In every start-up run ramp_done rose once a ramp and zcd_out once a detector phase (startup.ramp_done_rises_max and zcd_out_rises_max, both 1). The entry time agrees with a count of charge: at 1.8 V a pulse delivers about 12 nC, so the 517 nC from 2.8 to 2.91 V plus 1 mA of load take about 55 pulses of about 1.1 us each, about 62 us after CAL_DONE at 64.1 us. regulates_corners now runs at 1.8 and 2.6 V at every corner, the supplies of the start-up rows, so it shares their seven start-up runs. The regulation and efficiency runs are trim searches that found codes 14 (tt), 26 (ss_cold) and 3 or 4 (ff_hot), with LX on-times of 495.1 to 506.4 ns.
 
 Whole-converter runs cost, in accepted time points and Newton iterations (the same CI run):
 
