@@ -119,6 +119,16 @@ rclk clk_src clk 50
 * exactly as before (first 3 us of the start-up deck at each corner).
 .option pivtol=1e-15
 
+* SHUNT CONDUCTANCE
+* rshunt puts 1 TOhm from every node to ground. A start-up at tt and 2.6 V under mismatch seed 21
+* stopped with 'timestep too small' 490 ns into an on-time as the timer decided, in steps of 0.3 to
+* 0.5 ns and with 1,111 iterations at its last point; itl4=40 stopped there too and trapezoidal
+* integration 7 us later. With the shunts it ran through, with 4% more points, as it did at a
+* charge tolerance of 5e-15 C (13% more), a reltol of 5e-4 (40%) or a trtol of 3 (49%). The shunts
+* draw about 1 pA a volt from each node, at most about 7 nA in all, which the quiescent and
+* shutdown figures include.
+.option rshunt=1e12
+
 * STEP CONTROL
 * ngspice has one max step for a whole run. These branches hold the step near 10 ns while the
 * timer or the detector runs, and near 0.4 ns while the switch gate or an input of the logic is
