@@ -103,12 +103,14 @@ rclk clk_src clk 50
 
 * CHARGE TOLERANCE
 * ngspice's charge tolerance (chgtol) bounds the truncation error of small capacitances in current
-* terms, reltol * chgtol / step: 0.1 uA at a 0.1 ns step. We keep the default of 1e-14 C. At 5e-14 C
-* a pulse took about 570 points against 680 and the fixed CI decks ran through, but start-ups at tt
-* and 2.6 V with unseen mismatch seeds stopped with 'timestep too small' in three runs of four;
-* two of the three ran through at 1e-14 C with the same figures within 0.1 mV and 18 to 20% more
-* points. At 1e-13 C the calibration deck at tt stopped 0.9 us after enable.
-.option chgtol=1e-14
+* terms, reltol * chgtol / step: 0.1 uA at a 0.1 ns step at the default of 1e-14 C. At 5e-14 C a
+* pulse took about 570 points against 680 and the fixed CI decks ran through, but start-ups at tt
+* and 2.6 V with unseen mismatch seeds stopped with 'timestep too small' in three runs of four,
+* two of them about 490 ns into an on-time as the timer decided. At 1e-14 C one start-up of sixteen
+* under mismatch stopped there (seed 21), and with 1 TOhm shunts on every node three of eight did,
+* two there and one as the bias started. At 5e-15 C seed 21 ran through at 13% more points.
+* At 1e-13 C the calibration deck at tt stopped 0.9 us after enable.
+.option chgtol=5e-15
 
 * PIVOT TOLERANCE
 * At ss_cold (-20 C) a matrix entry falls below ngspice's absolute pivot tolerance (pivtol, 1e-13
@@ -118,16 +120,6 @@ rclk clk_src clk 50
 * of 688 at tt. At 1e-15 the ss_cold order has 2,133 fill-ins; tt and ff_hot order and iterate
 * exactly as before (first 3 us of the start-up deck at each corner).
 .option pivtol=1e-15
-
-* SHUNT CONDUCTANCE
-* rshunt puts 1 TOhm from every node to ground. A start-up at tt and 2.6 V under mismatch seed 21
-* stopped with 'timestep too small' 490 ns into an on-time as the timer decided, in steps of 0.3 to
-* 0.5 ns and with 1,111 iterations at its last point; itl4=40 stopped there too and trapezoidal
-* integration 7 us later. With the shunts it ran through, with 4% more points, as it did at a
-* charge tolerance of 5e-15 C (13% more), a reltol of 5e-4 (40%) or a trtol of 3 (49%). The shunts
-* draw about 1 pA a volt from each node, at most about 7 nA in all, which the quiescent and
-* shutdown figures include.
-.option rshunt=1e12
 
 * STEP CONTROL
 * ngspice has one max step for a whole run. These branches hold the step near 10 ns while the
