@@ -404,9 +404,9 @@ test or run that covers the finding exists in this tree now.
        run after one burst; a ring at switch turn-on put the pin at up to
        3.134 V against the 3.15 V row.
      - every converter row; a slow edge into the logic in silicon
-     - The board model keeps ngspice's default charge tolerance and puts
-       1 TOhm from every node to ground, and the detector's input taps get a
-       step-control window. fb_low comes from a
+     - The board model sets the charge tolerance to 5e-15 C, half of
+       ngspice's default, and the detector's input taps get a step-control
+       window. fb_low comes from a
        Schmitt trigger whose feedback reads fb_low behind its buffers. The
        benches' run-end counters take an edge only across 30 and 70% of VIN.
        The switch's pull-up is 20 um, so LX falls in about 0.7 to 1.4 ns.

@@ -208,8 +208,7 @@ Every whole-converter deck includes benches/board.spice and ip/essfot.spice and 
 - The calibration clock is a behavioural source whose edges are steps in time, with a time point forced on each edge by the temporary breakpoints of an XSPICE triangle at twice its frequency, so the logic sees every edge exactly and the step does not restart small after it, as it did after each of a PULSE source's four breakpoints a cycle. It runs for at most a fixed number of cycles (720, 90 us), about 20 us more than calibration takes at any corner, and stops about 70 ns after CAL_DONE rises, after which the step can grow.
 - The calibration bench ends once LX and the logic's command have both ended their third pulse after CAL_DONE (`set autostop` with one .meas on each, and `quit` so that batch mode does not start the run again); its .tran length is only a cap.
 - The start-up, regulation and efficiency decks end themselves once the post has its cycles: a bench counter of fb_low edges stops the run with `stop when`, and the .tran length is only a cap. The counter takes an edge only once fb_low has passed 70% of VIN after 30%, or 30% after 70%.
-- The board model keeps ngspice's default charge tolerance (1e-14 C). At 5e-14 C a pulse took about 570 time points against 680, but start-ups under unseen mismatch seeds stopped in three runs of four. It sets the pivot tolerance to 1e-15 (1e-13 by default), without which the matrix at ss_cold was ordered with about seven times the fill-ins of tt and every ss_cold run cost about twice the CPU. Block benches keep the defaults.
-- The board model puts 1 TOhm from every node to ground (`rshunt`). Without it a start-up under mismatch seed 21 at tt and 2.6 V stopped with 'timestep too small' as the timer decided, 490 ns into an on-time. With it that run went through at 4% more points. The shunts draw at most about 7 nA in all, which the quiescent and shutdown figures include.
+- The board model sets ngspice's charge tolerance to 5e-15 C, half of its default. At 5e-14 C a pulse took about 570 time points against 680, but start-ups under unseen mismatch seeds stopped in three runs of four. At the default one start-up of sixteen in `make mismatch-converter` still stopped as the timer decided, and 1 TOhm shunts on every node made it three of eight. It sets the pivot tolerance to 1e-15 (1e-13 by default), without which the matrix at ss_cold was ordered with about seven times the fill-ins of tt and every ss_cold run cost about twice the CPU. Block benches keep the defaults.
 - ngspice has one max step for a whole run, so the board model has a step control: branches that read the macro's nets and hold the step near 10 ns while the timer or the detector runs, near 0.4 ns while a logic input or the switch gate swings, and leave it free to grow to 200 ns between bursts.
 - A gate flip crossed in one step of 1 ns or more fails Newton now and then, and the kit's OSDI devices never recover from it. So every slow net ahead of a flip has a 0.4 ns term too: the first and second stages of the timer comparator, the detector's second stage and its first-stage tap while it runs, the bias_ok buffer and the detector timeout. The feedback comparator's second stage has a 4 ns term across the trip region of fb_low's Schmitt trigger, since it crosses that region over up to 2 us at a lower trip at light load, and the trigger's own output has a 0.4 ns term. While the detector runs, its input taps have a 0.4 ns window of 30 mV either side of balance. C1 has a window of 0.595 to 0.625 V at every decision, which holds the on-time within 0.3 ns of a run at a 1 ns max step.
 

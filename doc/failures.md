@@ -140,7 +140,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - A re-enable at 5 mA from the output that a shutdown leaves (restart, tt, 2.6 V, trim mode at code 14) never regulates. The output starts at 2.303 V, VIN less the Schottky's drop. After each pulse the inductor current falls to about 0.2 mA, the diode's leak at 0.2 V, LX rests at VIN above the output, and the wait ends on the detector's timeout, so a pulse comes every 37.1 us. Ten waits of ten ended so in 400 us, and the capacitor settled at 2.39 to 2.43 V, where a pulse's charge equals the 185 nC that the load draws between pulses. At the output equal to VIN a pulse delivers about L·Ipk²/(2·V_F), 128 nC, so any load above about 3.5 mA holds the converter below VIN at 2.6 V. Not fixed. A shorter timeout raises that load in proportion to the pulse rate, but it must stay longer than a normal diode conduction; ending the wait once LX has settled at VIN would also do. The timeout here came 36.4 us after each turn-off, against 29.96 us on the zcd_timeout bench at tt and 2.2 V.
 - The restart deck stopped with 'timestep too small' 0.5 us after EN at the board's 200 ns max step and 5e-14 C charge tolerance, with the step grown to 150 ns while the bias started and the Schottky carrying the load. At 20 ns it stopped at 130.9 us, as the fourth pulse started. At 20 ns with ngspice's own 1e-14 C it ran its 400 us through (114,725 points).
 - Start-ups at tt and 2.6 V under four mismatch seeds that CI never uses stopped with 'timestep too small' in three, with the board's charge tolerance at 5e-14 C. Two stopped about 490 ns into an on-time as the timer decided, in steps of 0.46 ns, and one at the end of a diode conduction with a 7.8 ns step, before the detector's first stage had moved. At the default of 1e-14 C the two timer stops ran through with the same figures within 0.1 mV and 18 to 20% more points, so the board model now keeps the default. The detector's input taps also got a step-control window of 30 mV either side of balance while zcd_en is high. The seed of the stop at the diode's end is not recorded, so that window has not been tried on it. `make mismatch-converter` now runs such start-ups at fixed seeds above 16. With these changes and the new feedback output and driver, the start-up at tt and 2.6 V took 57,080 accepted points, 272,113 iterations and 587 CPU s, against 45,847, 218,422 and 453 s for main on the same scratch deck, and the run at mismatch seed 17 ran through (52,857 points, 618 CPU s, pin peak 3.051 V).
-- In `make mismatch-converter` (schematic, 2026-12-25) the start-up at tt and 2.6 V under seed 21 stopped with 'timestep too small' at 79.49 us, 490 ns into the fourth on-time as ramp_done began to rise, in steps of 0.3 to 0.5 ns, with 1,111 iterations at its last point and ngspice naming the Schottky. The other fifteen runs went through. Copies of the deck cut at 95 us: the same deck stopped at the same time, and so did itl4=40; trapezoidal integration stopped at 86.9 us. A charge tolerance of 5e-15 C, a reltol of 5e-4, a trtol of 3 and 1 TOhm shunts on every node (`rshunt`) each ran through, with about 13, 40, 49 and 4% more points. The board model now sets rshunt=1e12, and the whole target was run again with it.
+- In `make mismatch-converter` (schematic, 2026-12-25) the start-up at tt and 2.6 V under seed 21 stopped with 'timestep too small' at 79.49 us, 490 ns into the fourth on-time as ramp_done began to rise, in steps of 0.3 to 0.5 ns, with 1,111 iterations at its last point and ngspice naming the Schottky. The other fifteen runs went through. Copies of the deck cut at 95 us: the same deck stopped at the same time, and so did itl4=40; trapezoidal integration stopped at 86.9 us. A charge tolerance of 5e-15 C, a reltol of 5e-4, a trtol of 3 and 1 TOhm shunts on every node (`rshunt`) each ran through, with about 13, 40, 49 and 4% more points. With rshunt=1e12 in the board model the whole target was run again, and three of its first eight runs stopped (tt and 2.6 V, seeds 20, 21 and 24): two 488 and 492 ns into an on-time as the timer decided, at 82.07 and 99.92 us, and one at 2.49 us as the bias started. The passing runs took the same points within 0.1%, so the shunts changed only which steps failed. The board model now sets the charge tolerance to 5e-15 C, and the target was run again with it.
 
 ## Benches
 
