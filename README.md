@@ -34,7 +34,7 @@ All analog blocks use sg13_hv devices and run from VIN. The control logic is Sys
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads. Nothing is drawn or extracted yet, and the real-number model is not built. The figures come from the clean-clone CI runs of 9b69844 and e8df453 (2026-12-24, run folders build/signoff/essfot/spec/*), which ran every bench whole and gave the same converter figures, time points and iterations. The logic bench and flow figures come from the run of e8df453. The ontime_bound rows come from `signoff sim signoff/essfot.toml ontime_limit` at each corner (2026-12-25), with `--samples 16` at tt for the mismatch row. Rows dated 2026-12-25 come from `signoff sim` runs of that bench on scratch copies of this tree. The other converter rows were made before the slower switch turn-on, the Schmitt trigger of fb_low and ngspice's default charge tolerance, which moved the calibrated on-time at tt by 1.1 ns and the pin peak of the start-up at tt and 2.6 V from 3.124 to 3.053 V (doc/failures.md, driver).
+Every figure below comes from the schematic with estimated wire loads. Nothing is drawn or extracted yet, and the real-number model is not built. The figures come from the clean-clone CI runs of 9b69844 and e8df453 (2026-12-24, run folders build/signoff/essfot/spec/*), which ran every bench whole and gave the same converter figures, time points and iterations. The logic bench and flow figures come from the run of e8df453. The ontime_bound rows come from `signoff sim signoff/essfot.toml ontime_limit` at each corner (2026-12-25), with `--samples 16` at tt for the mismatch row. Rows dated 2026-12-25 come from `signoff sim` runs of that bench on scratch copies of this tree. The other converter rows were made before the slower switch turn-on, the Schmitt trigger of fb_low and the smaller charge tolerance, which moved the calibrated on-time at tt by 1.1 ns and the pin peak of the start-up at tt and 2.6 V from 3.124 to 3.053 V (doc/failures.md, driver).
 
 | row | bench figure | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
