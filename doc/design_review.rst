@@ -411,6 +411,7 @@ test or run that covers the finding exists in this tree now.
        benches' run-end counters take an edge only across 30 and 70% of VIN.
        The switch's pull-up is 20 um, so LX falls in about 0.7 to 1.4 ns.
      - ``make mismatch-converter`` (tt at 2.6 V and ss_cold at 1.8 V, seeds
-       17 to 24, outside CI), its table in Start-up under mismatch;
+       17 to 24, outside CI): all 16 runs finished and met the start-up
+       rows, pin peak at most 3.0705 V (table in Start-up under mismatch);
        ``threshold`` rows at three corners and 16 samples; ``driver_edges``.
      - yes

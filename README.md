@@ -260,7 +260,7 @@ The stress runs, outside CI:
 
     make stress
 
-The start-up at tt and 2.6 V and at ss_cold and 1.8 V under the kit's mismatch, at seeds 17 to 24, outside CI (MISMATCH_JOBS=8 runs all sixteen at once, about 25 to 80 CPU minutes each):
+The start-up at tt and 2.6 V and at ss_cold and 1.8 V under the kit's mismatch, at seeds 17 to 24, outside CI (MISMATCH_JOBS=8 runs eight at once, 10 to 24 CPU minutes each, about 40 minutes in all on 8 cores). Its last run is recorded in doc/mismatch_converter.md: every run finished and met the start-up rows.
 
     make mismatch-converter
 
