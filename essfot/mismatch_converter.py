@@ -3,11 +3,13 @@ import concurrent.futures
 import dataclasses
 import pathlib
 import re
+import shutil
 import subprocess
 import sys
 
 from essfot import cputime, post
 from essfot.stress import OSDI, ROOT, kit_root, simulate
+from essfot.trim_search import COSIM, LOGIC_COPY, LOGIC_PATH
 from essfot.waveform import MeasurementError, crossings, read_wrdata
 
 DECK = ROOT / "benches" / "startup.sp"
@@ -66,7 +68,9 @@ def write_case(case, kit):
     # Each run gets its own copy of the netlists, so later edits of the tree cannot reach it.
     (case.folder / "ip").mkdir(parents=True, exist_ok=True)
     (case.folder / "benches").mkdir(exist_ok=True)
-    body = DECK.read_text().replace("$ROOT", str(ROOT)).splitlines(keepends=True)
+    body = DECK.read_text().replace(LOGIC_PATH, f'"./{LOGIC_COPY}"').replace("$ROOT", str(ROOT))
+    body = body.splitlines(keepends=True)
+    shutil.copyfile(COSIM, case.folder / LOGIC_COPY)
     (case.folder / "run.sp").write_text(body[0] + header(case, kit) + "".join(body[1:]))
     for cell in CELLS + ["essfot"]:
         (case.folder / "ip" / f"{cell}.spice").write_text((ROOT / "ip" / f"{cell}.spice").read_text())

@@ -3,6 +3,7 @@ import math
 import os
 import pathlib
 import re
+import shutil
 import subprocess
 import sys
 
@@ -14,6 +15,10 @@ from essfot.waveform import MeasurementError, crossings, read_wrdata
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 COSIM = ROOT / "build" / "rtl" / "essfot_cosim.vvp"
+# ngspice lowercases the model line, so a path with capitals in it does not open. The decks read a
+# copy of the logic in the run folder under a lowercase name, as signoff's own decks do.
+LOGIC_COPY = "logic.vvp"
+LOGIC_PATH = '"$ROOT/build/rtl/essfot_cosim.vvp"'
 
 # CALIBRATOR
 # As in rtl/calibrator.sv. Each trial runs 16 ramps in slots of 5 clock cycles and sums the
@@ -347,7 +352,9 @@ def converter_deck(bench, header, netlist, code):
     """The bench's plain deck in trim mode at the code, with signoff's header and cells."""
     lines = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
     title, body = lines[0], "\n".join(lines[1:])
-    body = body.replace("$ROOT", str(ROOT))
+    if body.count(LOGIC_PATH) != 1:
+        raise SimulationError(f"benches/{bench}.sp: {body.count(LOGIC_PATH)} d_cosim paths, expected one")
+    body = body.replace(LOGIC_PATH, f'"./{LOGIC_COPY}"').replace("$ROOT", str(ROOT))
 
     # Copy the project's includes in, as signoff does, so the run folder keeps the board it ran.
     body = re.sub(r"^\.include\s+(\S+)\s*$", lambda found: included(bench, found.group(1)), body,
@@ -418,6 +425,7 @@ def trim_search(bench, search_only=False):
     # whole converter at that code
     deck = folder / "run.sp"
     deck.write_text(converter_deck(bench, header, netlist, code))
+    shutil.copyfile(COSIM, folder / LOGIC_COPY)
     log = run_ngspice(folder, deck)
     print_cost("", [log])
     sys.stdout.flush()

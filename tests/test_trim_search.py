@@ -246,3 +246,9 @@ def test_print_cost_fails_on_a_log_without_counts(tmp_path):
     bad.write_text("Total analysis time (seconds) = 2.0\n")
     with pytest.raises(trim_search.SimulationError):
         trim_search.print_cost("trim_", [good, bad])
+
+
+def test_converter_deck_reads_the_logic_copy_in_its_folder():
+    deck = trim_search.converter_deck("regulation", CASES / "trim_header.spice", CASES / "cells.spice", 14)
+    assert f'sim_args=["./{trim_search.LOGIC_COPY}"]' in deck
+    assert "essfot_cosim.vvp" not in deck
