@@ -144,7 +144,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 ## Benches
 
-- In a clean-clone CI run of 67b4396 (2026-12-25) the converter run of the regulation bench at tt, 1.8 V and 200 uA hung as it started, and so did the same run when CI was started again. After 26 minutes the ngspice process had used 1 s of CPU, with both of its threads waiting inside ngspice's Icarus shim for d_cosim. Its log said why: ngspice lowercases the model line, so the logic's path in the clone (/tmp/tmp.oZJys..., with capitals) did not open, the shim saw no ports and the simulator waited for a logic that never started. The trim search wrote that absolute path into its converter deck, where signoff's own decks read a copy in the run folder. The trim search and `make mismatch-converter` now copy the logic into the run folder as logic.vvp and read it from there. How the earlier clean-clone CI runs passed this bench is not known, since their clone paths are not recorded.
+- In a clean-clone CI run of 67b4396 (2026-12-25) the converter run of the regulation bench at tt, 1.8 V and 200 uA hung as it started, and so did the same run when CI was started again. After 26 minutes the ngspice process had used 1 s of CPU, with both of its threads waiting inside ngspice's Icarus shim for d_cosim. Its log said why: ngspice lowercases the model line, so the logic's path in the clone, a temporary folder whose name held capitals, did not open, the shim saw no ports and the simulator waited for a logic that never started. The trim search wrote that absolute path into its converter deck, where signoff's own decks read a copy in the run folder. The trim search and `make mismatch-converter` now copy the logic into the run folder as logic.vvp and read it from there. How the earlier clean-clone CI runs passed this bench is not known, since their clone paths are not recorded.
 - A start-up at ss_cold and 1.8 V under mismatch seed 19 (`make mismatch-converter`, schematic, 2026-12-25) never left calibration. The bench clock stopped at its cap of 576 cycles (72 us) while the calibrator's last step still waited for the synchroniser's final samples. The 80th ramp ended at 71.6 us, CAL_DONE never rose and no pulse came in 520 us. The calibration starts 96 cycles after bias_ok, which came at about 8.7 us there against 6.7 us at ss_cold without mismatch, and the two-flop synchroniser had added 1.25 us to the calibration, so the nominal runs had only 2 to 3 us left before the cap. The cap is 720 cycles (90 us) now. It costs nothing, since the clock stops about 70 ns after CAL_DONE.
 - A start-up's run-end counter read fb_low through one bridge threshold at VIN/2. When a pulse's turn-on pushed a slow fb_low edge back across it twice, the counter took a burst end and a new start, and the run stopped a cycle early. The counters of the start-up, regulation and efficiency decks now take an edge only once fb_low has passed 70% of VIN after 30%, or 30% after 70%, through a set-reset latch.
 - bias_startup read a core left at zero current as settled in 0.08 us, because it measured settling against the final value whatever that was. The planted fault without the start-up kick showed it. A final current under 30 nA now counts as never started.
