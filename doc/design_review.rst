@@ -415,3 +415,10 @@ test or run that covers the finding exists in this tree now.
        rows, pin peak at most 3.0705 V (table in Start-up under mismatch);
        ``threshold`` rows at three corners and 16 samples; ``driver_edges``.
      - yes
+   * - E1
+     - EN raised before VDDL, or before VIN reaches 1.8 V, leaves arbitrary
+       registers or a code found at low VIN.
+     - breaks ton_calibrated, start-up
+     - The README's Enable sequence states both conditions.
+     - ``vin_after_en`` passes on its ramp only
+     - no
