@@ -420,5 +420,5 @@ test or run that covers the finding exists in this tree now.
        registers or a code found at low VIN.
      - breaks ton_calibrated, start-up
      - The README's Enable sequence states both conditions.
-     - ``vin_after_en`` passes on its ramp only
+     - none; ``vin_after_en`` passes on its ramp only
      - no

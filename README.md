@@ -69,7 +69,7 @@ Every figure below comes from the schematic with estimated wire loads. Nothing i
 | efficiency_1ma | efficiency.efficiency_pct, trim search, four cycles with the capacitor's energy | at least 70% | 85.39 | 83.68 | 87.43 |
 
 
-The hysteresis rows are read on the threshold bench's ramp of 0.3 mV/us at VOUT, so their figures include the feedback comparator's delay at both trips. On a slower ramp the hysteresis is smaller. At 200 uA the output falls at about 0.04 mV/us, and in the regulation runs at tt and 200 uA (`signoff sim`, schematic, 2026-12-25) the lower trip on the capacitor came 4.5 mV above the bench's.
+The hysteresis rows are read on the threshold bench's ramp of 0.3 mV/us at VOUT, so their figures include the feedback comparator's delay at both trips. On a slower ramp the hysteresis is smaller. At 200 uA the output falls at about 0.04 mV/us (200 uA into 4.7 uF), and in the regulation runs at tt and 200 uA (`signoff sim`, schematic, 2026-12-25) the lower trip on the capacitor came 4.5 mV above the bench's.
 
 The figures that earlier findings of the design review rest on have project rows of their own. Their figures come from `signoff sim` runs of each bench at its corners on scratch copies of this tree (schematic, 2026-12-25), except the timer false ends (2026-12-23) and the detector timeout (2026-12-24), whose circuits have not changed since.
 
@@ -139,7 +139,7 @@ Every converter post (startup, regulation, efficiency, calibration and the two e
 EN must be held low until VDDL is up and VIN is within 1.8 to 2.6 V, and raised only after both.
 
 - EN low is the only reset of the logic. Every flip-flop is cleared while EN is low, and there is no power-on reset. With EN tied to VDDL, or high before VDDL comes up, the registers start at arbitrary values. The calibrator's three-bit state has three unused codes (5, 6 and 7), which its case statement leaves unchanged, so the converter can stay idle with CAL_DONE low, or raise CAL_DONE at once with whatever code the register holds (read in rtl/calibrator.sv).
-- The code is found at the VIN present during the calibration and is held for as long as EN stays high. Nothing checks VIN, and the logic can see bias_ok at a VIN of 1.24 V (vin_after_en, tt). A calibration that ends with VIN below 1.8 V sets a code that fails the ton_calibrated row once VIN is in range. This is a failing case of the macro, not one left unrun (Design failures, section logic).
+- The code is found at the VIN present during the calibration and is held for as long as EN stays high. Nothing checks VIN, and the logic can see bias_ok at a VIN of 1.24 V (`make vin-after-en`, tt, schematic, 2026-12-25). A calibration that ends with VIN below 1.8 V sets a code that fails the ton_calibrated row once VIN is in range. This is a failing case of the macro, not one left unrun (Design failures, section logic).
 
 Three benches outside CI start the converter in ways that the start-up bench does not. No row judges them, so `signoff run` leaves them out. `make trim-startup` runs the start-up in trim mode at every corner, and `make vin-after-en` and `make restart` run the other two at tt.
 
@@ -182,7 +182,7 @@ The vin_after_en run (`make vin-after-en`, schematic, 2026-12-25) and the restar
 | mean output over one cycle (V) / pin peak (V) | 2.9998 / 3.036 | |
 | accepted time points / Newton iterations | 266,858 / 866,706 | 114,763 / 365,513 |
 
-vin_after_en passes on its own ramp only, and it is not an enable sequence to follow. bias_ok is crossed into the logic as its complement, so the down-shifter that reads high without VIN now reads no bias, and the logic sees bias_ok only once the core is up at a VIN of 1.24 V. The calibration then runs while VIN still rises. By the logic's cycle counts its first step runs while the store rises from about 1.55 to 1.77 V, and the store reaches 2.2 V 21.8 us before CAL_DONE, so the last two steps run at the final supply. It finds code 14, the code of a start-up at a steady 2.2 V, only because VIN has nearly reached its final value, and every pulse ends on its ramp. A slower ramp that ends the calibration with VIN below 1.8 V fails, as stated above. The run took 266,858 accepted time points (1,731 s of analysis time beside six other runs), most of them while the bias started at a VIN of 0.7 to 1.2 V and in the pulses while VIN still rose. That is about 2.5 start-up runs at 1.8 V, too much for CI. The run before that fix calibrated an unpowered timer to code 31 and its first pulse ended on the bound (doc/failures.md, lsdn).
+vin_after_en passes on its own ramp only, and it is not an enable sequence to follow. bias_ok is crossed into the logic as its complement, so the down-shifter that reads high without VIN now reads no bias, and the logic sees bias_ok only once the core is up at a VIN of 1.24 V. The calibration then runs while VIN still rises. Its first step runs while the store rises from about 1.55 to 1.77 V, and the store reaches 2.2 V 21.8 us before CAL_DONE, so the last two steps run at the final supply. These times are worked out from the store's ramp, the logic's cycle counts and this run's bias_ok and CAL_DONE times, not read off the waveform. It finds code 14, the code of a start-up at a steady 2.2 V, only because VIN has nearly reached its final value, and every pulse ends on its ramp. A slower ramp that ends the calibration with VIN below 1.8 V fails, as stated above. The run took 266,858 accepted time points (1,731 s of analysis time beside six other runs), most of them while the bias started at a VIN of 0.7 to 1.2 V and in the pulses while VIN still rose. That is about 2.5 start-up runs at 1.8 V, too much for CI. The run before that fix calibrated an unpowered timer to code 31 and its first pulse ended on the bound (doc/failures.md, lsdn).
 
 restart fails. Each pulse starts from the 5 mA that the Schottky still carries, the inductor current then falls to about 0.2 mA while LX stays at VIN above the output, and every wait ends on the detector's timeout, one pulse every 37.1 us. The capacitor settles near 2.39 to 2.43 V, where a pulse's charge equals what the load draws between pulses (about 185 nC), and never reaches VIN, so the converter does not leave this state (doc/failures.md, Whole converter). The bench's first run at the board's 200 ns max step stopped 0.5 us after EN with 'timestep too small', and one at 20 ns stopped at 130.9 us. The run above used 20 ns and ngspice's own charge tolerance.
 

@@ -75,8 +75,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - The logic's 0.5 ns path delay written as a Verilog delay in the d_cosim wrapper voided calibration runs with 'time reversal' errors from the Icarus shim (5 in the first 6 slots), because Icarus ran ahead of ngspice. The delay now sits in the d_cosim model's delay parameter, whose 1 ns default had made the logic 1 ns late in every earlier converter run.
 - In trim mode the first pulse of a start-up ran 2.3 to 4.7 times its on-time, because bias_ok rises at half of the core current and trim mode had no wait after it: 1143 ns at 2.6 V and 2364 ns at 1.8 V, with 130 and 174 mA of inductor current against 58 and 40 mA in the later pulses (trim-mode scratch decks made from the start-up bench outside the repository, schematic, tt, code 14, output from 2.8 V, 1 mA, 2026-12-23). The first timer ramp after bias_ok lasted 1770 and 2945 ns. In trim mode 24 back-to-back clock-free timer ramps now run before the first pulse: at least 12 us, the calibration wait. The same decks then gave a first pulse at 15.4 and 17.8 us, widths 499.2 to 499.4 ns (2.6 V) and 506.3 to 506.6 ns (1.8 V), and 58.5 and 40.4 mA at most. The logic bench counts the 24 ramps and fails without them. Every trim-mode converter run recorded in this file (`make stress`, the code-net check) predates this change.
 - The calibrator counted clock edges with the raw ramp flag as the enable of all seven bits of edge_sum, and ramp_done cleared that flag with no synchroniser (T1 in the design review, found by reading the RTL). A ramp end inside the flops' aperture could count some bits and not others, and the boundary trial's ramps end near an edge by design. The flag now passes through a two-flop synchroniser on CLK and only its second stage is counted, and each step waits two cycles for the last ramp's final samples before it decides. A copy that decides one cycle early, with the last sample still in the synchroniser, fails 4687 of the logic bench's 5076 cases, so the bench sees the latency.
-- The calibration does not check VIN. It finds its code at the VIN present while it runs and holds that code for as long as EN stays high. With EN high before the store was charged, bias_ok rose at a VIN of 1.10 V at tt and 0.99 V at ss_cold on a 1 ms ramp from 0 V, so the search would run at about 1.1 to 1.3 V. The calibrator's search rule on the schematic timer at tt settled on code 0 at a steady 1.15 V and on code 19 at 1.3 V. Once VIN has reached 1.8 or 2.2 V these codes give ramps of 648 ns (+30%) and 461 ns (-7.7%), against 498.7 ns for the code found at 2.2 V. Scaling that ramp by the DAC's I_u·(44 + code) from code 14 gives about 660 and 460 ns. The on-time row then fails for as long as EN stays high. These figures come from scratch runs outside the repository, not repeated since. The circuit is not changed. The README's Enable sequence section requires EN to rise only once VIN is within 1.8 to 2.6 V.
-- The logic has no power-on reset. Every flip-flop is cleared only while EN is low, so with EN high from power-up the registers start at arbitrary values. The calibrator's state has three unused codes (5, 6 and 7), and its case statement leaves them unchanged. The RTL in Icarus with EN high from power-up, a 500 ns behavioural timer and bias_ok at 6 us showed it (scratch runs outside the repository, not repeated since). With the state forced to 5, 6 or 7 at time zero, CAL_DONE stayed low for 300 us and no pulse came. With the state forced to DONE, CAL_DONE was high at once with whatever code the register held. With nothing forced, every output stayed unknown for 300 us. The logic is not changed, so a default branch back to WAIT and a power-on reset are not built. The README's Enable sequence section requires EN to stay low until VDDL and VIN are up.
+- The calibration does not check VIN. It finds its code at the VIN present while it runs and holds that code for as long as EN stays high. With EN high before the store was charged, bias_ok rose at a VIN of 1.10 V at tt and 0.99 V at ss_cold on a 1 ms ramp from 0 V, so the search would run at about 1.1 to 1.3 V. The calibrator's search rule on the schematic timer at tt settled on code 0 at a steady 1.15 V and on code 19 at 1.3 V. Once VIN has reached 1.8 or 2.2 V these codes give ramps of 648 ns (+30%) and 461 ns (-7.7%), against 498.7 ns for the code found at 2.2 V. Scaling that ramp by the DAC's I_u·(44 + code) from code 14 gives about 660 and 460 ns. The on-time row then fails for as long as EN stays high. These figures come from scratch runs of the schematic outside the repository, not repeated since. The circuit is not changed. The README's Enable sequence section requires EN to rise only once VIN is within 1.8 to 2.6 V.
+- The logic has no power-on reset. Every flip-flop is cleared only while EN is low, so with EN high from power-up the registers start at arbitrary values. The calibrator's state has three unused codes (5, 6 and 7), and its case statement leaves them unchanged. The RTL in Icarus with EN high from power-up, a 500 ns behavioural timer and bias_ok at 6 us showed it (scratch runs of the RTL outside the repository, not repeated since). With the state forced to 5, 6 or 7 at time zero, CAL_DONE stayed low for 300 us and no pulse came. With the state forced to DONE, CAL_DONE was high at once with whatever code the register held. With nothing forced, every output stayed unknown for 300 us. The logic is not changed, so a default branch back to WAIT and a power-on reset are not built. The README's Enable sequence section requires EN to stay low until VDDL and VIN are up.
 
 ## Whole converter
 
